@@ -1,0 +1,27 @@
+* supplies, package, load and the chain under test
+
+.param supply_start={vdd} supply_ramp=1u
+
+* one supply per block
+Vdd_lna vdd_lna 0 dc {vdd} pwl(0 {supply_start} {supply_ramp} {vdd})
+Vdd_mix vdd_mix 0 dc {vdd} pwl(0 {supply_start} {supply_ramp} {vdd})
+Vdd_if vdd_if 0 dc {vdd} pwl(0 {supply_start} {supply_ramp} {vdd})
+Vdd_bias vdd_bias 0 dc {vdd} pwl(0 {supply_start} {supply_ramp} {vdd})
+Vdd_lo vdd_lo 0 dc {vdd} pwl(0 {supply_start} {supply_ramp} {vdd})
+
+* static pins tied as in the application
+Vgain_hi gain_hi 0 dc {vdd} pwl(0 {supply_start} {supply_ramp} {vdd})
+Vbias_hi bias_hi 0 dc 0
+
+* LO supply and ground through the package
+Lpackage_vdd_lo vdd_lo package_vdd_lo 1n
+Rpackage_vdd_lo package_vdd_lo die_vdd_lo 0.1
+Lpackage_vss_lo 0 package_vss_lo 1n
+Rpackage_vss_lo package_vss_lo die_vss_lo 0.1
+
+Xdut rfin loin ifp ifn gain_hi bias_hi vdd_lna vdd_mix die_vdd_lo vdd_if vdd_bias 0 die_vss_lo
++ rx_frontend
+
+* IF load
+Rload ifp ifn 1k
+Cload ifp ifn 1p

@@ -1,0 +1,17 @@
+loleak: 0 dBm LO at 2.11 GHz, RF pin into the idle 50 ohm source
+
+.include $ROOT/spice/coil_q8.spice
+.include $ROOT/spice/rx_frontend.spice
+.include $ROOT/benches/fixture.spice
+
+Vrf rf_emf 0 dc 0
+Rrf rf_emf rfin 50
+Vlo lo_emf 0 dc 0 sin(0 0.6325 2.11G)
+Rlo lo_emf loin 50
+
+.control
+save v(rf_emf) v(rfin)
+tran 20p 300n 0 20p
+write loleak.raw v(rf_emf) v(rfin)
+.endc
+.end

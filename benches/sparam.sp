@@ -1,0 +1,22 @@
+sparam: S11 at the RF pin from 2.40 to 2.48 GHz, LO idle, both gain settings
+
+.include $ROOT/spice/coil_q8.spice
+.include $ROOT/spice/rx_frontend.spice
+.include $ROOT/benches/fixture.spice
+
+Vrf rf_emf 0 dc 0 ac 2
+Rrf rf_emf rfin 50
+Vlo lo_emf 0 dc 0
+Rlo lo_emf loin 50
+
+.control
+set appendwrite
+ac lin 81 2.40G 2.48G
+write sparam.raw v(rfin) v(rf_emf)
+
+* low-gain setting
+alter vgain_hi dc = 0
+ac lin 81 2.40G 2.48G
+write sparam.raw v(rfin) v(rf_emf)
+.endc
+.end

@@ -1,0 +1,186 @@
+import argparse
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+BOLTZMANN = 1.380649e-23
+KELVIN = 290.0
+SOURCE_OHMS = 50.0
+RF_HZ = 2.45e9
+COIL_Q = 8.0
+
+
+@dataclass
+class Stage:
+    """One block in voltage terms.
+
+    gain_db is a voltage gain. noise is the input-referred noise density in
+    V/rtHz at the stage's input node, on the scale of the available voltage
+    for the first stage. iip3_volts is the peak input amplitude at the
+    intercept, at that same node.
+    """
+
+    name: str
+    gain_db: float
+    noise: float
+    iip3_volts: float
+
+
+def stage_from_power_terms(name, gain_db, nf_db, iip3_dbm, ohms=SOURCE_OHMS):
+    """A matched stage given in the usual power terms."""
+    noise = math.sqrt((10 ** (nf_db / 10) - 1) * BOLTZMANN * KELVIN * ohms)
+    iip3_volts = math.sqrt(2 * ohms * 10 ** (iip3_dbm / 10) * 1e-3)
+    return Stage(name, gain_db, noise, iip3_volts)
+
+
+def cascade(stages, ohms=SOURCE_OHMS):
+    """Gain (dB), noise figure (dB) and IIP3 (dBm available) of a chain.
+
+    Noise and intercepts are referred back through the voltage gain ahead of
+    each stage. kT0R is the available-voltage noise of a 290 K source.
+    """
+    if not stages:
+        raise ValueError("a cascade needs at least one stage")
+    ahead = 1.0
+    excess = 0.0
+    inverse_square = 0.0
+    for stage in stages:
+        excess += (stage.noise / ahead) ** 2
+        inverse_square += (ahead / stage.iip3_volts) ** 2
+        ahead *= 10 ** (stage.gain_db / 20)
+    factor = 1 + excess / (BOLTZMANN * KELVIN * ohms)
+    intercept = 1 / math.sqrt(inverse_square)
+    return (20 * math.log10(ahead), 10 * math.log10(factor),
+            10 * math.log10(intercept ** 2 / (2 * ohms) * 1e3))
+
+
+@dataclass
+class LnaPoint:
+    gate_farads: float = 0.45e-12
+    gate_henries: float = 9.0e-9
+    source_henries: float = 0.35e-9
+    gm: float = 65e-3
+    load_ohms: float = 40.0
+    feedback_ohms: float = 2200.0
+    output_farads: float = 0.25e-12
+    gamma: float = 1.0
+
+
+def lna_response(point, frequency=RF_HZ, temperature=KELVIN):
+    """Small-signal LNA with its Q = 8 coils, by nodal analysis.
+
+    Nodes are gate, source and output. The cascode passes the drain current
+    unchanged and the feedback capacitor is taken as a short.
+    """
+    omega = 2 * math.pi * frequency
+    gate_coil = complex(omega * point.gate_henries / COIL_Q, omega * point.gate_henries)
+    source_coil = complex(omega * point.source_henries / COIL_Q, omega * point.source_henries)
+    source_branch = 1 / (SOURCE_OHMS + gate_coil)
+    gate_cap = 1j * omega * point.gate_farads
+    feedback = 1 / point.feedback_ohms
+    output = 1 / point.load_ohms + 1j * omega * point.output_farads
+    gm = point.gm
+
+    matrix = np.array([
+        [source_branch + gate_cap + feedback, -gate_cap, -feedback],
+        [-gate_cap - gm, gate_cap + 1 / source_coil + gm, 0],
+        [gm - feedback, -gm, output + feedback],
+    ], dtype=complex)
+
+    def solve(injection):
+        return np.linalg.solve(matrix, np.asarray(injection, dtype=complex))
+
+    gate, _, out = solve([source_branch, 0, 0])
+    current = (1 - gate) * source_branch
+    input_impedance = 1 / current - SOURCE_OHMS
+    gain = abs(out) / 0.5
+    s11 = (input_impedance - SOURCE_OHMS) / (input_impedance + SOURCE_OHMS)
+
+    four_kt = 4 * BOLTZMANN * temperature
+    sources = {
+        "source": (four_kt * SOURCE_OHMS, [source_branch, 0, 0]),
+        "gate coil": (four_kt * gate_coil.real, [source_branch, 0, 0]),
+        "source coil": (four_kt * source_coil.real, [0, 1 / source_coil, 0]),
+        "channel": (four_kt * point.gamma * gm, [0, 1, -1]),
+        "feedback": (four_kt * feedback, [1, 0, -1]),
+        "load": (four_kt / point.load_ohms, [0, 0, 1]),
+    }
+    powers = {name: density * abs(solve(vector)[2]) ** 2
+              for name, (density, vector) in sources.items()}
+    total = sum(powers.values())
+    shares = {name: power / powers["source"] for name, power in powers.items()}
+    return {
+        "gain_db": 20 * math.log10(gain),
+        "s11_db": 20 * math.log10(abs(s11)),
+        "input_ohms": input_impedance,
+        "nf_db": 10 * math.log10(total / powers["source"]),
+        "gate_ratio": abs(gate) / 0.5,
+        "shares": shares,
+    }
+
+
+PLAN = [
+    ("lna", 15.0, None, None),
+    ("mixer", 4.0, 4e-9, 1.0),
+    ("if_buffer", -2.5, 0.5e-9, 1.5),
+]
+
+
+def plan_stages(lna_nf_db=3.0, lna_iip3_dbm=-3.0):
+    first = stage_from_power_terms("lna", PLAN[0][1], lna_nf_db, lna_iip3_dbm)
+    rest = [Stage(name, gain, noise, intercept) for name, gain, noise, intercept in PLAN[1:]]
+    return [first] + rest
+
+
+def report(point):
+    lines = []
+    omega = 2 * math.pi * RF_HZ
+    transit = point.gm / point.gate_farads / (2 * math.pi)
+    lines.append("lna point")
+    lines.append(f"  gate capacitance     {point.gate_farads * 1e12:.2f} pF")
+    lines.append(f"  gm                   {point.gm * 1e3:.0f} mS (fT {transit / 1e9:.0f} GHz)")
+    lines.append(f"  Lg, Ls               {point.gate_henries * 1e9:.2f} nH, "
+                 f"{point.source_henries * 1e9:.2f} nH (Q = {COIL_Q:g})")
+    lines.append(f"  Lg loss              {omega * point.gate_henries / COIL_Q:.1f} ohm")
+    lines.append(f"  load, Rf             {point.load_ohms:.0f} ohm, {point.feedback_ohms:.0f} ohm")
+    result = lna_response(point)
+    lines.append(f"  input impedance      {result['input_ohms'].real:.1f} "
+                 f"{result['input_ohms'].imag:+.1f}j ohm, S11 {result['s11_db']:.1f} dB")
+    lines.append(f"  gate voltage         {result['gate_ratio']:.2f} times the available voltage")
+    lines.append(f"  gain                 {result['gain_db']:.1f} dB to LNAOUT")
+    lines.append(f"  noise figure         {result['nf_db']:.2f} dB (gamma {point.gamma:g})")
+    for name, share in result["shares"].items():
+        if name != "source":
+            lines.append(f"    {name:18s} {share:.3f} of the source noise")
+
+    lines.append("")
+    lines.append("chain budget at tt")
+    lines.append(f"  {'block':10s} {'gain dB':>8s} {'noise':>14s} {'IIP3':>12s}")
+    stages = plan_stages()
+    for stage in stages:
+        lines.append(f"  {stage.name:10s} {stage.gain_db:8.1f} "
+                     f"{stage.noise * 1e9:9.2f} nV/rtHz {stage.iip3_volts:8.3f} V pk")
+    gain, nf, iip3 = cascade(stages)
+    lines.append(f"  {'chain':10s} {gain:8.1f} {'NF ' + format(nf, '.1f') + ' dB':>14s} "
+                 f"{format(iip3, '.1f') + ' dBm':>12s}")
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="cascaded gain, noise and IIP3 budget")
+    parser.add_argument("--gm", type=float, default=LnaPoint.gm)
+    parser.add_argument("--load", type=float, default=LnaPoint.load_ohms)
+    parser.add_argument("--feedback", type=float, default=LnaPoint.feedback_ohms)
+    parser.add_argument("--gate-pf", type=float, default=LnaPoint.gate_farads * 1e12)
+    parser.add_argument("--lg-nh", type=float, default=LnaPoint.gate_henries * 1e9)
+    parser.add_argument("--ls-nh", type=float, default=LnaPoint.source_henries * 1e9)
+    arguments = parser.parse_args(argv)
+    point = LnaPoint(gate_farads=arguments.gate_pf * 1e-12, gate_henries=arguments.lg_nh * 1e-9,
+                     source_henries=arguments.ls_nh * 1e-9, gm=arguments.gm,
+                     load_ohms=arguments.load, feedback_ohms=arguments.feedback)
+    print(report(point))
+
+
+if __name__ == "__main__":
+    main()

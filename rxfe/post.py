@@ -1,0 +1,197 @@
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from rxfe import measure
+from rxfe.raw import RawFileError, find_plot, read_raw
+from rxfe.spectrum import GRID_HZ, Spectrum, SpectrumError, last_window
+
+RF_HZ = 2.45e9
+LO_HZ = 2.11e9
+IF_HZ = 340e6
+LOW_TONE_HZ = 2.450e9
+HIGH_TONE_HZ = 2.470e9
+BAND_HZ = (2.40e9, 2.48e9)
+SUPPLIES = ("lna", "mix", "lo", "if", "bias")
+
+
+def differential(plot, positive, negative):
+    return plot[positive] - plot[negative]
+
+
+def chain(plots, options):
+    plot = find_plot(plots, "transient")
+    time = plot["time"]
+    start, stop = last_window(time, options.periods)
+    output = differential(plot, "v(ifp)", "v(ifn)")
+    gain = measure.conversion_gain_db(time, plot["v(rf_emf)"], output, RF_HZ, IF_HZ, start, stop)
+    yield "conv_gain_db", gain
+
+    gates = differential(plot, "v(xdut.ifmp)", "v(xdut.ifmn)")
+    yield "lo_residue_v", Spectrum(time, gates, start, stop).band_peak(1e9)
+
+    ratios = []
+    for side in ("follower_p", "follower_n"):
+        current = plot[side]
+        inside = (time >= start) & (time <= stop)
+        mean = np.trapezoid(current[inside], time[inside]) / (time[inside][-1] - time[inside][0])
+        if mean <= 0:
+            raise measure.MeasureError(f"{side} carries no current")
+        ratios.append(current[inside].min() / mean)
+    yield "follower_min_ratio", min(ratios)
+
+
+def powerup(plots, options):
+    plot = find_plot(plots, "transient")
+    time = plot["time"]
+    start, stop = options.window
+    if time[-1] < stop - 1e-12:
+        raise measure.MeasureError(f"the record ends at {time[-1]:g} s, before {stop:g} s")
+    output = differential(plot, "v(ifp)", "v(ifn)")
+    yield "conv_gain_db", measure.conversion_gain_db(
+        time, plot["v(rf_emf)"], output, RF_HZ, IF_HZ, start, stop)
+
+
+def twotone(plots, options):
+    plot = find_plot(plots, "transient")
+    time = plot["time"]
+    start, stop = last_window(time, options.periods)
+    output = differential(plot, "v(ifp)", "v(ifn)")
+    sides = measure.iip3_dbm(time, plot["v(rf_emf)"], output, LOW_TONE_HZ, HIGH_TONE_HZ,
+                             LO_HZ, start, stop)
+    yield "iip3_dbm", sides["worst"]
+    yield "iip3_low_side_dbm", sides["low"]
+    yield "iip3_high_side_dbm", sides["high"]
+
+
+def sparam(plots, options):
+    worst = None
+    for index, label in enumerate(("full_gain", "low_gain")):
+        plot = find_plot(plots, "ac", index)
+        frequency = plot["frequency"]
+        band = (frequency >= BAND_HZ[0] - 1) & (frequency <= BAND_HZ[1] + 1)
+        if band.sum() < 3:
+            raise measure.MeasureError("the AC sweep has too few points in 2.40 to 2.48 GHz")
+        s11 = measure.reflection(plot["v(rfin)"], plot["v(rf_emf)"])[band]
+        value = 20 * np.log10(np.abs(s11).max())
+        yield f"s11_{label}_db", value
+        worst = value if worst is None else max(worst, value)
+    yield "s11_max_db", worst
+
+
+def stability(plots, options):
+    worst = None
+    for setting, label in enumerate(("full_gain", "low_gain")):
+        forward = find_plot(plots, "ac", 2 * setting)
+        reverse = find_plot(plots, "ac", 2 * setting + 1)
+        frequency = forward["frequency"]
+        if not np.array_equal(frequency, reverse["frequency"]):
+            raise measure.MeasureError("the two port runs have different sweeps")
+        matrix = measure.two_port(
+            (forward["v(rfin)"], forward["v(port2)"], forward["v(rf_emf)"]),
+            (reverse["v(rfin)"], reverse["v(port2)"], reverse["v(port2_emf)"]))
+        mu = measure.mu_factor(*matrix)
+        value = float(mu.min())
+        yield f"mu_{label}", value
+        yield f"mu_{label}_at_ghz", float(frequency[mu.argmin()] / 1e9)
+        worst = value if worst is None else min(worst, value)
+    yield "mu_min", worst
+
+
+def noise(plots, options):
+    celsius = options.temperature
+    densities = {}
+    for plot in plots:
+        if plot.name.lower().startswith("noise spectral"):
+            for frequency, value in zip(plot["frequency"], plot["inoise_spectrum"]):
+                densities.setdefault(round(frequency / 1e6), []).append(value)
+    if 2450 not in densities:
+        raise measure.MeasureError("no input-referred noise at 2.45 GHz")
+    yield "lna_nf_db", measure.noise_figure_db(densities[2450][0], celsius)
+
+
+def loleak(plots, options):
+    plot = find_plot(plots, "transient")
+    time = plot["time"]
+    start, stop = last_window(time, options.periods)
+    across = differential(plot, "v(rfin)", "v(rf_emf)")
+    volts = Spectrum(time, across, start, stop).amplitude(LO_HZ)
+    yield "lo_at_rf_dbm", measure.dbm_from_peak(volts)
+
+
+def power(plots, options):
+    plot = find_plot(plots, "transient")
+    time = plot["time"]
+    start, stop = last_window(time, options.periods)
+    pairs = [(plot[f"v(vdd_{name})"], plot[f"i(vdd_{name})"]) for name in SUPPLIES]
+    yield "supply_mw", 1e3 * measure.average_power(time, pairs, start, stop)
+
+
+def startup(plots, options):
+    operating = find_plot(plots, "operating point")
+    plot = find_plot(plots, "transient")
+    finals = {name: float(operating[f"i(vdd_{name})"][0]) for name in SUPPLIES}
+    waves = {name: plot[f"i(vdd_{name})"] for name in SUPPLIES}
+    settle = measure.settle_time(plot["time"], waves, finals, options.ramp_end)
+    yield "settle_us", settle * 1e6
+
+
+BENCHES = {
+    "chain": chain, "powerup": powerup, "twotone": twotone, "sparam": sparam,
+    "stability": stability, "noise": noise, "loleak": loleak, "power": power,
+    "startup": startup,
+}
+
+
+def parse(argv):
+    parser = argparse.ArgumentParser(prog="python3 -m rxfe.post",
+                                     description="figures from a bench's raw file")
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--raw", help="raw file (default: BENCH.raw in $SIGNOFF_DIR)")
+    parser.add_argument("--periods", type=int, default=1,
+                        help="whole 100 ns grid periods at the end of the record")
+    parser.add_argument("--window", type=float, nargs=2, default=(3.0e-6, 3.1e-6))
+    parser.add_argument("--ramp-end", type=float, default=1e-6)
+    parser.add_argument("--temperature", type=float,
+                        help="simulation temperature in C (default: $SIGNOFF_TEMP)")
+    return parser.parse_args(argv)
+
+
+def main(argv=None):
+    options = parse(argv)
+    if options.raw:
+        path = Path(options.raw)
+    else:
+        folder = os.environ.get("SIGNOFF_DIR")
+        if not folder:
+            print("error: no --raw and no SIGNOFF_DIR", file=sys.stderr)
+            return 2
+        path = Path(folder) / f"{options.bench}.raw"
+    if options.temperature is None and options.bench == "noise":
+        if "SIGNOFF_TEMP" not in os.environ:
+            print("error: the noise figure needs --temperature or SIGNOFF_TEMP", file=sys.stderr)
+            return 2
+        options.temperature = float(os.environ["SIGNOFF_TEMP"])
+    if (options.window[1] - options.window[0]) * GRID_HZ < 0.999:
+        print("error: the window must hold at least one 100 ns period", file=sys.stderr)
+        return 2
+
+    try:
+        plots = read_raw(path)
+        figures = list(BENCHES[options.bench](plots, options))
+    except (RawFileError, SpectrumError, measure.MeasureError) as error:
+        print(f"error: {options.bench}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures:
+        if not np.isfinite(value):
+            print(f"error: {options.bench}: {name} is not finite", file=sys.stderr)
+            return 1
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
