@@ -1,0 +1,128 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/ipin.sym} -400 0 0 0 {name=p1 lab=IFMP}
+N -400 0 -360 0 {lab=IFMP}
+C {lab_pin.sym} -360 0 2 0 {name=l_port1 sig_type=std_logic lab=IFMP}
+C {devices/ipin.sym} -400 40 0 0 {name=p2 lab=IFMN}
+N -400 40 -360 40 {lab=IFMN}
+C {lab_pin.sym} -360 40 2 0 {name=l_port2 sig_type=std_logic lab=IFMN}
+C {devices/opin.sym} -400 80 0 0 {name=p3 lab=IFP}
+N -400 80 -360 80 {lab=IFP}
+C {lab_pin.sym} -360 80 2 0 {name=l_port3 sig_type=std_logic lab=IFP}
+C {devices/opin.sym} -400 120 0 0 {name=p4 lab=IFN}
+N -400 120 -360 120 {lab=IFN}
+C {lab_pin.sym} -360 120 2 0 {name=l_port4 sig_type=std_logic lab=IFN}
+C {devices/ipin.sym} -400 160 0 0 {name=p5 lab=IREF}
+N -400 160 -360 160 {lab=IREF}
+C {lab_pin.sym} -360 160 2 0 {name=l_port5 sig_type=std_logic lab=IREF}
+C {devices/iopin.sym} -400 200 0 0 {name=p6 lab=VDD}
+N -400 200 -360 200 {lab=VDD}
+C {lab_pin.sym} -360 200 2 0 {name=l_port6 sig_type=std_logic lab=VDD}
+C {devices/iopin.sym} -400 240 0 0 {name=p7 lab=VSS}
+N -400 240 -360 240 {lab=VSS}
+C {lab_pin.sym} -360 240 2 0 {name=l_port7 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1
+W=100
+L=0.15
+nf=10
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+N 20 -30 20 -50 {lab=VDD}
+C {lab_pin.sym} 20 -50 1 0 {name=l_M1_D sig_type=std_logic lab=VDD}
+N -20 0 -40 0 {lab=IFMP}
+C {lab_pin.sym} -40 0 0 0 {name=l_M1_G sig_type=std_logic lab=IFMP}
+N 20 30 20 50 {lab=IFP}
+C {lab_pin.sym} 20 50 3 0 {name=l_M1_S sig_type=std_logic lab=IFP}
+N 20 0 40 0 {lab=VSS}
+C {lab_pin.sym} 40 0 2 0 {name=l_M1_B sig_type=std_logic lab=VSS}
+T {100u for gm near 25 mS} -60 70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 260 0 0 0 {name=M2
+W=100
+L=0.15
+nf=10
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+N 280 -30 280 -50 {lab=VDD}
+C {lab_pin.sym} 280 -50 1 0 {name=l_M2_D sig_type=std_logic lab=VDD}
+N 240 0 220 0 {lab=IFMN}
+C {lab_pin.sym} 220 0 0 0 {name=l_M2_G sig_type=std_logic lab=IFMN}
+N 280 30 280 50 {lab=IFN}
+C {lab_pin.sym} 280 50 3 0 {name=l_M2_S sig_type=std_logic lab=IFN}
+N 280 0 300 0 {lab=VSS}
+C {lab_pin.sym} 300 0 2 0 {name=l_M2_B sig_type=std_logic lab=VSS}
+T {same as M1} 200 70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 0 0 0 {name=M3
+W=72
+L=0.3
+nf=24
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+N 540 -30 540 -50 {lab=IFP}
+C {lab_pin.sym} 540 -50 1 0 {name=l_M3_D sig_type=std_logic lab=IFP}
+N 500 0 480 0 {lab=IREF}
+C {lab_pin.sym} 480 0 0 0 {name=l_M3_G sig_type=std_logic lab=IREF}
+N 540 30 540 50 {lab=VSS}
+C {lab_pin.sym} 540 50 3 0 {name=l_M3_S sig_type=std_logic lab=VSS}
+N 540 0 560 0 {lab=VSS}
+C {lab_pin.sym} 560 0 2 0 {name=l_M3_B sig_type=std_logic lab=VSS}
+T {24 fingers of M5, 1.2 mA} 460 70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 780 0 0 0 {name=M4
+W=72
+L=0.3
+nf=24
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+N 800 -30 800 -50 {lab=IFN}
+C {lab_pin.sym} 800 -50 1 0 {name=l_M4_D sig_type=std_logic lab=IFN}
+N 760 0 740 0 {lab=IREF}
+C {lab_pin.sym} 740 0 0 0 {name=l_M4_G sig_type=std_logic lab=IREF}
+N 800 30 800 50 {lab=VSS}
+C {lab_pin.sym} 800 50 3 0 {name=l_M4_S sig_type=std_logic lab=VSS}
+N 800 0 820 0 {lab=VSS}
+C {lab_pin.sym} 820 0 2 0 {name=l_M4_B sig_type=std_logic lab=VSS}
+T {same as M3} 720 70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 0 0 0 {name=M5
+W=3
+L=0.3
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+N 1060 -30 1060 -50 {lab=IREF}
+C {lab_pin.sym} 1060 -50 1 0 {name=l_M5_D sig_type=std_logic lab=IREF}
+N 1020 0 1000 0 {lab=IREF}
+C {lab_pin.sym} 1000 0 0 0 {name=l_M5_G sig_type=std_logic lab=IREF}
+N 1060 30 1060 50 {lab=VSS}
+C {lab_pin.sym} 1060 50 3 0 {name=l_M5_S sig_type=std_logic lab=VSS}
+N 1060 0 1080 0 {lab=VSS}
+C {lab_pin.sym} 1080 0 2 0 {name=l_M5_B sig_type=std_logic lab=VSS}
+T {3u diode, Vov near 0.2} 980 70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 0 0 0 {name=C1 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+N 1300 -30 1300 -50 {lab=IREF}
+C {lab_pin.sym} 1300 -50 1 0 {name=l_C1_c0 sig_type=std_logic lab=IREF}
+N 1300 30 1300 50 {lab=VSS}
+C {lab_pin.sym} 1300 50 3 0 {name=l_C1_c1 sig_type=std_logic lab=VSS}
+T {0.8p mirror filter} 1240 70 0 0 0.2 0.2 {}

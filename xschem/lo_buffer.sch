@@ -1,0 +1,86 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/ipin.sym} -200 0 0 0 {name=p1 lab=LOIN}
+C {devices/opin.sym} -200 40 0 0 {name=p2 lab=LOP}
+C {devices/opin.sym} -200 80 0 0 {name=p3 lab=LON}
+C {devices/ipin.sym} -200 120 0 0 {name=p4 lab=IREF}
+C {devices/iopin.sym} -200 160 0 0 {name=p5 lab=VDD}
+C {devices/iopin.sym} -200 200 0 0 {name=p6 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 0 0 0 {name=C1 W=50 L=50 model=cap_mim_m3_1 spiceprefix=X MF=1}
+C {devices/lab_pin.sym} 200 -30 0 0 {name=l0c0 lab=LOIN}
+C {devices/lab_pin.sym} 200 30 0 0 {name=l0c1 lab=gate}
+T {5 pF, two in parallel keep the coupling near 7 ohm} 160 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 460 0 0 0 {name=C2 W=50 L=50 model=cap_mim_m3_1 spiceprefix=X MF=1}
+C {devices/lab_pin.sym} 460 -30 0 0 {name=l1c0 lab=LOIN}
+C {devices/lab_pin.sym} 460 30 0 0 {name=l1c1 lab=gate}
+C {sky130_fd_pr/res_high_po.sym} 720 0 0 0 {name=R1 W=20 L=2 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 720 -30 0 0 {name=l2P lab=gate}
+C {devices/lab_pin.sym} 720 30 0 0 {name=l2M lab=IREF}
+C {devices/lab_pin.sym} 700 0 0 1 {name=l2B lab=VSS}
+T {50 ohm termination} 680 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 980 0 0 0 {name=C3 W=50 L=50 model=cap_mim_m3_1 spiceprefix=X MF=1}
+C {devices/lab_pin.sym} 980 -30 0 0 {name=l3c0 lab=IREF}
+C {devices/lab_pin.sym} 980 30 0 0 {name=l3c1 lab=VSS}
+T {termination current returns here, 10 pF} 940 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1240 0 0 0 {name=C4 W=50 L=50 model=cap_mim_m3_1 spiceprefix=X MF=1}
+C {devices/lab_pin.sym} 1240 -30 0 0 {name=l4c0 lab=IREF}
+C {devices/lab_pin.sym} 1240 30 0 0 {name=l4c1 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 0 0 0 {name=M1 W=80 L=0.15 nf=8 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
+C {devices/lab_pin.sym} 1520 -30 0 0 {name=l5D lab=LON}
+C {devices/lab_pin.sym} 1480 0 0 1 {name=l5G lab=gate}
+C {devices/lab_pin.sym} 1520 30 0 0 {name=l5S lab=tail}
+C {devices/lab_pin.sym} 1520 0 0 0 {name=l5B lab=VSS}
+T {80u switches fully with 0.32 V at the gate} 1460 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 300 0 0 {name=M2 W=80 L=0.15 nf=8 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
+C {devices/lab_pin.sym} 220 270 0 0 {name=l6D lab=LOP}
+C {devices/lab_pin.sym} 180 300 0 1 {name=l6G lab=IREF}
+C {devices/lab_pin.sym} 220 330 0 0 {name=l6S lab=tail}
+C {devices/lab_pin.sym} 220 300 0 0 {name=l6B lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 460 300 0 0 {name=R2 W=4 L=2 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 460 270 0 0 {name=l7P lab=VDD}
+C {devices/lab_pin.sym} 460 330 0 0 {name=l7M lab=LON}
+C {devices/lab_pin.sym} 440 300 0 1 {name=l7B lab=VSS}
+T {250 ohm, 2 mA puts the outputs near 1.3 V} 420 360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 720 300 0 0 {name=R3 W=4 L=2 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 720 270 0 0 {name=l8P lab=VDD}
+C {devices/lab_pin.sym} 720 330 0 0 {name=l8M lab=LOP}
+C {devices/lab_pin.sym} 700 300 0 1 {name=l8B lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 980 300 0 0 {name=M3 W=100 L=0.5 nf=25 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
+C {devices/lab_pin.sym} 1000 270 0 0 {name=l9D lab=tail}
+C {devices/lab_pin.sym} 960 300 0 1 {name=l9G lab=mirror}
+C {devices/lab_pin.sym} 1000 330 0 0 {name=l9S lab=VSS}
+C {devices/lab_pin.sym} 1000 300 0 0 {name=l9B lab=VSS}
+T {four copies of 25 fingers of M7 give 4.0 mA, the models bin W at 100u} 940 360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1240 300 0 0 {name=M4 W=100 L=0.5 nf=25 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
+C {devices/lab_pin.sym} 1260 270 0 0 {name=l10D lab=tail}
+C {devices/lab_pin.sym} 1220 300 0 1 {name=l10G lab=mirror}
+C {devices/lab_pin.sym} 1260 330 0 0 {name=l10S lab=VSS}
+C {devices/lab_pin.sym} 1260 300 0 0 {name=l10B lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 300 0 0 {name=M5 W=100 L=0.5 nf=25 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
+C {devices/lab_pin.sym} 1520 270 0 0 {name=l11D lab=tail}
+C {devices/lab_pin.sym} 1480 300 0 1 {name=l11G lab=mirror}
+C {devices/lab_pin.sym} 1520 330 0 0 {name=l11S lab=VSS}
+C {devices/lab_pin.sym} 1520 300 0 0 {name=l11B lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 200 600 0 0 {name=M6 W=100 L=0.5 nf=25 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
+C {devices/lab_pin.sym} 220 570 0 0 {name=l12D lab=tail}
+C {devices/lab_pin.sym} 180 600 0 1 {name=l12G lab=mirror}
+C {devices/lab_pin.sym} 220 630 0 0 {name=l12S lab=VSS}
+C {devices/lab_pin.sym} 220 600 0 0 {name=l12B lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 460 600 0 0 {name=M7 W=4 L=0.5 nf=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
+C {devices/lab_pin.sym} 480 570 0 0 {name=l13D lab=mirror}
+C {devices/lab_pin.sym} 440 600 0 1 {name=l13G lab=mirror}
+C {devices/lab_pin.sym} 480 630 0 0 {name=l13S lab=VSS}
+C {devices/lab_pin.sym} 480 600 0 0 {name=l13B lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 720 600 0 0 {name=R4 W=1 L=31 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 720 570 0 0 {name=l14P lab=IREF}
+C {devices/lab_pin.sym} 720 630 0 0 {name=l14M lab=mirror}
+C {devices/lab_pin.sym} 700 600 0 1 {name=l14B lab=VSS}
+T {10k lifts the pair gates 0.5 V above the mirror} 680 660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 980 600 0 0 {name=C5 W=30 L=30 model=cap_mim_m3_1 spiceprefix=X MF=1}
+C {devices/lab_pin.sym} 980 570 0 0 {name=l15c0 lab=mirror}
+C {devices/lab_pin.sym} 980 630 0 0 {name=l15c1 lab=VSS}
+T {mirror gate filter} 940 660 0 0 0.2 0.2 {}
