@@ -95,12 +95,12 @@ C {sky130_fd_pr/res_high_po.sym} 400 900 0 0 {name=Rload3 W=5.73 L=0.9 model=res
 C {devices/lab_pin.sym} 400 870 0 0 {name=p62 lab=VDD}
 C {devices/lab_pin.sym} 400 930 0 0 {name=p63 lab=LNAOUT}
 C {devices/lab_pin.sym} 380 900 0 0 {name=p64 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 800 900 0 0 {name=Rtop W=0.35 L=18 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 800 900 0 0 {name=Rtop W=0.35 L=15 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 800 870 0 0 {name=p65 lab=VDD}
 C {devices/lab_pin.sym} 800 930 0 0 {name=p66 lab=vcas}
 C {devices/lab_pin.sym} 780 900 0 0 {name=p67 lab=VSS}
-T {vcas near 1.45 V leaves M1 0.6 V} 850 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 900 0 0 {name=Rbottom W=0.35 L=70 model=res_high_po spiceprefix=X mult=1}
+T {vcas near 1.5 V leaves M1 0.5 V} 850 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1200 900 0 0 {name=Rbottom W=0.35 L=72 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1200 870 0 0 {name=p68 lab=vcas}
 C {devices/lab_pin.sym} 1200 930 0 0 {name=p69 lab=VSS}
 C {devices/lab_pin.sym} 1180 900 0 0 {name=p70 lab=VSS}
