@@ -92,7 +92,7 @@ C {devices/lab_pin.sym} 740 570 0 0 {name=l14D lab=boost_n}
 C {devices/lab_pin.sym} 700 600 0 1 {name=l14G lab=BIAS_HI}
 C {devices/lab_pin.sym} 740 630 0 0 {name=l14S lab=VSS}
 C {devices/lab_pin.sym} 740 600 0 0 {name=l14B lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 980 600 0 0 {name=M15 W=0.42 L=40 nf=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 980 600 0 0 {name=M15 W=0.42 L=20 nf=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
 C {devices/lab_pin.sym} 1000 570 0 0 {name=l15S lab=VDD}
 C {devices/lab_pin.sym} 960 600 0 1 {name=l15G lab=VSS}
 C {devices/lab_pin.sym} 1000 630 0 0 {name=l15D lab=kick}

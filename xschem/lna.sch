@@ -43,7 +43,7 @@ C {devices/lab_pin.sym} 20 270 0 0 {name=p28 lab=LNAOUT}
 C {devices/lab_pin.sym} -20 300 0 0 {name=p29 lab=vcas}
 C {devices/lab_pin.sym} 20 330 0 0 {name=p30 lab=cascode}
 C {devices/lab_pin.sym} 20 300 0 0 {name=p31 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 400 300 0 0 {name=Mref W=1.9 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8}
+C {sky130_fd_pr/nfet_01v8.sym} 400 300 0 0 {name=Mref W=2.45 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8}
 C {devices/lab_pin.sym} 420 270 0 0 {name=p32 lab=IREF}
 C {devices/lab_pin.sym} 380 300 0 0 {name=p33 lab=IREF}
 C {devices/lab_pin.sym} 420 330 0 0 {name=p34 lab=VSS}
