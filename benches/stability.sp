@@ -8,7 +8,7 @@ Vgain_hi gain_hi 0 dc {vdd}
 Vbias_hi bias_hi 0 dc 0
 
 Xlg rfin rfg coil_q8 l=9n
-Xls src 0 coil_q8 l=0.35n
+Xls src 0 coil_q8 l=0.2n
 Xlna rfg src lnaout gain_hi iref_lna vdd 0 lna
 Xmix lnaout lop lon ifmp ifmn iref_mix vdd 0 mixer
 Xlo loin lop lon iref_lo vdd 0 lo_buffer

@@ -35,7 +35,7 @@ def chain(plots, options):
 
     ratios = []
     for side in ("follower_p", "follower_n"):
-        current = plot[side]
+        current = plot[side] if side in plot.vectors else plot[f"i({side})"]
         inside = (time >= start) & (time <= stop)
         mean = np.trapezoid(current[inside], time[inside]) / (time[inside][-1] - time[inside][0])
         if mean <= 0:

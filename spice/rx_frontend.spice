@@ -2,7 +2,7 @@
 
 .subckt rx_frontend RFIN LOIN IFP IFN GAIN_HI BIAS_HI VDD_LNA VDD_MIX VDD_LO VDD_IF VDD_BIAS
 + VSS VSS_LO
-+ lg=9n ls=0.35n wire=1
++ lg=9n ls=0.2n wire=1
 
 * off-core coils, Q = 8
 Xlg RFIN RFG coil_q8 l={lg}
