@@ -1,5 +1,6 @@
 chain: -40 dBm at 2.45 GHz with a 0 dBm LO at 2.11 GHz
 
+.param supply_start={vdd}
 .include $ROOT/spice/coil_q8.spice
 .include $ROOT/spice/rx_frontend.spice
 .include $ROOT/benches/fixture.spice

@@ -1,6 +1,7 @@
 * supplies, package, load and the chain under test
 
-.param supply_start={vdd} supply_ramp=1u
+* each bench sets supply_start: {vdd} for a steady supply, 0 for a ramp from 0 V
+.param supply_ramp=1u
 
 * one supply per block
 Vdd_lna vdd_lna 0 dc {vdd} pwl(0 {supply_start} {supply_ramp} {vdd})

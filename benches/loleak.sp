@@ -1,5 +1,6 @@
 loleak: 0 dBm LO at 2.11 GHz, RF pin into the idle 50 ohm source
 
+.param supply_start={vdd}
 .include $ROOT/spice/coil_q8.spice
 .include $ROOT/spice/rx_frontend.spice
 .include $ROOT/benches/fixture.spice

@@ -1,5 +1,6 @@
 noise: LNA output noise at 2.45 GHz, loaded by the mixer, LO idle
 
+.param supply_start={vdd}
 .include $ROOT/spice/coil_q8.spice
 .include $ROOT/spice/rx_frontend.spice
 .include $ROOT/benches/fixture.spice

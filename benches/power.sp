@@ -1,5 +1,6 @@
 power: every supply with the 0 dBm LO running
 
+.param supply_start={vdd}
 .include $ROOT/spice/coil_q8.spice
 .include $ROOT/spice/rx_frontend.spice
 .include $ROOT/benches/fixture.spice

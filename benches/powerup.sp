@@ -11,8 +11,8 @@ Vlo lo_emf 0 dc 0 sin(0 0.6325 2.11G)
 Rlo lo_emf loin 50
 
 .control
-save v(rf_emf) v(ifp) v(ifn)
+save v(rf_emf) v(ifp) v(ifn) v(vdd_bias)
 tran 20p 3.1u 0 20p
-write powerup.raw v(rf_emf) v(ifp) v(ifn)
+write powerup.raw v(rf_emf) v(ifp) v(ifn) v(vdd_bias)
 .endc
 .end

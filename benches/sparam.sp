@@ -1,5 +1,6 @@
 sparam: S11 at the RF pin from 2.40 to 2.48 GHz, LO idle, both gain settings
 
+.param supply_start={vdd}
 .include $ROOT/spice/coil_q8.spice
 .include $ROOT/spice/rx_frontend.spice
 .include $ROOT/benches/fixture.spice

@@ -17,8 +17,8 @@ Rlo lo_emf loin 50
 set appendwrite
 op
 write startup.raw i(vdd_lna) i(vdd_mix) i(vdd_lo) i(vdd_if) i(vdd_bias)
-save i(vdd_lna) i(vdd_mix) i(vdd_lo) i(vdd_if) i(vdd_bias)
+save i(vdd_lna) i(vdd_mix) i(vdd_lo) i(vdd_if) i(vdd_bias) v(vdd_bias)
 tran 1n 4u 0 5n
-write startup.raw i(vdd_lna) i(vdd_mix) i(vdd_lo) i(vdd_if) i(vdd_bias)
+write startup.raw i(vdd_lna) i(vdd_mix) i(vdd_lo) i(vdd_if) i(vdd_bias) v(vdd_bias)
 .endc
 .end

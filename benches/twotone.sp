@@ -1,5 +1,6 @@
 twotone: two -35 dBm tones at 2.450 and 2.470 GHz with a 0 dBm LO
 
+.param supply_start={vdd}
 .include $ROOT/spice/coil_q8.spice
 .include $ROOT/spice/rx_frontend.spice
 .include $ROOT/benches/fixture.spice

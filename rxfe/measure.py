@@ -147,21 +147,28 @@ def mu_factor(s11, s12, s21, s22):
 # settling
 
 def settle_time(time, waves, finals, after, tolerance=0.01):
-    """Time after `after` from which every wave stays within tolerance of its final value."""
+    """Time after `after` from which every wave stays within tolerance of its final value.
+
+    Returns (seconds, settled). A wave still outside the tolerance at the end
+    of the record has not settled: the time then returned is the length of the
+    record after `after`, a lower bound, and settled is False.
+    """
     time = np.asarray(time)
     latest = after
+    settled = True
     for name, wave in waves.items():
         final = finals[name]
         if final == 0:
             raise MeasureError(f"{name} has a final value of zero")
         outside = np.abs(np.asarray(wave) - final) > tolerance * abs(final)
         if outside[-1]:
-            raise MeasureError(
-                f"{name} ends at {wave[-1]:g}, not within {tolerance:.0%} of {final:g}")
+            settled = False
+            latest = max(latest, time[-1])
+            continue
         indices = np.nonzero(outside)[0]
         if indices.size:
             latest = max(latest, time[indices[-1] + 1])
-    return latest - after
+    return latest - after, settled
 
 
 # supply power

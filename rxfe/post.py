@@ -44,8 +44,21 @@ def chain(plots, options):
     yield "follower_min_ratio", min(ratios)
 
 
+def ramp_from_zero(plot, ramp_end):
+    """Raise unless the record starts with the supplies at 0 V and ends the ramp at full supply."""
+    time = plot["time"]
+    supply = plot["v(vdd_bias)"]
+    full = supply[-1]
+    if full <= 0 or abs(supply[0]) > 0.01 * full:
+        raise measure.MeasureError(
+            f"the supply starts at {supply[0]:g} V, not 0 V: the bench does not ramp")
+    if np.interp(ramp_end, time, supply) < 0.99 * full:
+        raise measure.MeasureError(f"the supply has not reached {full:g} V at {ramp_end:g} s")
+
+
 def powerup(plots, options):
     plot = find_plot(plots, "transient")
+    ramp_from_zero(plot, options.ramp_end)
     time = plot["time"]
     start, stop = options.window
     if time[-1] < stop - 1e-12:
@@ -133,10 +146,18 @@ def power(plots, options):
 def startup(plots, options):
     operating = find_plot(plots, "operating point")
     plot = find_plot(plots, "transient")
+    ramp_from_zero(plot, options.ramp_end)
     finals = {name: float(operating[f"i(vdd_{name})"][0]) for name in SUPPLIES}
     waves = {name: plot[f"i(vdd_{name})"] for name in SUPPLIES}
-    settle = measure.settle_time(plot["time"], waves, finals, options.ramp_end)
+    settle, settled = measure.settle_time(plot["time"], waves, finals, options.ramp_end)
+    if not settled:
+        late = [name for name in SUPPLIES
+                if abs(waves[name][-1] - finals[name]) > 0.01 * abs(finals[name])]
+        print(f"startup: {', '.join(late)} not within 1% of the conducting point at the end "
+              f"of the record; settle_us is the record's length after the ramp, a lower bound",
+              file=sys.stderr)
     yield "settle_us", settle * 1e6
+    yield "settled", int(settled)
 
 
 BENCHES = {
