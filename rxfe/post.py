@@ -16,6 +16,7 @@ LOW_TONE_HZ = 2.450e9
 HIGH_TONE_HZ = 2.470e9
 BAND_HZ = (2.40e9, 2.48e9)
 SUPPLIES = ("lna", "mix", "lo", "if", "bias")
+CONDUCTING_A = 50e-6
 
 
 def differential(plot, positive, negative):
@@ -148,6 +149,13 @@ def startup(plots, options):
     plot = find_plot(plots, "transient")
     ramp_from_zero(plot, options.ramp_end)
     finals = {name: float(operating[f"i(vdd_{name})"][0]) for name in SUPPLIES}
+
+    # a failed operating point falls back to the zero-current state
+    for name, final in finals.items():
+        if abs(final) < CONDUCTING_A:
+            raise measure.MeasureError(
+                f"the operating point draws {abs(final):g} A from vdd_{name}: "
+                f"the bias core is not conducting there, so it gives no final value")
     waves = {name: plot[f"i(vdd_{name})"] for name in SUPPLIES}
     settle, settled = measure.settle_time(plot["time"], waves, finals, options.ramp_end)
     if not settled:

@@ -10,25 +10,24 @@ C {devices/opin.sym} -200 80 0 0 {name=p3 lab=LON}
 C {devices/ipin.sym} -200 120 0 0 {name=p4 lab=IREF}
 C {devices/iopin.sym} -200 160 0 0 {name=p5 lab=VDD}
 C {devices/iopin.sym} -200 200 0 0 {name=p6 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 0 0 0 {name=C1 W=50 L=50 model=cap_mim_m3_1 spiceprefix=X MF=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 0 0 0 {name=C1 W=45 L=45 model=cap_mim_m3_1 spiceprefix=X MF=1}
 C {devices/lab_pin.sym} 200 -30 0 0 {name=l0c0 lab=LOIN}
 C {devices/lab_pin.sym} 200 30 0 0 {name=l0c1 lab=gate}
-T {5 pF, two in parallel keep the coupling near 7 ohm} 160 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 460 0 0 0 {name=C2 W=50 L=50 model=cap_mim_m3_1 spiceprefix=X MF=1}
-C {devices/lab_pin.sym} 460 -30 0 0 {name=l1c0 lab=LOIN}
-C {devices/lab_pin.sym} 460 30 0 0 {name=l1c1 lab=gate}
+T {4 pF, twenty times the gate} 160 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 460 0 0 0 {name=Rgate W=0.5 L=7 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 460 -30 0 0 {name=l1P lab=IREF}
+C {devices/lab_pin.sym} 460 30 0 0 {name=l1M lab=gate}
+C {devices/lab_pin.sym} 440 0 0 1 {name=l1B lab=VSS}
+T {5k, 20 ns with C1} 420 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 720 0 0 0 {name=R1 W=20 L=2 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 720 -30 0 0 {name=l2P lab=gate}
-C {devices/lab_pin.sym} 720 30 0 0 {name=l2M lab=IREF}
+C {devices/lab_pin.sym} 720 -30 0 0 {name=l2P lab=LOIN}
+C {devices/lab_pin.sym} 720 30 0 0 {name=l2M lab=VSS}
 C {devices/lab_pin.sym} 700 0 0 1 {name=l2B lab=VSS}
 T {50 ohm termination} 680 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 980 0 0 0 {name=C3 W=50 L=50 model=cap_mim_m3_1 spiceprefix=X MF=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 980 0 0 0 {name=C3 W=32 L=32 model=cap_mim_m3_1 spiceprefix=X MF=1}
 C {devices/lab_pin.sym} 980 -30 0 0 {name=l3c0 lab=IREF}
 C {devices/lab_pin.sym} 980 30 0 0 {name=l3c1 lab=VSS}
-T {termination current returns here, 10 pF} 940 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1240 0 0 0 {name=C4 W=50 L=50 model=cap_mim_m3_1 spiceprefix=X MF=1}
-C {devices/lab_pin.sym} 1240 -30 0 0 {name=l4c0 lab=IREF}
-C {devices/lab_pin.sym} 1240 30 0 0 {name=l4c1 lab=VSS}
+T {2 pF, small so the reference charges it fast} 940 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 0 0 0 {name=M1 W=80 L=0.15 nf=8 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
 C {devices/lab_pin.sym} 1520 -30 0 0 {name=l5D lab=LON}
 C {devices/lab_pin.sym} 1480 0 0 1 {name=l5G lab=gate}
