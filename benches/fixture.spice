@@ -10,9 +10,10 @@ Vdd_if vdd_if 0 dc {vdd} pwl(0 {supply_start} {supply_ramp} {vdd})
 Vdd_bias vdd_bias 0 dc {vdd} pwl(0 {supply_start} {supply_ramp} {vdd})
 Vdd_lo vdd_lo 0 dc {vdd} pwl(0 {supply_start} {supply_ramp} {vdd})
 
-* static pins tied as in the application
-Vgain_hi gain_hi 0 dc {vdd} pwl(0 {supply_start} {supply_ramp} {vdd})
-Vbias_hi bias_hi 0 dc 0
+* static pins tied as in the application, changed with alterparam and reset
+.param gain_hi=1 bias_hi=0
+Vgain_hi gain_hi 0 dc {gain_hi*vdd} pwl(0 {gain_hi*supply_start} {supply_ramp} {gain_hi*vdd})
+Vbias_hi bias_hi 0 dc {bias_hi*vdd} pwl(0 {bias_hi*supply_start} {supply_ramp} {bias_hi*vdd})
 
 * LO supply and ground through the package
 Lpackage_vdd_lo vdd_lo package_vdd_lo 1n

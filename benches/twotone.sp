@@ -13,6 +13,14 @@ Vlo lo_emf 0 dc 0 sin(0 0.6325 2.11G)
 Rlo lo_emf loin 50
 
 .control
+set appendwrite
+save v(rf_emf) v(ifp) v(ifn)
+tran 20p 500n 0 20p
+write twotone.raw v(rf_emf) v(ifp) v(ifn)
+
+* raised mixer and buffer bias
+alterparam bias_hi=1
+reset
 save v(rf_emf) v(ifp) v(ifn)
 tran 20p 500n 0 20p
 write twotone.raw v(rf_emf) v(ifp) v(ifn)

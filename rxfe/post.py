@@ -44,6 +44,13 @@ def chain(plots, options):
         ratios.append(current[inside].min() / mean)
     yield "follower_min_ratio", min(ratios)
 
+    low = find_plot(plots, "transient", 1)
+    time = low["time"]
+    start, stop = last_window(time, options.periods)
+    output = differential(low, "v(ifp)", "v(ifn)")
+    yield "conv_gain_low_gain_db", measure.conversion_gain_db(
+        time, low["v(rf_emf)"], output, RF_HZ, IF_HZ, start, stop)
+
 
 def ramp_from_zero(plot, ramp_end):
     """Raise unless the record starts with the supplies at 0 V and ends the ramp at full supply."""
@@ -70,15 +77,16 @@ def powerup(plots, options):
 
 
 def twotone(plots, options):
-    plot = find_plot(plots, "transient")
-    time = plot["time"]
-    start, stop = last_window(time, options.periods)
-    output = differential(plot, "v(ifp)", "v(ifn)")
-    sides = measure.iip3_dbm(time, plot["v(rf_emf)"], output, LOW_TONE_HZ, HIGH_TONE_HZ,
-                             LO_HZ, start, stop)
-    yield "iip3_dbm", sides["worst"]
-    yield "iip3_low_side_dbm", sides["low"]
-    yield "iip3_high_side_dbm", sides["high"]
+    for index, label in enumerate(("", "_bias_hi")):
+        plot = find_plot(plots, "transient", index)
+        time = plot["time"]
+        start, stop = last_window(time, options.periods)
+        output = differential(plot, "v(ifp)", "v(ifn)")
+        sides = measure.iip3_dbm(time, plot["v(rf_emf)"], output, LOW_TONE_HZ, HIGH_TONE_HZ,
+                                 LO_HZ, start, stop)
+        yield f"iip3{label}_dbm", sides["worst"]
+        yield f"iip3{label}_low_side_dbm", sides["low"]
+        yield f"iip3{label}_high_side_dbm", sides["high"]
 
 
 def sparam(plots, options):
