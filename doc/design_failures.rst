@@ -1,0 +1,99 @@
+Design failures
+===============
+
+Each note gives what failed, its cause and the fix. Block figures are from the
+block testbenches at tt unless a corner is named.
+
+LNA cascode gate starved M1
+---------------------------
+
+With the cascode gate from a divider at 1.1 V, M1 was left with too little
+drain voltage and its current fell below the mirror's. The cascode gate now
+sits at 1.48 V, which leaves M1 0.17 V above saturation at ss, 105 C, 1.62 V.
+
+Transistor width beyond the model bins
+--------------------------------------
+
+The nfet_01v8 models bin W up to 100 um for one instance, so a wider device
+fails to find a model. Wide devices (LNA M1 and M2, LO buffer tail) are
+repeated instances of at most 100 um each.
+
+LNA bias mirror moved with drain voltage
+----------------------------------------
+
+The reference device of the LNA gate-bias mirror ran at a different
+drain voltage from M1, so the LNA current followed the supply. The reference
+device was resized to 2.45 um.
+
+res_high_po heads dominate small resistors
+------------------------------------------
+
+Each res_high_po end adds about 416 ohm um divided by the width, so a 40 ohm
+load cannot be one short resistor. The LNA load is three resistors in
+parallel (41 ohm) and the mixer's 70 ohm degeneration is two 140 ohm
+resistors.
+
+M1 gate capacitance below the budget
+------------------------------------
+
+The budget assumed 0.45 pF for M1. The built device shows 0.31 pF, so the
+input resonance and real part moved. Ls came down from 0.35 to 0.2 nH and Rf
+went from 2.2 to 3.0 kohm, with 1.8 pF in series (5.4 ns).
+
+Mixer Gm device leaves saturation
+---------------------------------
+
+At ss, 1.62 V, the switch common node is balanced only about 0.5 V above
+ground, and the Gm device loses saturation at the LO crossings under the
+two-tone signal, at both 105 C and -40 C. At ss_hot_lowrc it is in triode
+even at the operating point (Vds 0.17 V against a 0.25 V saturation voltage
+at 3.5 mA), because the PMOS of the switch-gate replica is itself in triode
+(0.25 V across it). The conversion gain there is 8.8 dB. This is open.
+
+LO buffer pair with 16 fingers
+------------------------------
+
+The pair drawn as 16 fingers of 5 um gave a Pclm error in the model at
+ss, -40 C. Eight fingers of 10 um work at every corner.
+
+LO buffer tail current low
+--------------------------
+
+With a 7 kohm lift between the pair gates and the mirror, the tail ran 30 %
+below its 4 mA. The lift is now 10 kohm.
+
+LO buffer unbiased under uic
+----------------------------
+
+A transient started with uic leaves the LO buffer's coupling capacitors
+uncharged, so the first microseconds show no LO swing. Steady-state benches
+start from the operating point.
+
+Bias output with little headroom
+--------------------------------
+
+The LO buffer's reference node sits at 1.32 V at tt, so the bias cell's PMOS
+output keeps only about 0.3 V at 1.62 V and the delivered current depends on
+the supply. This is open.
+
+Start-up and power-up benches did not ramp
+------------------------------------------
+
+The start-up and power-up benches set the supply start to 0 V, but the
+common fixture defined the same parameter later and the later value won, so
+both benches ran at full supply from 0 s. Settling read 0 us at every corner,
+and the planted fault of an open start-up leg went uncaught. Each bench now
+sets the parameter itself, and the start-up and power-up scripts stop with an
+error unless the supply starts at 0 V and reaches its full value by the end of
+the ramp.
+
+LO buffer slow after the ramp
+-----------------------------
+
+With the LO terminated into the bias node, the reference current of about
+35 uA at ss_cold had to charge 22 pF (two 5 pF coupling capacitors and two
+5 pF decoupling capacitors), and the LO buffer current settled 2.04 us after
+the ramp at ss_cold, above the 2 us limit. The 50 ohm termination now goes
+from LOIN to VSS_LO, a 4 pF capacitor couples LOIN to the pair gate, which is
+biased through 5 kohm, and the bias node has 2 pF. Settling at ss_cold is
+1.38 us, and the conversion gain at tt moved from 15.78 to 15.75 dB.
