@@ -24,6 +24,7 @@ Rpackage_vss_lo package_vss_lo die_vss_lo 0.1
 Xdut rfin loin ifp ifn gain_hi bias_hi vdd_lna vdd_mix die_vdd_lo vdd_if vdd_bias 0 die_vss_lo
 + rx_frontend
 
-* IF load
-Rload ifp ifn 1k
+* IF load, with a 0 V source that the noise bench uses as its input
+Rload ifp load_sense 1k
+Vload_sense load_sense ifn dc 0 ac 0
 Cload ifp ifn 1p

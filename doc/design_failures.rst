@@ -97,3 +97,16 @@ the ramp at ss_cold, above the 2 us limit. The 50 ohm termination now goes
 from LOIN to VSS_LO, a 4 pF capacitor couples LOIN to the pair gate, which is
 biased through 5 kohm, and the bias node has 2 pF. Settling at ss_cold is
 1.38 us, and the conversion gain at tt moved from 15.78 to 15.75 dB.
+
+Chain noise estimate far above the budget
+-----------------------------------------
+
+The budget expected a chain noise figure near 6.6 dB. The noise bench's
+estimate at tt is 16.4 dB. Referred to the source emf, the stages ahead of the
+switches give 8.1 nV^2/Hz at 2.45 GHz and as much again at the 1.77 GHz image,
+which is not filtered, and the switches, mixer loads, second-pole resistors
+and followers give 18.4 nV^2/Hz, against 0.80 nV^2/Hz of the 290 K source.
+The mixer's gain of about 3.6 dB over loads of 850 ohm leaves its load noise
+large at the input, and the bleed PMOS adds noise current at the switches.
+The estimate holds the switches balanced, which overstates their own noise.
+No limit applies to this figure. This is open.

@@ -12,6 +12,7 @@ from rxfe.spectrum import GRID_HZ, Spectrum, SpectrumError, last_window
 RF_HZ = 2.45e9
 LO_HZ = 2.11e9
 IF_HZ = 340e6
+IMAGE_HZ = 1.77e9
 LOW_TONE_HZ = 2.450e9
 HIGH_TONE_HZ = 2.470e9
 BAND_HZ = (2.40e9, 2.48e9)
@@ -123,16 +124,35 @@ def stability(plots, options):
     yield "mu_min", worst
 
 
+def spot_density(plot, name, hertz):
+    frequency = plot["frequency"]
+    match = np.nonzero(np.abs(frequency - hertz) < 1e3)[0]
+    if match.size != 1:
+        raise measure.MeasureError(f"no noise point at {hertz / 1e9:g} GHz in '{plot.name}'")
+    return float(plot[name][match[0]])
+
+
 def noise(plots, options):
-    celsius = options.temperature
-    densities = {}
-    for plot in plots:
-        if plot.name.lower().startswith("noise spectral"):
-            for frequency, value in zip(plot["frequency"], plot["inoise_spectrum"]):
-                densities.setdefault(round(frequency / 1e6), []).append(value)
-    if 2450 not in densities:
-        raise measure.MeasureError("no input-referred noise at 2.45 GHz")
-    yield "lna_nf_db", measure.noise_figure_db(densities[2450][0], celsius)
+    spectra = [plot for plot in plots if plot.name.lower().startswith("noise spectral")]
+    if len(spectra) != 3:
+        raise measure.MeasureError(f"expected 3 noise runs, found {len(spectra)}")
+    lna, ahead, intermediate = spectra
+    yield "lna_nf_db", measure.noise_figure_db(
+        spot_density(lna, "inoise_spectrum", RF_HZ), options.temperature)
+
+    signal_input = spot_density(ahead, "inoise_spectrum", RF_HZ)
+    signal_gain = spot_density(ahead, "onoise_spectrum", RF_HZ) / signal_input
+    image_output = spot_density(ahead, "onoise_spectrum", IMAGE_HZ)
+    if_output = spot_density(intermediate, "onoise_spectrum", IF_HZ)
+
+    plot = find_plot(plots, "transient")
+    time = plot["time"]
+    start, stop = last_window(time, options.periods)
+    gain = measure.conversion_gain_db(time, plot["v(rf_emf)"], differential(plot, "v(ifp)", "v(ifn)"),
+                                      RF_HZ, IF_HZ, start, stop)
+    yield "chain_nf_db", measure.chain_noise_figure_db(
+        signal_input, image_output, signal_gain, if_output, gain, options.temperature)
+    yield "noise_conv_gain_db", gain
 
 
 def loleak(plots, options):
