@@ -106,7 +106,8 @@ estimate at tt is 16.4 dB. Referred to the source emf, the stages ahead of the
 switches give 8.1 nV^2/Hz at 2.45 GHz and as much again at the 1.77 GHz image,
 which is not filtered, and the switches, mixer loads, second-pole resistors
 and followers give 18.4 nV^2/Hz, against 0.80 nV^2/Hz of the 290 K source.
-The mixer's gain of about 3.6 dB over loads of 850 ohm leaves its load noise
-large at the input, and the bleed PMOS adds noise current at the switches.
+The LNA alone gives 1.45 nV^2/Hz, so the Gm device, its degeneration and the
+bleed PMOS add about 6.6 nV^2/Hz between them. The mixer's gain of about
+3 dB over loads of 850 ohm leaves its load noise large at the input.
 The estimate holds the switches balanced, which overstates their own noise.
 No limit applies to this figure. This is open.
