@@ -71,8 +71,12 @@ First review
      - With the switches balanced the chain has no small-signal gain to the
        IF, so .noise cannot give the chain NF.
      - minor
-     - Friis estimate from .noise of the blocks.
-     - Not built; listed as pending.
+     - Friis estimate from .noise of the stages ahead of the switches at the
+       signal and the image, and of the switches, loads and buffer at the
+       IF, referred through the conversion gain.
+     - noise bench at every corner: 14.9 to 23.2 dB (worst ss_hot_lowrc),
+       far above the 6.6 dB budget (see the design failure notes); test of
+       the estimate with known answers.
    * - 7
      - The two LO leakage paths at -60 and -65 dBm sum above their own
        -60 dBm target.

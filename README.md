@@ -52,10 +52,12 @@ and cap high) and ff_cold (1.98 V, -40 C, res and cap low).
 | LNA stability mu, 0.1 to 10 GHz, both gain settings | at least 1 | 1.34 | 1.23 at ff_cold | stability |
 | LO residue at the follower gates | at most 0.1 V peak | 0.057 V | 0.095 V at ss_hot_lowrc | chain |
 | follower current, minimum over mean | at least 0.4 | 0.67 | 0.46 at ff_cold | chain |
+| chain NF estimate, switches balanced | none | 16.4 dB | 23.2 dB at ss_hot_lowrc | noise |
 | model against transistors | within 1 dB | not built | | model |
 
-The chain noise figure estimate is not built yet. The static pins change
-these figures at tt:
+The chain noise figure is an estimate from .noise with the switch pair held
+balanced, because ngspice has no periodic noise analysis. The static pins
+change these figures at tt:
 
 | setting | figure | tt |
 |---|---|---|
@@ -107,7 +109,8 @@ whole sign-off):
 
 On one core at ss_cold, with `signoff sim ... -j 1`, one powerup run takes
 46 s and two loleak samples take 10.5 s, set-up included. The whole sign-off
-on 8 cores is given with the CI run below.
+on 8 cores (`.ci/run` on a clean clone, schematic, 5 corners, 10 loleak
+samples at each) took 98 s of wall time.
 
 ## Layout of the project
 
