@@ -43,12 +43,77 @@ went from 2.2 to 3.0 kohm, with 1.8 pF in series (5.4 ns).
 Mixer Gm device leaves saturation
 ---------------------------------
 
-At ss, 1.62 V, the switch common node is balanced only about 0.5 V above
-ground, and the Gm device loses saturation at the LO crossings under the
-two-tone signal, at both 105 C and -40 C. At ss_hot_lowrc it is in triode
-even at the operating point (Vds 0.17 V against a 0.25 V saturation voltage
-at 3.5 mA), because the PMOS of the switch-gate replica is itself in triode
-(0.25 V across it). The conversion gain there is 8.8 dB. This is open.
+At ss_hot_lowrc the constant-gm reference gives about 1.5 times the typical
+currents, and the mixer stack no longer fits in 1.62 V. The replica PMOS that
+feeds the switch-gate bias needed 0.41 V, the switches 0.94 V of Vgs, the Gm
+device 0.25 V and its degeneration 0.26 V. The Gm device sat in triode at the
+operating point (Vds 0.17 V against 0.25 V) and the conversion gain was
+8.79 dB. These attempts were run with the chain and twotone benches at tt,
+ss_hot_lowrc and ss_cold (gain at ss_hot_lowrc, IIP3 at tt and ss_cold, LO
+residue at ss_hot_lowrc):
+
+.. list-table::
+   :header-rows: 1
+
+   * - change
+     - gain
+     - IIP3 tt
+     - IIP3 ss_cold
+     - residue
+   * - as first built
+     - 8.79 dB
+     - -9.62 dBm
+     - -13.29 dBm
+     - 0.095 V
+   * - Gm device and switches twice as wide
+     - 8.09 dB
+     -
+     -
+     - 0.120 V
+   * - PMOS mirror three times as wide
+     - 10.59 dB
+     -
+     -
+     -
+   * - PMOS mirror, Gm device and switches
+     - 13.79 dB
+     - -11.02 dBm
+     - -13.66 dBm
+     - 0.099 V
+   * - PMOS mirror and Gm device
+     - 12.86 dB
+     - -10.99 dBm
+     - -13.46 dBm
+     - 0.094 V
+   * - PMOS mirror and switches
+     - 11.97 dB
+     - -10.67 dBm
+     - -13.11 dBm
+     - 0.099 V
+   * - own low-Vov PMOS source for the replica
+     - 9.10 dB
+     - -10.02 dBm
+     - -13.95 dBm
+     - 0.101 V
+   * - PMOS mirror, Gm device, bleed 270 um
+     - 14.07 dB
+     - -11.27 dBm
+     - -13.98 dBm
+     - 0.079 V
+   * - PMOS mirror, switches, bleed 246 um (kept)
+     - 12.61 dB
+     - -10.91 dBm
+     - -13.23 dBm
+     - 0.094 V
+
+A wider Gm device runs at a lower overdrive and costs intercept, and more
+bleed lowers the residue but also costs intercept, so the kept version widens
+the PMOS mirror three times (lower Vov, so the replica source needs less
+headroom), doubles the switches and the replica diode (lower Vgs, so the
+common node sits higher) and raises the bleed share slightly to hold the
+residue. The Gm device is saturated at the operating point at ss_hot_lowrc by
+only 8 mV, and the replica PMOS is still in triode there. The intercept at tt
+fell by 1.3 dB, below the plan's -9.5 dBm.
 
 LO buffer pair with 16 fingers
 ------------------------------

@@ -30,8 +30,8 @@ First review
        series res_high_po with a MIM across the follower gates adds a second
        pole. Own rows hold the residue at 0.1 V peak differential and the
        follower current at 40 % of its mean.
-     - chain bench at every corner: residue 0.030 to 0.095 V (worst
-       ss_hot_lowrc), follower ratio 0.46 to 0.76 (worst ff_cold). The model
+     - chain bench at every corner: residue 0.029 to 0.094 V (worst
+       ss_hot_lowrc), follower ratio 0.59 to 0.77 (worst ff_cold). The model
        bench is not built.
    * - 2
      - The LNA's gate capacitance, gain, noise and intercept did not close
@@ -43,7 +43,7 @@ First review
        came down to 0.2 nH and Rf went to 3.0 kohm.
      - ``make budget`` and its test. Noise, sparam and twotone at every
        corner: NF 1.91 to 3.11 dB, S11 at most -12.3 dB, IIP3 at least
-       -13.3 dBm.
+       -13.2 dBm.
    * - 3
      - A constant-gm reference makes every current about 1.5 times typical
        at ss, 105 C, 1.62 V with low resistors, which squeezes the mixer
@@ -51,16 +51,18 @@ First review
      - serious
      - Fifth corner ss_hot_lowrc in the limits, switch gates AC-coupled and
        biased from a replica, LNA load of 41 ohm.
-     - Still open. At ss_hot_lowrc the Gm device is in triode and the
-       conversion gain is 8.8 dB (listed as pending). The operating-point
-       report of every device is not built.
+     - Every row at ss_hot_lowrc. The mixer stack did not fit at first and
+       the conversion gain was 8.8 dB there. With a wider PMOS mirror and
+       wider switches it is 12.6 dB, but the Gm device keeps only 8 mV above
+       saturation at the operating point (see the design failure notes). The
+       operating-point report of every device is not built.
    * - 4
      - The LO termination returns 6.3 mA peak through any impedance it
        shares with the LNA ground, and an ideal ground hides it.
      - serious
      - LO buffer and termination on their own ground pin VSS_LO, package
        model of 1 nH and 0.1 ohm on VDD_LO and VSS_LO in every bench.
-     - loleak at every corner and sample: -97.6 to -89.9 dBm.
+     - loleak at every corner and sample: -98.7 to -90.9 dBm.
    * - 5
      - A polynomial model folds back above its intercept, so blocker records
        made with it are false.
@@ -74,7 +76,7 @@ First review
      - Friis estimate from .noise of the stages ahead of the switches at the
        signal and the image, and of the switches, loads and buffer at the
        IF, referred through the conversion gain.
-     - noise bench at every corner: 14.9 to 23.2 dB (worst ss_hot_lowrc),
+     - noise bench at every corner: 12.5 to 20.8 dB (worst ss_hot_lowrc),
        far above the 6.6 dB budget (see the design failure notes); test of
        the estimate with known answers.
    * - 7
@@ -82,7 +84,7 @@ First review
        -60 dBm target.
      - minor
      - -66 dBm for each path.
-     - loleak measures the sum of all paths: -89.9 dBm worst.
+     - loleak measures the sum of all paths: -90.9 dBm worst.
    * - 8
      - The CPU estimate was about three times low.
      - minor
@@ -92,8 +94,8 @@ First review
      - BIAS_HI raised the LNA current too, so the chain IIP3 did not improve.
      - minor
      - BIAS_HI raises the mixer and IF buffer currents only.
-     - twotone prints both: -9.62 dBm nominal and -8.05 dBm with BIAS_HI = 1
-       at tt.
+     - twotone prints both: -10.91 dBm nominal and -9.31 dBm with
+       BIAS_HI = 1 at tt.
    * - 10
      - At 0.1 GHz the LNA is stable only if Rf times its series MIM is at
        least about 1.3 ns.
@@ -126,7 +128,7 @@ Second review
        setting alone.
      - sparam and stability at every corner. With GAIN_HI = 0, S11 is at
        most -12.7 dB (ss_cold) and mu at least 1.23 (ff_cold). Conversion
-       gain at low gain is 7.2 dB at tt.
+       gain at low gain is 6.9 dB at tt.
    * - 12
      - The leakage bench returned the LO source to the die side of VSS_LO,
        so the termination current never crossed the package, and the LO
@@ -135,7 +137,7 @@ Second review
      - The LO source returns to board ground outside the package model. The
        LO buffer's NFET bulks sit on VSS_LO, joined to VSS by an estimated
        50 ohm of substrate.
-     - loleak at every corner and sample: -89.9 dBm worst.
+     - loleak at every corner and sample: -90.9 dBm worst.
    * - 13
      - A bias core that never starts draws constant leakage and scored a
        settling time of 0 us.

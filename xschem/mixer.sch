@@ -163,9 +163,9 @@ N 760 260 780 260 {lab=VSS}
 C {lab_pin.sym} 780 260 2 0 {name=l_R4_B sig_type=std_logic lab=VSS}
 T {half of R3} 720 330 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1040 260 0 0 {name=M4
-W=4
+W=12
 L=0.18
-nf=1
+nf=3
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -180,7 +180,7 @@ N 1060 230 1060 250 {lab=VDD}
 C {lab_pin.sym} 1060 250 3 0 {name=l_M4_S sig_type=std_logic lab=VDD}
 N 1060 260 1080 260 {lab=VDD}
 C {lab_pin.sym} 1080 260 2 0 {name=l_M4_B sig_type=std_logic lab=VDD}
-T {4u, Vov near 0.3} 980 330 0 0 0.2 0.2 {}
+T {12u, Vov near 0.25 leaves the replica source headroom} 980 330 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 260 0 0 {name=C3 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 N 1300 230 1300 210 {lab=PREF}
 C {lab_pin.sym} 1300 210 1 0 {name=l_C3_c0 sig_type=std_logic lab=PREF}
@@ -188,9 +188,9 @@ N 1300 290 1300 310 {lab=VDD}
 C {lab_pin.sym} 1300 310 3 0 {name=l_C3_c1 sig_type=std_logic lab=VDD}
 T {0.8p mirror filter} 1240 330 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 520 0 0 {name=M5
-W=78
+W=246
 L=0.18
-nf=13
+nf=41
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -205,11 +205,11 @@ N 20 490 20 510 {lab=VDD}
 C {lab_pin.sym} 20 510 3 0 {name=l_M5_S sig_type=std_logic lab=VDD}
 N 20 520 40 520 {lab=VDD}
 C {lab_pin.sym} 40 520 2 0 {name=l_M5_B sig_type=std_logic lab=VDD}
-T {19.5 times M4 for 1.95 mA} -60 590 0 0 0.2 0.2 {}
+T {20.5 times M4, 2.05 mA} -60 590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 260 520 0 0 {name=M6
-W=2
+W=6
 L=0.18
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -224,9 +224,9 @@ N 280 490 280 510 {lab=VDD}
 C {lab_pin.sym} 280 510 3 0 {name=l_M6_S sig_type=std_logic lab=VDD}
 N 280 520 300 520 {lab=VDD}
 C {lab_pin.sym} 300 520 2 0 {name=l_M6_B sig_type=std_logic lab=VDD}
-T {half of M4, 50 uA} 200 590 0 0 0.2 0.2 {}
+T {half of M4, 50 uA, in triode at ss_hot_lowrc} 200 590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 520 520 0 0 {name=M7
-W=2
+W=4
 L=0.15
 nf=1
 mult=1
@@ -243,7 +243,7 @@ N 540 550 540 570 {lab=REPCOM}
 C {lab_pin.sym} 540 570 3 0 {name=l_M7_S sig_type=std_logic lab=REPCOM}
 N 540 520 560 520 {lab=VSS}
 C {lab_pin.sym} 560 520 2 0 {name=l_M7_B sig_type=std_logic lab=VSS}
-T {2u, near M8 current density} 460 590 0 0 0.2 0.2 {}
+T {4u, near M8 current density} 460 590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 780 520 0 0 {name=R5
 W=0.35
 L=12.41
@@ -302,9 +302,9 @@ N 520 810 520 830 {lab=GATEN}
 C {lab_pin.sym} 520 830 3 0 {name=l_C6_c1 sig_type=std_logic lab=GATEN}
 T {same as C5} 460 850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 780 780 0 0 {name=M8
-W=20
+W=40
 L=0.15
-nf=4
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -319,11 +319,11 @@ N 800 810 800 830 {lab=COM}
 C {lab_pin.sym} 800 830 3 0 {name=l_M8_S sig_type=std_logic lab=COM}
 N 800 780 820 780 {lab=VSS}
 C {lab_pin.sym} 820 780 2 0 {name=l_M8_B sig_type=std_logic lab=VSS}
-T {20u, switches 0.5 mA fully} 720 850 0 0 0.2 0.2 {}
+T {40u, low Vgs keeps COM up at 1.62 V} 720 850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 780 0 0 {name=M9
-W=20
+W=40
 L=0.15
-nf=4
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

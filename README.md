@@ -41,18 +41,18 @@ and cap high) and ff_cold (1.98 V, -40 C, res and cap low).
 
 | figure | limit | tt | worst corner | bench |
 |---|---|---|---|---|
-| conversion gain | at least 10 dB | 15.75 dB | 8.79 dB at ss_hot_lowrc, **not met** | chain |
-| whole chain from a cold start | at least 10 dB | 15.77 dB | 8.81 dB at ss_hot_lowrc, **not met** | powerup |
-| IIP3, worse IM3 side | at least -15 dBm | -9.62 dBm | -13.29 dBm at ss_cold | twotone |
-| S11, 2.40 to 2.48 GHz, both gain settings | at most -8 dB | -13.44 dB | -12.34 dB at ff_cold | sparam |
+| conversion gain | at least 10 dB | 15.49 dB | 12.61 dB at ss_hot_lowrc | chain |
+| whole chain from a cold start | at least 10 dB | 15.51 dB | 12.63 dB at ss_hot_lowrc | powerup |
+| IIP3, worse IM3 side | at least -15 dBm | -10.91 dBm | -13.23 dBm at ss_cold | twotone |
+| S11, 2.40 to 2.48 GHz, both gain settings | at most -8 dB | -13.44 dB | -12.35 dB at ff_cold | sparam |
 | LNA NF at 2.45 GHz | at most 5 dB | 2.50 dB | 3.11 dB at ss_hot_lowrc | noise |
-| LO leakage at RFIN, 10 mismatch samples | at most -50 dBm | -92.1 dBm | -89.9 dBm at ss_hot | loleak |
-| supply power | at most 36 mW | 33.1 mW | (tt only) | power |
+| LO leakage at RFIN, 10 mismatch samples | at most -50 dBm | -92.9 dBm | -90.9 dBm at ss_hot | loleak |
+| supply power | at most 36 mW | 33.2 mW | (tt only) | power |
 | bias settling after a 1 us ramp | at most 2 us | 0.89 us | 1.41 us at ss_hot | startup |
 | LNA stability mu, 0.1 to 10 GHz, both gain settings | at least 1 | 1.34 | 1.23 at ff_cold | stability |
-| LO residue at the follower gates | at most 0.1 V peak | 0.057 V | 0.095 V at ss_hot_lowrc | chain |
-| follower current, minimum over mean | at least 0.4 | 0.67 | 0.46 at ff_cold | chain |
-| chain NF estimate, switches balanced | none | 16.4 dB | 23.2 dB at ss_hot_lowrc | noise |
+| LO residue at the follower gates | at most 0.1 V peak | 0.052 V | 0.094 V at ss_hot_lowrc | chain |
+| follower current, minimum over mean | at least 0.4 | 0.71 | 0.59 at ff_cold | chain |
+| chain NF estimate, switches balanced | none | 16.4 dB | 20.8 dB at ss_hot_lowrc | noise |
 | model against transistors | within 1 dB | not built | | model |
 
 The chain noise figure is an estimate from .noise with the switch pair held
@@ -61,10 +61,10 @@ change these figures at tt:
 
 | setting | figure | tt |
 |---|---|---|
-| GAIN_HI = 0 | conversion gain | 7.20 dB (chain) |
+| GAIN_HI = 0 | conversion gain | 6.94 dB (chain) |
 | GAIN_HI = 0 | S11 | -13.46 dB (sparam) |
 | GAIN_HI = 0 | mu | 1.34 (stability) |
-| BIAS_HI = 1 | IIP3 | -8.05 dBm (twotone) |
+| BIAS_HI = 1 | IIP3 | -9.31 dBm (twotone) |
 
 Every row that is not met, and every part of the specification that is not
 built yet, stands in `signoff/pending` with its reason.
@@ -99,7 +99,7 @@ whole sign-off):
 | RFIN | input | antenna side of the gate coil, 50 ohm |
 | LOIN | input | 2.11 GHz LO, 0 dBm from 50 ohm, terminated on chip to VSS_LO |
 | IFP, IFN | output | differential 340 MHz IF into 1 kohm in parallel with 1 pF |
-| GAIN_HI | static input | 1 (VDD_LNA) full gain, 0 shunts the LNA load for about 8.5 dB less |
+| GAIN_HI | static input | 1 (VDD_LNA) full gain, 0 shunts the LNA load for about 8.5 dB less conversion gain |
 | BIAS_HI | static input | 0 (VSS) nominal, 1 raises the mixer and IF buffer currents by 30 % |
 | VDD_LNA, VDD_MIX, VDD_LO, VDD_IF, VDD_BIAS | supply | 1.62 to 1.98 V, one for each block |
 | VSS | supply | ground and substrate of every block but the LO buffer |
