@@ -170,26 +170,26 @@ def mu_factor(s11, s12, s21, s22):
 def settle_time(time, waves, finals, after, tolerance=0.01):
     """Time after `after` from which every wave stays within tolerance of its final value.
 
-    Returns (seconds, settled). A wave still outside the tolerance at the end
-    of the record has not settled: the time then returned is the length of the
-    record after `after`, a lower bound, and settled is False.
+    Returns (seconds, late), late naming the waves still outside the tolerance
+    at the end of the record. Where any is late, the time returned is the
+    length of the record after `after`, a lower bound.
     """
     time = np.asarray(time)
     latest = after
-    settled = True
+    late = []
     for name, wave in waves.items():
         final = finals[name]
         if final == 0:
             raise MeasureError(f"{name} has a final value of zero")
         outside = np.abs(np.asarray(wave) - final) > tolerance * abs(final)
         if outside[-1]:
-            settled = False
+            late.append(name)
             latest = max(latest, time[-1])
             continue
         indices = np.nonzero(outside)[0]
         if indices.size:
             latest = max(latest, time[indices[-1] + 1])
-    return latest - after, settled
+    return latest - after, late
 
 
 # supply power

@@ -32,12 +32,12 @@ def chain(plots, options):
     gain = measure.conversion_gain_db(time, plot["v(rf_emf)"], output, RF_HZ, IF_HZ, start, stop)
     yield "conv_gain_db", gain
 
-    gates = differential(plot, "v(xdut.ifmp)", "v(xdut.ifmn)")
+    gates = differential(plot, "v(xdut.xcore.ifmp)", "v(xdut.xcore.ifmn)")
     yield "lo_residue_v", Spectrum(time, gates, start, stop).band_peak(1e9)
 
     ratios = []
     for side in ("follower_p", "follower_n"):
-        current = plot[side] if side in plot.vectors else plot[f"i({side})"]
+        current = plot[f"i({side})"]
         inside = (time >= start) & (time <= stop)
         mean = np.trapezoid(current[inside], time[inside]) / (time[inside][-1] - time[inside][0])
         if mean <= 0:
@@ -185,15 +185,13 @@ def startup(plots, options):
                 f"the operating point draws {abs(final):g} A from vdd_{name}: "
                 f"the bias core is not conducting there, so it gives no final value")
     waves = {name: plot[f"i(vdd_{name})"] for name in SUPPLIES}
-    settle, settled = measure.settle_time(plot["time"], waves, finals, options.ramp_end)
-    if not settled:
-        late = [name for name in SUPPLIES
-                if abs(waves[name][-1] - finals[name]) > 0.01 * abs(finals[name])]
+    settle, late = measure.settle_time(plot["time"], waves, finals, options.ramp_end)
+    if late:
         print(f"startup: {', '.join(late)} not within 1% of the conducting point at the end "
               f"of the record; settle_us is the record's length after the ramp, a lower bound",
               file=sys.stderr)
     yield "settle_us", settle * 1e6
-    yield "settled", int(settled)
+    yield "settled", int(not late)
 
 
 BENCHES = {

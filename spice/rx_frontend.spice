@@ -3,6 +3,14 @@
 .subckt rx_frontend RFIN LOIN IFP IFN GAIN_HI BIAS_HI VDD_LNA VDD_MIX VDD_LO VDD_IF VDD_BIAS
 + VSS VSS_LO
 + lg=9n ls=0.2n wire=1
+Xcore RFIN LOIN IFP IFN GAIN_HI BIAS_HI VDD_LNA VDD_MIX VDD_LO VDD_IF VDD_BIAS VSS VSS_LO
++ LNAOUT rx_frontend_core lg={lg} ls={ls} wire={wire}
+.ends rx_frontend
+
+* the same chain with LNAOUT brought out for the LNA stability bench
+.subckt rx_frontend_core RFIN LOIN IFP IFN GAIN_HI BIAS_HI VDD_LNA VDD_MIX VDD_LO VDD_IF
++ VDD_BIAS VSS VSS_LO LNAOUT
++ lg=9n ls=0.2n wire=1
 
 * off-core coils, Q = 8
 Xlg RFIN RFG coil_q8 l={lg}
@@ -27,4 +35,4 @@ Cwire_ifmn IFMN VSS {10f*wire}
 * substrate between the LO buffer's taps and the main ground, an estimate
 Rsubstrate VSS_LO VSS 50
 
-.ends rx_frontend
+.ends rx_frontend_core

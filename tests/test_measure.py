@@ -129,8 +129,8 @@ def test_settle_time_of_known_exponential():
     time = np.linspace(0, 5e-6, 50001)
     wave = 1 - np.exp(-np.clip(time - 1e-6, 0, None) / 100e-9)
     wave[time < 1e-6] = 0
-    seconds, settled = measure.settle_time(time, {"i": wave}, {"i": 1.0}, 1e-6)
-    assert settled
+    seconds, late = measure.settle_time(time, {"i": wave}, {"i": 1.0}, 1e-6)
+    assert late == []
     assert seconds == pytest.approx(100e-9 * math.log(100), rel=1e-2)
 
 
@@ -138,10 +138,10 @@ def test_settle_time_of_a_current_that_never_reaches_its_final_value():
     # a bias core left in its zero-current state: leakage is constant, so it
     # is "settled" against itself, but not against the conducting point
     time = np.linspace(0, 5e-6, 1001)
-    seconds, settled = measure.settle_time(
+    seconds, late = measure.settle_time(
         time, {"i": np.zeros_like(time) + 1e-9, "j": np.ones_like(time)},
         {"i": 1e-4, "j": 1.0}, 1e-6)
-    assert not settled
+    assert late == ["i"]
     assert seconds == pytest.approx(4e-6)
 
 
