@@ -1,8 +1,10 @@
 Design failures
 ===============
 
-Each note gives what failed, its cause and the fix. Block figures are from the
-block testbenches at tt unless a corner is named.
+Each note gives what failed, its cause and the fix. The figures of the first
+seven notes come from block testbenches that were run while each block was
+built, at tt unless a corner is named. Those testbenches are not kept in the
+project. The later notes name the project's bench and corner.
 
 LNA cascode gate starved M1
 ---------------------------
@@ -138,8 +140,9 @@ Bias output with little headroom
 --------------------------------
 
 The LO buffer's reference node sits at 1.32 V at tt, so the bias cell's PMOS
-output keeps only about 0.3 V at 1.62 V and the delivered current depends on
-the supply. This is open.
+output keeps little drain voltage at 1.62 V (about 0.3 V in the LO buffer's
+block testbench, 0.46 V at ss_cold in the startup bench) and the delivered
+current depends on the supply. This is open.
 
 Start-up and power-up benches did not ramp
 ------------------------------------------
@@ -176,3 +179,20 @@ bleed PMOS add about 6.6 nV^2/Hz between them. The mixer's gain of about
 3 dB over loads of 850 ohm leaves its load noise large at the input.
 The estimate holds the switches balanced, which overstates their own noise.
 No limit applies to this figure. This is open.
+
+Bench faults
+------------
+
+Three bench faults gave wrong or missing figures before they were caught, and
+each was fixed in the bench.
+
+- In ngspice's control language a suffix M means milli, so the IF noise run
+  at "340M" ran at 0.34 Hz. The noise script found no point at 340 MHz and
+  stopped. Frequencies in control lines are now written as 340e6.
+- A node that is a port of a subcircuit takes its parent's name, so
+  v(xdut.xcore.lnaout) does not exist. ngspice's .noise gave zero for it
+  without a warning, and the noise script stopped because the input noise was
+  below the source's own. The bench now names xdut.lnaout.
+- The stability bench first placed the blocks by hand instead of using the top
+  level, and its Ls had to be changed apart from the top level's. It now uses
+  the top level's core subcircuit, which brings out LNAOUT.

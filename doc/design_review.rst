@@ -39,7 +39,7 @@ First review
        IIP3, and a small M1 needs a lossy 46 to 121 nH Lg.
      - serious
      - One stated point, carried by the Python budget (gate capacitance, Lg,
-       Ls, gm, load, Rf). The drawn M1 has 0.31 pF and not 0.45 pF, so Ls
+       Ls, gm, load, Rf). M1 as built has 0.31 pF and not 0.45 pF, so Ls
        came down to 0.2 nH and Rf went to 3.0 kohm.
      - ``make budget`` and its test. Noise, sparam and twotone at every
        corner: NF 1.91 to 3.11 dB, S11 at most -12.3 dB, IIP3 at least

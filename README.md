@@ -110,7 +110,7 @@ whole sign-off):
 On one core at ss_cold, with `signoff sim ... -j 1`, one powerup run takes
 46 s and two loleak samples take 10.5 s, set-up included. The whole sign-off
 on 8 cores (`.ci/run` on a clean clone, schematic, 5 corners, 10 loleak
-samples at each) took 107 s of wall time.
+samples at each) took 118 s of wall time.
 
 ## Layout of the project
 
