@@ -13,11 +13,11 @@ Rlo lo_emf loin 50
 
 .control
 set appendwrite
-save v(rf_emf) v(ifp) v(ifn) v(xdut.xcore.ifmp) v(xdut.xcore.ifmn) @m.xdut.xcore.xif.xm1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xif.xm2.msky130_fd_pr__nfet_01v8[id]
+save v(rf_emf) v(ifp) v(ifn) v(xdut.ifmp) v(xdut.ifmn) @m.xdut.xif.xm1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xif.xm2.msky130_fd_pr__nfet_01v8[id]
 tran 20p 400n 0 20p
-let follower_p = @m.xdut.xcore.xif.xm1.msky130_fd_pr__nfet_01v8[id]
-let follower_n = @m.xdut.xcore.xif.xm2.msky130_fd_pr__nfet_01v8[id]
-write chain.raw v(rf_emf) v(ifp) v(ifn) v(xdut.xcore.ifmp) v(xdut.xcore.ifmn) follower_p follower_n
+let follower_p = @m.xdut.xif.xm1.msky130_fd_pr__nfet_01v8[id]
+let follower_n = @m.xdut.xif.xm2.msky130_fd_pr__nfet_01v8[id]
+write chain.raw v(rf_emf) v(ifp) v(ifn) v(xdut.ifmp) v(xdut.ifmn) follower_p follower_n
 
 * low-gain setting
 alterparam gain_hi=0

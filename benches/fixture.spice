@@ -3,28 +3,51 @@
 * each bench sets supply_start: {vdd} for a steady supply, 0 for a ramp from 0 V
 .param supply_ramp=1u
 
-* one supply per block
+* static pins tied as in the application, changed with alterparam and reset
+.param gain_hi=1 bias_hi=0
+
+* RFG pad capacitance, swept by the S11 rows
+.param pad_rfg=100f
+
+* bond wires: one on each pin, two in parallel on VSS
+.subckt bond_wire board die
+L1 board mid 1n
+R1 mid die 0.1
+.ends bond_wire
+
+.subckt bond_pair board die
+L1 board mid 0.5n
+R1 mid die 0.05
+.ends bond_pair
+
+* board supplies, one per block
 Vdd_lna vdd_lna 0 dc {vdd} pwl(0 {supply_start} {supply_ramp} {vdd})
 Vdd_mix vdd_mix 0 dc {vdd} pwl(0 {supply_start} {supply_ramp} {vdd})
 Vdd_if vdd_if 0 dc {vdd} pwl(0 {supply_start} {supply_ramp} {vdd})
 Vdd_bias vdd_bias 0 dc {vdd} pwl(0 {supply_start} {supply_ramp} {vdd})
 Vdd_lo vdd_lo 0 dc {vdd} pwl(0 {supply_start} {supply_ramp} {vdd})
-
-* static pins tied as in the application, changed with alterparam and reset
-.param gain_hi=1 bias_hi=0
 Vgain_hi gain_hi 0 dc {gain_hi*vdd} pwl(0 {gain_hi*supply_start} {supply_ramp} {gain_hi*vdd})
 Vbias_hi bias_hi 0 dc {bias_hi*vdd} pwl(0 {bias_hi*supply_start} {supply_ramp} {bias_hi*vdd})
 
-* LO supply and ground through the package
-Lpackage_vdd_lo vdd_lo package_vdd_lo 1n
-Rpackage_vdd_lo package_vdd_lo die_vdd_lo 0.1
-Lpackage_vss_lo 0 package_vss_lo 1n
-Rpackage_vss_lo package_vss_lo die_vss_lo 0.1
+* package
+Xbond_vdd_lna vdd_lna die_vdd_lna bond_wire
+Xbond_vdd_mix vdd_mix die_vdd_mix bond_wire
+Xbond_vdd_lo vdd_lo die_vdd_lo bond_wire
+Xbond_vdd_if vdd_if die_vdd_if bond_wire
+Xbond_vdd_bias vdd_bias die_vdd_bias bond_wire
+Xbond_gain_hi gain_hi die_gain_hi bond_wire
+Xbond_bias_hi bias_hi die_bias_hi bond_wire
+Xbond_vss 0 die_vss bond_pair
+Xbond_vss_lo 0 die_vss_lo bond_wire
+Xbond_loin loin die_loin bond_wire
+Xbond_ifp die_ifp ifp bond_wire
+Xbond_ifn die_ifn ifn bond_wire
 
-Xdut rfin loin ifp ifn gain_hi bias_hi vdd_lna vdd_mix die_vdd_lo vdd_if vdd_bias 0 die_vss_lo
-+ rx_frontend
+* Ls returns to the board ground, not to the die's VSS
+Xdut rfin 0 die_loin die_ifp die_ifn die_gain_hi die_bias_hi die_vdd_lna die_vdd_mix die_vdd_lo
++ die_vdd_if die_vdd_bias die_vss die_vss_lo lnaout rx_frontend_core pad_rfg={pad_rfg}
 
-* IF load, with a 0 V source that the noise bench uses as its input
+* IF load on the board, with a 0 V source that the noise bench uses as its input
 Rload ifp load_sense 1k
 Vload_sense load_sense ifn dc 0 ac 0
 Cload ifp ifn 1p

@@ -16,12 +16,12 @@ set appendwrite
 
 * two points in every run, so that the spectra are noise1, noise3 and noise5
 * LNA loaded by the mixer; LNAOUT is a port of the core, so it keeps the top level's name
-noise v(xdut.lnaout) vrf lin 2 1.77G 2.45G
+noise v(lnaout) vrf lin 2 1.77G 2.45G
 setplot noise1
 write noise.raw inoise_spectrum onoise_spectrum
 
 * everything ahead of the switches, at the image and at the signal
-noise v(xdut.xcore.xmix.com) vrf lin 2 1.77G 2.45G
+noise v(xdut.xmix.com) vrf lin 2 1.77G 2.45G
 setplot noise3
 write noise.raw inoise_spectrum onoise_spectrum
 

@@ -1,16 +1,9 @@
 stability: LNA two-port from the RF pin to LNAOUT, 0.1 to 10 GHz, both gain settings
 
+.param supply_start={vdd}
 .include $ROOT/spice/coil_q8.spice
 .include $ROOT/spice/rx_frontend.spice
-
-* steady supplies, static pins as in the application
-Vdd vdd 0 dc {vdd}
-Vgain_hi gain_hi 0 dc {vdd}
-Vbias_hi bias_hi 0 dc 0
-
-Xdut rfin loin ifp ifn gain_hi bias_hi vdd vdd vdd vdd vdd 0 0 lnaout rx_frontend_core
-Rload ifp ifn 1k
-Cload ifp ifn 1p
+.include $ROOT/benches/fixture.spice
 
 Vrf rf_emf 0 dc 0 ac 2
 Rrf rf_emf rfin 50

@@ -11,7 +11,7 @@ Vlo lo_emf 0 dc 0
 Rlo lo_emf loin 50
 
 * the conducting point of this corner is the final value
-.nodeset v(xdut.xcore.xbias.pbias)={vdd-0.8} v(xdut.xcore.xbias.nbias)=0.65
+.nodeset v(xdut.xbias.pbias)={vdd-0.8} v(xdut.xbias.nbias)=0.65
 
 .control
 set appendwrite

@@ -5,6 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
+from rxfe import headroom as saturation
 from rxfe import measure
 from rxfe.raw import RawFileError, find_plot, read_raw
 from rxfe.spectrum import GRID_HZ, Spectrum, SpectrumError, last_window
@@ -32,7 +33,7 @@ def chain(plots, options):
     gain = measure.conversion_gain_db(time, plot["v(rf_emf)"], output, RF_HZ, IF_HZ, start, stop)
     yield "conv_gain_db", gain
 
-    gates = differential(plot, "v(xdut.xcore.ifmp)", "v(xdut.xcore.ifmn)")
+    gates = differential(plot, "v(xdut.ifmp)", "v(xdut.ifmn)")
     yield "lo_residue_v", Spectrum(time, gates, start, stop).band_peak(1e9)
 
     ratios = []
@@ -194,10 +195,27 @@ def startup(plots, options):
     yield "settled", int(not late)
 
 
+def headroom(plots, options):
+    operating = saturation.margins(find_plot(plots, "operating point"))
+    plot = find_plot(plots, "transient")
+    start, _ = last_window(plot["time"], options.periods)
+    driven = saturation.margins(plot, start)
+    if set(operating) != set(driven):
+        raise measure.MeasureError("the operating point and the transient list other devices")
+
+    worst = None
+    for label, table in (("op", operating), ("tran", driven)):
+        device, value = saturation.smallest(table)
+        print(f"headroom: smallest at {label} is {device}, {value * 1e3:.1f} mV")
+        yield f"headroom_{label}_mv", value * 1e3
+        worst = value if worst is None else min(worst, value)
+    yield "headroom_mv", worst * 1e3
+
+
 BENCHES = {
     "chain": chain, "powerup": powerup, "twotone": twotone, "sparam": sparam,
     "stability": stability, "noise": noise, "loleak": loleak, "power": power,
-    "startup": startup,
+    "startup": startup, "headroom": headroom,
 }
 
 

@@ -1,31 +1,46 @@
 * RegionRadioFront receive chain, antenna pin to 340 MHz IF
 
-.subckt rx_frontend RFIN LOIN IFP IFN GAIN_HI BIAS_HI VDD_LNA VDD_MIX VDD_LO VDD_IF VDD_BIAS
-+ VSS VSS_LO
-+ lg=9n ls=0.2n wire=1
-Xcore RFIN LOIN IFP IFN GAIN_HI BIAS_HI VDD_LNA VDD_MIX VDD_LO VDD_IF VDD_BIAS VSS VSS_LO
-+ LNAOUT rx_frontend_core lg={lg} ls={ls} wire={wire}
+* RFIN and RFGND are the board ends of the gate and source coils
+.subckt rx_frontend RFIN RFGND LOIN IFP IFN GAIN_HI BIAS_HI VDD_LNA VDD_MIX VDD_LO VDD_IF
++ VDD_BIAS VSS VSS_LO
++ lg=7n ls=0.2n pad=100f pad_rfg=100f rgate=9 lroute=50p wire=1
+Xcore RFIN RFGND LOIN IFP IFN GAIN_HI BIAS_HI VDD_LNA VDD_MIX VDD_LO VDD_IF VDD_BIAS VSS VSS_LO
++ LNAOUT rx_frontend_core lg={lg} ls={ls} pad={pad} pad_rfg={pad_rfg} rgate={rgate}
++ lroute={lroute} wire={wire}
 .ends rx_frontend
 
 * the same chain with LNAOUT brought out for the LNA stability bench
-.subckt rx_frontend_core RFIN LOIN IFP IFN GAIN_HI BIAS_HI VDD_LNA VDD_MIX VDD_LO VDD_IF
+.subckt rx_frontend_core RFIN RFGND LOIN IFP IFN GAIN_HI BIAS_HI VDD_LNA VDD_MIX VDD_LO VDD_IF
 + VDD_BIAS VSS VSS_LO LNAOUT
-+ lg=9n ls=0.2n wire=1
++ lg=7n ls=0.2n pad=100f pad_rfg=100f rgate=9 lroute=50p wire=1
 
 * off-core coils, Q = 8
 Xlg RFIN RFG coil_q8 l={lg}
-Xls SRC VSS coil_q8 l={ls}
+Xls SRC RFGND coil_q8 l={ls}
+
+* signal pads
+Cpad_rfg RFG VSS {pad_rfg}
+Cpad_src SRC VSS {pad}
+Cpad_loin LOIN VSS {pad}
+Cpad_ifp IFP VSS {pad}
+Cpad_ifn IFN VSS {pad}
+
+* layout estimates that a capacitance extraction cannot show
+* M1 gate resistance, contacted at both ends
+Rgate RFG RFG_GATE {rgate}
+* SRC strap and route to the pad
+Lroute SRC_M1 SRC {lroute}
 
 * blocks
-Xlna RFG SRC LNAOUT GAIN_HI IREF_LNA VDD_LNA VSS lna
+Xlna RFG_GATE SRC_M1 LNAOUT GAIN_HI IREF_LNA VDD_LNA VSS lna
 Xmix LNAOUT LOP LON IFMP IFMN IREF_MIX VDD_MIX VSS mixer
 Xlo LOIN LOP LON IREF_LO VDD_LO VSS_LO lo_buffer
 Xif IFMP IFMN IFP IFN IREF_IF VDD_IF VSS if_buffer
 Xbias BIAS_HI IREF_LNA IREF_MIX IREF_LO IREF_IF VDD_BIAS VSS bias_gm
 
 * estimated wire loads, dropped once a block is drawn and extracted
-Cwire_rfg RFG VSS {20f*wire}
-Cwire_src SRC VSS {10f*wire}
+Cwire_rfg RFG_GATE VSS {20f*wire}
+Cwire_src SRC_M1 VSS {10f*wire}
 Cwire_lnaout LNAOUT VSS {15f*wire}
 Cwire_lop LOP VSS {15f*wire}
 Cwire_lon LON VSS {15f*wire}

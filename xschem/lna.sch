@@ -108,3 +108,20 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 900 0 0 {name=Ccas model=cap_mim_m3_1 W=3
 C {devices/lab_pin.sym} 1600 870 0 0 {name=p71 lab=vcas}
 C {devices/lab_pin.sym} 1600 930 0 0 {name=p72 lab=VSS}
 T {grounds the cascode gate at RF} 1650 940 0 0 0.2 0.2 {}
+N 2000 500 2120 500 {lab=VDD}
+C {devices/lab_pin.sym} 2000 500 0 0 {name=l_dec_vdd lab=VDD}
+N 2000 700 2090 700 {lab=VSS}
+N 2090 700 2120 700 {lab=VSS}
+C {devices/lab_pin.sym} 2000 700 0 0 {name=l_dec_vss lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 600 0 0 {name=Cdec model=cap_mim_m3_1 W=30 L=30 MF=6 spiceprefix=X}
+N 2000 500 2000 570 {lab=VDD}
+N 2000 630 2000 700 {lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2120 560 0 0 {name=Cdamp model=cap_mim_m3_1 W=30 L=30 MF=6 spiceprefix=X}
+N 2120 500 2120 530 {lab=VDD}
+N 2120 590 2120 610 {lab=damp}
+C {sky130_fd_pr/res_high_po.sym} 2120 640 0 0 {name=Rdamp W=5.73 L=1 model=res_high_po spiceprefix=X mult=14}
+N 2120 670 2120 700 {lab=VSS}
+N 2100 640 2090 640 {lab=VSS}
+N 2090 640 2090 700 {lab=VSS}
+T {2 x 11p supply decoupling, half damped} 1940 730 0 0 0.2 0.2 {}
+T {14 in parallel, 9 ohm damps the bond-wire resonance} 2150 630 0 0 0.2 0.2 {}

@@ -409,3 +409,20 @@ C {lab_pin.sym} 1300 990 1 0 {name=l_C9_c0 sig_type=std_logic lab=IFMP}
 N 1300 1070 1300 1090 {lab=IFMN}
 C {lab_pin.sym} 1300 1090 3 0 {name=l_C9_c1 sig_type=std_logic lab=IFMN}
 T {0.13p across, second pole} 1240 1110 0 0 0.2 0.2 {}
+N 1700 800 1820 800 {lab=VDD}
+C {devices/lab_pin.sym} 1700 800 0 0 {name=l_dec_vdd lab=VDD}
+N 1700 1000 1790 1000 {lab=VSS}
+N 1790 1000 1820 1000 {lab=VSS}
+C {devices/lab_pin.sym} 1700 1000 0 0 {name=l_dec_vss lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 900 0 0 {name=Cdec model=cap_mim_m3_1 W=30 L=30 MF=3 spiceprefix=X}
+N 1700 800 1700 870 {lab=VDD}
+N 1700 930 1700 1000 {lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1820 860 0 0 {name=Cdamp model=cap_mim_m3_1 W=30 L=30 MF=3 spiceprefix=X}
+N 1820 800 1820 830 {lab=VDD}
+N 1820 890 1820 910 {lab=damp}
+C {sky130_fd_pr/res_high_po.sym} 1820 940 0 0 {name=Rdamp W=5.73 L=1 model=res_high_po spiceprefix=X mult=7}
+N 1820 970 1820 1000 {lab=VSS}
+N 1800 940 1790 940 {lab=VSS}
+N 1790 940 1790 1000 {lab=VSS}
+T {2 x 5.5p supply decoupling, half damped} 1640 1030 0 0 0.2 0.2 {}
+T {7 in parallel, 18 ohm damps the bond-wire resonance} 1850 930 0 0 0.2 0.2 {}
