@@ -4,124 +4,173 @@ K {}
 V {}
 S {}
 E {}
-C {devices/ipin.sym} -400 0 0 0 {name=p1 lab=RFG}
-C {devices/iopin.sym} -400 40 0 0 {name=p2 lab=SRC}
-C {devices/opin.sym} -400 80 0 0 {name=p3 lab=LNAOUT}
-C {devices/ipin.sym} -400 120 0 0 {name=p4 lab=GAIN_HI}
-C {devices/ipin.sym} -400 160 0 0 {name=p5 lab=IREF}
-C {devices/iopin.sym} -400 200 0 0 {name=p6 lab=VDD}
-C {devices/iopin.sym} -400 240 0 0 {name=p7 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1a W=100 L=0.15 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8}
-C {devices/lab_pin.sym} 20 -30 0 0 {name=p8 lab=cascode}
-C {devices/lab_pin.sym} -20 0 0 0 {name=p9 lab=gate}
-C {devices/lab_pin.sym} 20 30 0 0 {name=p10 lab=SRC}
-C {devices/lab_pin.sym} 20 0 0 0 {name=p11 lab=VSS}
-T {4 of 100u so Cgs resonates with Lg} 50 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M1b W=100 L=0.15 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8}
-C {devices/lab_pin.sym} 420 -30 0 0 {name=p12 lab=cascode}
-C {devices/lab_pin.sym} 380 0 0 0 {name=p13 lab=gate}
-C {devices/lab_pin.sym} 420 30 0 0 {name=p14 lab=SRC}
-C {devices/lab_pin.sym} 420 0 0 0 {name=p15 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=M1c W=100 L=0.15 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8}
-C {devices/lab_pin.sym} 820 -30 0 0 {name=p16 lab=cascode}
-C {devices/lab_pin.sym} 780 0 0 0 {name=p17 lab=gate}
-C {devices/lab_pin.sym} 820 30 0 0 {name=p18 lab=SRC}
-C {devices/lab_pin.sym} 820 0 0 0 {name=p19 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=M1d W=100 L=0.15 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8}
-C {devices/lab_pin.sym} 1220 -30 0 0 {name=p20 lab=cascode}
-C {devices/lab_pin.sym} 1180 0 0 0 {name=p21 lab=gate}
-C {devices/lab_pin.sym} 1220 30 0 0 {name=p22 lab=SRC}
-C {devices/lab_pin.sym} 1220 0 0 0 {name=p23 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=M2a W=100 L=0.15 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8}
-C {devices/lab_pin.sym} 1620 -30 0 0 {name=p24 lab=LNAOUT}
-C {devices/lab_pin.sym} 1580 0 0 0 {name=p25 lab=vcas}
-C {devices/lab_pin.sym} 1620 30 0 0 {name=p26 lab=cascode}
-C {devices/lab_pin.sym} 1620 0 0 0 {name=p27 lab=VSS}
-T {half of M1 keeps LNAOUT capacitance low} 1650 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=M2b W=100 L=0.15 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8}
-C {devices/lab_pin.sym} 20 270 0 0 {name=p28 lab=LNAOUT}
-C {devices/lab_pin.sym} -20 300 0 0 {name=p29 lab=vcas}
-C {devices/lab_pin.sym} 20 330 0 0 {name=p30 lab=cascode}
-C {devices/lab_pin.sym} 20 300 0 0 {name=p31 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 400 300 0 0 {name=Mref W=2.45 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8}
-C {devices/lab_pin.sym} 420 270 0 0 {name=p32 lab=IREF}
-C {devices/lab_pin.sym} 380 300 0 0 {name=p33 lab=IREF}
-C {devices/lab_pin.sym} 420 330 0 0 {name=p34 lab=VSS}
-C {devices/lab_pin.sym} 420 300 0 0 {name=p35 lab=VSS}
-T {ratio to M1 sets 7 mA from 50 uA} 450 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 300 0 0 {name=Mlowa W=100 L=0.15 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8}
-C {devices/lab_pin.sym} 820 270 0 0 {name=p36 lab=VDD}
-C {devices/lab_pin.sym} 780 300 0 0 {name=p37 lab=GAIN_HI}
-C {devices/lab_pin.sym} 820 330 0 0 {name=p38 lab=LNAOUT}
-C {devices/lab_pin.sym} 820 300 0 0 {name=p39 lab=VDD}
-T {two of 100u shunt the load for 10 dB less gain} 850 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 300 0 0 {name=Mlowb W=100 L=0.15 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8}
-C {devices/lab_pin.sym} 1220 270 0 0 {name=p40 lab=VDD}
-C {devices/lab_pin.sym} 1180 300 0 0 {name=p41 lab=GAIN_HI}
-C {devices/lab_pin.sym} 1220 330 0 0 {name=p42 lab=LNAOUT}
-C {devices/lab_pin.sym} 1220 300 0 0 {name=p43 lab=VDD}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 300 0 0 {name=Cref model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1600 270 0 0 {name=p44 lab=IREF}
-C {devices/lab_pin.sym} 1600 330 0 0 {name=p45 lab=VSS}
-T {filters the mirror gate} 1650 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 600 0 0 {name=Rbias W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 0 570 0 0 {name=p46 lab=IREF}
-C {devices/lab_pin.sym} 0 630 0 0 {name=p47 lab=gate}
-C {devices/lab_pin.sym} -20 600 0 0 {name=p48 lab=VSS}
-T {20k keeps its noise off the gate} 50 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 600 0 0 {name=Cin model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 400 570 0 0 {name=p49 lab=RFG}
-C {devices/lab_pin.sym} 400 630 0 0 {name=p50 lab=gate}
-T {3.2p, small reactance against Cgs} 450 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 800 600 0 0 {name=Rf W=1.41 L=12 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 800 570 0 0 {name=p51 lab=LNAOUT}
-C {devices/lab_pin.sym} 800 630 0 0 {name=p52 lab=feedback}
-C {devices/lab_pin.sym} 780 600 0 0 {name=p53 lab=VSS}
-T {3k sets the real part with Ls} 850 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 600 0 0 {name=Cf model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1200 570 0 0 {name=p54 lab=feedback}
-C {devices/lab_pin.sym} 1200 630 0 0 {name=p55 lab=gate}
-T {1.8p so Rf Cf is above 2 ns} 1250 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1600 600 0 0 {name=Rload1 W=5.73 L=0.9 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1600 570 0 0 {name=p56 lab=VDD}
-C {devices/lab_pin.sym} 1600 630 0 0 {name=p57 lab=LNAOUT}
-C {devices/lab_pin.sym} 1580 600 0 0 {name=p58 lab=VSS}
-T {three in parallel make 40 ohm} 1650 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 900 0 0 {name=Rload2 W=5.73 L=0.9 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 0 870 0 0 {name=p59 lab=VDD}
-C {devices/lab_pin.sym} 0 930 0 0 {name=p60 lab=LNAOUT}
-C {devices/lab_pin.sym} -20 900 0 0 {name=p61 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 400 900 0 0 {name=Rload3 W=5.73 L=0.9 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 400 870 0 0 {name=p62 lab=VDD}
-C {devices/lab_pin.sym} 400 930 0 0 {name=p63 lab=LNAOUT}
-C {devices/lab_pin.sym} 380 900 0 0 {name=p64 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 800 900 0 0 {name=Rtop W=0.35 L=15 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 800 870 0 0 {name=p65 lab=VDD}
-C {devices/lab_pin.sym} 800 930 0 0 {name=p66 lab=vcas}
-C {devices/lab_pin.sym} 780 900 0 0 {name=p67 lab=VSS}
-T {vcas near 1.5 V leaves M1 0.5 V} 850 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 900 0 0 {name=Rbottom W=0.35 L=72 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1200 870 0 0 {name=p68 lab=vcas}
-C {devices/lab_pin.sym} 1200 930 0 0 {name=p69 lab=VSS}
-C {devices/lab_pin.sym} 1180 900 0 0 {name=p70 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 900 0 0 {name=Ccas model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1600 870 0 0 {name=p71 lab=vcas}
-C {devices/lab_pin.sym} 1600 930 0 0 {name=p72 lab=VSS}
-T {grounds the cascode gate at RF} 1650 940 0 0 0.2 0.2 {}
-N 2000 500 2120 500 {lab=VDD}
-C {devices/lab_pin.sym} 2000 500 0 0 {name=l_dec_vdd lab=VDD}
-N 2000 700 2090 700 {lab=VSS}
-N 2090 700 2120 700 {lab=VSS}
-C {devices/lab_pin.sym} 2000 700 0 0 {name=l_dec_vss lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 600 0 0 {name=Cdec model=cap_mim_m3_1 W=30 L=30 MF=6 spiceprefix=X}
-N 2000 500 2000 570 {lab=VDD}
-N 2000 630 2000 700 {lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2120 560 0 0 {name=Cdamp model=cap_mim_m3_1 W=30 L=30 MF=6 spiceprefix=X}
-N 2120 500 2120 530 {lab=VDD}
-N 2120 590 2120 610 {lab=damp}
-C {sky130_fd_pr/res_high_po.sym} 2120 640 0 0 {name=Rdamp W=5.73 L=1 model=res_high_po spiceprefix=X mult=14}
-N 2120 670 2120 700 {lab=VSS}
-N 2100 640 2090 640 {lab=VSS}
-N 2090 640 2090 700 {lab=VSS}
-T {2 x 11p supply decoupling, half damped} 1940 730 0 0 0.2 0.2 {}
-T {14 in parallel, 9 ohm damps the bond-wire resonance} 2150 630 0 0 0.2 0.2 {}
+C {devices/ipin.sym} 300 -40 0 0 {name=p1 lab=RFG}
+C {devices/ipin.sym} 140 250 0 0 {name=p2 lab=IREF}
+C {devices/ipin.sym} 760 -440 0 0 {name=p3 lab=GAIN_HI}
+C {devices/iopin.sym} 500 -400 0 1 {name=p4 lab=VDD}
+C {devices/iopin.sym} 140 340 0 1 {name=p5 lab=VSS}
+C {devices/iopin.sym} 1000 140 0 0 {name=p6 lab=SRC}
+C {devices/opin.sym} 1120 -240 0 0 {name=p7 lab=LNAOUT}
+N 500 -400 620 -400 {lab=VDD}
+N 620 -400 720 -400 {lab=VDD}
+N 720 -400 820 -400 {lab=VDD}
+N 820 -400 980 -400 {lab=VDD}
+N 980 -400 1080 -400 {lab=VDD}
+N 1080 -400 1220 -400 {lab=VDD}
+N 1220 -400 1500 -400 {lab=VDD}
+C {sky130_fd_pr/res_high_po.sym} 620 -320 0 0 {name=Rload1 W=5.73 L=0.9 model=res_high_po spiceprefix=X mult=1}
+N 620 -350 620 -400 {lab=VDD}
+N 620 -290 620 -240 {lab=LNAOUT}
+C {devices/lab_pin.sym} 600 -320 0 1 {name=l8 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 720 -320 0 0 {name=Rload2 W=5.73 L=0.9 model=res_high_po spiceprefix=X mult=1}
+N 720 -350 720 -400 {lab=VDD}
+N 720 -290 720 -240 {lab=LNAOUT}
+C {devices/lab_pin.sym} 700 -320 0 1 {name=l9 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 820 -320 0 0 {name=Rload3 W=5.73 L=0.9 model=res_high_po spiceprefix=X mult=1}
+N 820 -350 820 -400 {lab=VDD}
+N 820 -290 820 -240 {lab=LNAOUT}
+C {devices/lab_pin.sym} 800 -320 0 1 {name=l10 lab=VSS}
+T {three in parallel, 41 ohm} 560 -480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 960 -320 0 0 {name=Mlowa W=100 L=0.15 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8}
+N 980 -350 980 -400 {lab=VDD}
+N 980 -290 980 -240 {lab=LNAOUT}
+N 980 -320 1000 -320 {lab=VDD}
+C {devices/lab_pin.sym} 1000 -320 2 0 {name=l11 lab=VDD}
+C {devices/lab_pin.sym} 940 -320 0 0 {name=l12 lab=GAIN_HI}
+C {sky130_fd_pr/pfet_01v8.sym} 1060 -320 0 0 {name=Mlowb W=100 L=0.15 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8}
+N 1080 -350 1080 -400 {lab=VDD}
+N 1080 -290 1080 -240 {lab=LNAOUT}
+N 1080 -320 1100 -320 {lab=VDD}
+C {devices/lab_pin.sym} 1100 -320 2 0 {name=l13 lab=VDD}
+C {devices/lab_pin.sym} 1040 -320 0 0 {name=l14 lab=GAIN_HI}
+N 760 -440 800 -440 {lab=GAIN_HI}
+C {devices/lab_pin.sym} 800 -440 2 0 {name=l15 lab=GAIN_HI}
+T {2 x 100u shunt the load for 8.5 dB less gain} 900 -480 0 0 0.2 0.2 {}
+N 480 -240 620 -240 {lab=LNAOUT}
+N 620 -240 720 -240 {lab=LNAOUT}
+N 720 -240 820 -240 {lab=LNAOUT}
+N 820 -240 980 -240 {lab=LNAOUT}
+N 980 -240 1080 -240 {lab=LNAOUT}
+N 1080 -240 1120 -240 {lab=LNAOUT}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -160 0 0 {name=M2a W=100 L=0.15 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8}
+N 620 -190 620 -240 {lab=LNAOUT}
+N 620 -160 640 -160 {lab=VSS}
+C {devices/lab_pin.sym} 640 -160 2 0 {name=l16 lab=VSS}
+C {devices/lab_pin.sym} 580 -160 0 0 {name=l17 lab=vcas}
+C {sky130_fd_pr/nfet_01v8.sym} 700 -160 0 0 {name=M2b W=100 L=0.15 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8}
+N 720 -190 720 -240 {lab=LNAOUT}
+N 720 -160 740 -160 {lab=VSS}
+C {devices/lab_pin.sym} 740 -160 2 0 {name=l18 lab=VSS}
+C {devices/lab_pin.sym} 680 -160 0 0 {name=l19 lab=vcas}
+T {2 x 100u cascode, 0.93 V across at tt} 760 -170 0 0 0.2 0.2 {}
+N 620 -60 720 -60 {lab=cascode}
+N 720 -60 820 -60 {lab=cascode}
+N 820 -60 920 -60 {lab=cascode}
+C {devices/lab_pin.sym} 920 -60 2 0 {name=l20 lab=cascode}
+N 620 -130 620 -60 {lab=cascode}
+N 720 -130 720 -60 {lab=cascode}
+C {sky130_fd_pr/nfet_01v8.sym} 600 40 0 0 {name=M1a W=100 L=0.15 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8}
+N 620 10 620 -60 {lab=cascode}
+N 620 40 640 40 {lab=VSS}
+C {devices/lab_pin.sym} 640 40 2 0 {name=l21 lab=VSS}
+N 580 40 580 100 {lab=gate}
+N 620 70 620 140 {lab=SRC}
+C {sky130_fd_pr/nfet_01v8.sym} 700 40 0 0 {name=M1b W=100 L=0.15 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8}
+N 720 10 720 -60 {lab=cascode}
+N 720 40 740 40 {lab=VSS}
+C {devices/lab_pin.sym} 740 40 2 0 {name=l22 lab=VSS}
+N 680 40 680 100 {lab=gate}
+N 720 70 720 140 {lab=SRC}
+C {sky130_fd_pr/nfet_01v8.sym} 800 40 0 0 {name=M1c W=100 L=0.15 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8}
+N 820 10 820 -60 {lab=cascode}
+N 820 40 840 40 {lab=VSS}
+C {devices/lab_pin.sym} 840 40 2 0 {name=l23 lab=VSS}
+N 780 40 780 100 {lab=gate}
+N 820 70 820 140 {lab=SRC}
+C {sky130_fd_pr/nfet_01v8.sym} 900 40 0 0 {name=M1d W=100 L=0.15 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8}
+N 920 10 920 -60 {lab=cascode}
+N 920 40 940 40 {lab=VSS}
+C {devices/lab_pin.sym} 940 40 2 0 {name=l24 lab=VSS}
+N 880 40 880 100 {lab=gate}
+N 920 70 920 140 {lab=SRC}
+T {4 x 100u, 0.31 pF resonates with Lg, 2.0 mA and 21 mS each at tt} 600 180 0 0 0.2 0.2 {}
+N 620 140 720 140 {lab=SRC}
+N 720 140 820 140 {lab=SRC}
+N 820 140 920 140 {lab=SRC}
+N 920 140 1000 140 {lab=SRC}
+N 340 100 420 100 {lab=gate}
+N 420 100 480 100 {lab=gate}
+N 480 100 580 100 {lab=gate}
+N 580 100 680 100 {lab=gate}
+N 680 100 780 100 {lab=gate}
+N 780 100 880 100 {lab=gate}
+C {devices/lab_pin.sym} 880 100 2 0 {name=l25 lab=gate}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 420 -10 0 0 {name=Cin model=cap_mim_m3_1 W=30 L=30 MF=2 spiceprefix=X}
+N 300 -40 420 -40 {lab=RFG}
+N 420 20 420 100 {lab=gate}
+T {3.6p in two units, small against Cgs} 200 -100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 480 -160 0 0 {name=Rf W=1.41 L=12 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 480 -40 0 0 {name=Cf model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+N 480 -190 480 -240 {lab=LNAOUT}
+N 480 -130 480 -100 {lab=feedback}
+N 480 -100 480 -70 {lab=feedback}
+C {devices/lab_pin.sym} 480 -100 2 0 {name=l26 lab=feedback}
+N 480 -10 480 100 {lab=gate}
+C {devices/lab_pin.sym} 460 -160 0 1 {name=l27 lab=VSS}
+T {3k sets the real part with Ls} 300 -200 0 0 0.2 0.2 {}
+T {1.8p, Rf Cf 5.4 ns keeps mu above 1 at 0.1 GHz} 300 -140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 340 160 0 0 {name=Rbias W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
+N 340 130 340 100 {lab=gate}
+N 340 190 340 250 {lab=IREF}
+N 340 250 280 250 {lab=IREF}
+C {devices/lab_pin.sym} 320 160 0 1 {name=l28 lab=VSS}
+T {20k keeps its noise off the gate} 360 200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 260 280 0 0 {name=Mref W=2.45 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8}
+N 140 250 180 250 {lab=IREF}
+N 180 250 240 250 {lab=IREF}
+N 240 250 280 250 {lab=IREF}
+N 240 280 240 250 {lab=IREF}
+N 280 280 300 280 {lab=VSS}
+C {devices/lab_pin.sym} 300 280 2 0 {name=l29 lab=VSS}
+N 280 310 280 340 {lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 180 300 0 0 {name=Cref model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+N 180 270 180 250 {lab=IREF}
+N 180 330 180 340 {lab=VSS}
+N 140 340 180 340 {lab=VSS}
+N 180 340 280 340 {lab=VSS}
+T {48 uA sets 7.9 mA in M1 at tt} 320 300 0 0 0.2 0.2 {}
+T {filters the mirror gate} 60 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1220 -320 0 0 {name=Rtop W=0.35 L=15 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1220 -200 0 0 {name=Rbottom W=0.35 L=72 model=res_high_po spiceprefix=X mult=1}
+N 1220 -350 1220 -400 {lab=VDD}
+N 1220 -290 1220 -260 {lab=vcas}
+N 1220 -260 1220 -230 {lab=vcas}
+N 1220 -260 1300 -260 {lab=vcas}
+N 1300 -260 1300 -230 {lab=vcas}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 -200 0 0 {name=Ccas model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+N 1220 -170 1220 -140 {lab=VSS}
+N 1300 -170 1300 -140 {lab=VSS}
+N 1220 -140 1300 -140 {lab=VSS}
+C {devices/lab_pin.sym} 1300 -140 2 0 {name=l30 lab=VSS}
+C {devices/lab_pin.sym} 1300 -260 2 0 {name=l31 lab=vcas}
+C {devices/lab_pin.sym} 1200 -320 0 1 {name=l32 lab=VSS}
+C {devices/lab_pin.sym} 1200 -200 0 1 {name=l33 lab=VSS}
+T {vcas 1.48 V at tt, M1 0.14 V above saturation at ss_hot_lowrc} 1340 -240 0 0 0.2 0.2 {}
+T {grounds the cascode gate at RF} 1340 -130 0 0 0.2 0.2 {}
+N 1500 -400 1620 -400 {lab=VDD}
+C {devices/lab_pin.sym} 1500 -400 0 0 {name=l_dec_vdd lab=VDD}
+N 1500 -200 1590 -200 {lab=VSS}
+N 1590 -200 1620 -200 {lab=VSS}
+C {devices/lab_pin.sym} 1500 -200 0 0 {name=l_dec_vss lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 -300 0 0 {name=Cdec model=cap_mim_m3_1 W=30 L=30 MF=6 spiceprefix=X}
+N 1500 -400 1500 -330 {lab=VDD}
+N 1500 -270 1500 -200 {lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1620 -340 0 0 {name=Cdamp model=cap_mim_m3_1 W=30 L=30 MF=6 spiceprefix=X}
+N 1620 -400 1620 -370 {lab=VDD}
+N 1620 -310 1620 -290 {lab=damp}
+C {sky130_fd_pr/res_high_po.sym} 1620 -260 0 0 {name=Rdamp W=5.73 L=1 model=res_high_po spiceprefix=X mult=14}
+N 1620 -230 1620 -200 {lab=VSS}
+N 1600 -260 1590 -260 {lab=VSS}
+N 1590 -260 1590 -200 {lab=VSS}
+T {2 x 11p supply decoupling, half damped} 1440 -170 0 0 0.2 0.2 {}
+T {14 in parallel, 9 ohm damps the bond-wire resonance} 1650 -270 0 0 0.2 0.2 {}
