@@ -7,6 +7,7 @@ import numpy as np
 
 from rxfe import headroom as saturation
 from rxfe import measure
+from rxfe import supply as supply_network
 from rxfe.raw import RawFileError, find_plot, read_raw
 from rxfe.spectrum import GRID_HZ, Spectrum, SpectrumError, last_window
 
@@ -212,10 +213,25 @@ def headroom(plots, options):
     yield "headroom_mv", worst * 1e3
 
 
+def supply(plots, options):
+    spots = {"if": IF_HZ, "lo": LO_HZ, "rf": RF_HZ}
+    worst_peak = None
+    for index, name in enumerate(SUPPLIES):
+        plot = find_plot(plots, "ac", index)
+        peak, peak_hz, at = supply_network.impedance_figures(
+            plot["frequency"].real, plot[f"v(die_vdd_{name})"], spots.values())
+        yield f"z_{name}_peak_ohm", peak
+        yield f"z_{name}_peak_ghz", peak_hz / 1e9
+        for label, hertz in spots.items():
+            yield f"z_{name}_at_{label}_ohm", at[hertz]
+        worst_peak = peak if worst_peak is None else max(worst_peak, peak)
+    yield "z_peak_ohm", worst_peak
+
+
 BENCHES = {
     "chain": chain, "powerup": powerup, "twotone": twotone, "sparam": sparam,
     "stability": stability, "noise": noise, "loleak": loleak, "power": power,
-    "startup": startup, "headroom": headroom,
+    "startup": startup, "headroom": headroom, "supply": supply,
 }
 
 
