@@ -21,7 +21,10 @@ Xls SRC RFGND coil_q8 l={ls}
 * signal pads
 Cpad_rfg RFG VSS {pad_rfg}
 Cpad_src SRC VSS {pad}
-Cpad_loin LOIN VSS {pad}
+
+* the LO pad sits in the LO buffer's substrate ring, so its 2.11 GHz current
+* returns through VSS_LO and not through the main ground
+Cpad_loin LOIN VSS_LO {pad}
 Cpad_ifp IFP VSS {pad}
 Cpad_ifn IFN VSS {pad}
 
