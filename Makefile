@@ -2,7 +2,7 @@ CELLS = lna mixer lo_buffer if_buffer bias_gm
 NETLISTS = $(CELLS:%=build/netlist/%.spice)
 PYTHON ?= python3
 
-.PHONY: netlist budget test chain signoff clean
+.PHONY: netlist budget test chain crossings clean
 
 netlist: $(NETLISTS)
 
@@ -20,6 +20,17 @@ test: netlist
 
 chain: netlist
 	signoff sim signoff/rx_frontend.toml chain --corner tt
+
+# once outside CI: each block's shortest benches at the crossings of the ranges
+CROSSINGS = ss_cold_low_supply ff_hot_low_supply ss_cold_lowrc ff_hot_highrc
+CROSSING_BENCHES = sparam noise chain headroom startup
+
+crossings: netlist
+	mkdir -p build/crossings
+	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+		signoff sim crossings/crossings.toml $$bench --corner $$corner \
+			--out build/crossings/$$bench.$$corner | head -1; \
+	done; done | tee build/crossings/figures.log
 
 clean:
 	rm -rf build
