@@ -1,6 +1,7 @@
 import math
 
 import numpy as np
+from skrf.network import z2s
 
 from rxfe.spectrum import Spectrum
 
@@ -148,17 +149,26 @@ def reflection(port_voltage, emf):
     return 2 * np.asarray(port_voltage) / np.asarray(emf) - 1
 
 
-def two_port(first_run, second_run):
-    """S-matrix from two runs, each (v1, v2, emf) with the other port terminated."""
-    v1a, v2a, emf_a = (np.asarray(x) for x in first_run)
-    v1b, v2b, emf_b = (np.asarray(x) for x in second_run)
-    s11 = 2 * v1a / emf_a - 1
-    s21 = 2 * v2a / emf_a
-    s12 = 2 * v1b / emf_b
-    s22 = 2 * v2b / emf_b - 1
-    return s11, s12, s21, s22
+def two_port(first_run, second_run, ohms=50.0):
+    """S-matrix from two runs, each (v1, v2, emf) with the other port terminated.
+
+    The first run drives port 1 and the second port 2, each through the
+    reference resistance. Returns s11, s12, s21, s22.
+    """
+    v1a, v2a, emf_a = (np.atleast_1d(np.asarray(x, dtype=complex)) for x in first_run)
+    v1b, v2b, emf_b = (np.atleast_1d(np.asarray(x, dtype=complex)) for x in second_run)
+    voltages = np.stack([np.stack([v1a, v1b], -1), np.stack([v2a, v2b], -1)], -2)
+    currents = np.stack([np.stack([(emf_a - v1a) / ohms, -v1b / ohms], -1),
+                         np.stack([-v2a / ohms, (emf_b - v2b) / ohms], -1)], -2)
+    try:
+        impedance = voltages @ np.linalg.inv(currents)
+    except np.linalg.LinAlgError:
+        raise MeasureError("the two port runs are not independent") from None
+    matrix = z2s(impedance, ohms)
+    return matrix[:, 0, 0], matrix[:, 0, 1], matrix[:, 1, 0], matrix[:, 1, 1]
 
 
+# scikit-rf gives Rollet's K but not the Edwards-Sinsky mu
 def mu_factor(s11, s12, s21, s22):
     """Edwards-Sinsky mu of the source side."""
     delta = s11 * s22 - s12 * s21

@@ -1,7 +1,11 @@
+import logging
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
+from spicelib import RawRead
+
+logging.getLogger("spicelib").setLevel(logging.CRITICAL)
 
 
 class RawFileError(Exception):
@@ -33,122 +37,91 @@ def read_raw(path):
     data = path.read_bytes()
     if not data:
         raise RawFileError(f"raw file {path} is empty")
+    expected = _count_whole_plots(data, path)
+
+    try:
+        raw = RawRead(path, traces_to_read="*", dialect="ngspice", verbose=False)
+    except Exception as error:
+        raise RawFileError(f"raw file {path} cannot be read: {error}") from None
+    if len(raw.plots) != expected:
+        raise RawFileError(f"raw file {path} holds {expected} plots, but only "
+                           f"{len(raw.plots)} could be read")
 
     plots = []
-    position = 0
-    while position < len(data):
-        if not data[position:].strip():
-            break
-        plot, position = _read_plot(data, position, path)
+    for source in raw.plots:
+        flags = source.get_raw_property("Flags").lower()
+        plot = Plot(source.get_plot_name(), "complex" in flags)
+        for index, name in enumerate(source.get_trace_names()):
+            column = np.array(source.get_wave(name))
+            # the scale of a complex plot is written as complex with a zero imaginary part
+            if plot.complex and index == 0:
+                column = column.real.copy()
+            if not np.all(np.isfinite(column)):
+                raise RawFileError(f"raw file {path} holds values of {name} that are not finite")
+            plot.vectors[name.lower()] = column
         plots.append(plot)
-    if not plots:
-        raise RawFileError(f"raw file {path} holds no plot")
     return plots
 
 
-def _read_plot(data, position, path):
+def _count_whole_plots(data, path):
+    """Walk the plots' byte spans and return how many there are.
+
+    spicelib drops a plot cut inside its header, a tail of garbage and an
+    ASCII value cut short without a word, so each span is checked here first.
+    """
+    position = 0
+    count = 0
+    while position < len(data):
+        if not data.startswith(b"Title:", position):
+            raise RawFileError(f"raw file {path}: no plot header at byte {position}")
+        binary = data.find(b"\nBinary:\n", position)
+        values = data.find(b"\nValues:\n", position)
+        ends = [end for end in (binary, values) if end >= 0]
+        if not ends:
+            raise RawFileError(f"raw file {path} ends inside a header")
+        marker = min(ends)
+        header, names = _header_fields(data[position:marker], path)
+        repeated = sorted({name for name in names if names.count(name) > 1})
+        if repeated:
+            # ngspice writes the plot's scale again when the deck names it
+            raise RawFileError(f"raw file {path} holds {', '.join(repeated)} twice in plot "
+                               f"{count + 1}: leave the scale out of the deck's write")
+        points = _header_int(header, "no. points", path)
+        variables = _header_int(header, "no. variables", path)
+        width = 16 if "complex" in header.get("flags", "") else 8
+
+        start = marker + len(b"\nBinary:\n")
+        if marker == binary:
+            position = start + points * variables * width
+            if position > len(data):
+                raise RawFileError(f"raw file {path} is cut short in plot {count + 1}")
+        else:
+            following = data.find(b"\nTitle:", start)
+            stop = len(data) if following < 0 else following + 1
+            section = data[start:stop]
+            lines = [line for line in section.split(b"\n") if line.strip()]
+            if len(lines) != points * variables or not section.endswith(b"\n"):
+                raise RawFileError(f"raw file {path} is cut short in plot {count + 1}")
+            position = stop
+        count += 1
+    if count == 0:
+        raise RawFileError(f"raw file {path} holds no plot")
+    return count
+
+
+def _header_fields(block, path):
     header = {}
     names = []
-    while True:
-        end = data.find(b"\n", position)
-        if end < 0:
-            raise RawFileError(f"raw file {path} ends inside a header")
-        line = data[position:end].decode("latin-1").rstrip("\r")
-        position = end + 1
-        if not line.strip():
-            continue
-        key, _, value = line.partition(":")
-        key = key.strip().lower()
-        if key == "variables":
-            count = _header_int(header, "no. variables", path)
-            for _ in range(count):
-                end = data.find(b"\n", position)
-                if end < 0:
-                    raise RawFileError(f"raw file {path} ends inside the variable list")
-                fields = data[position:end].decode("latin-1").split()
-                position = end + 1
-                if len(fields) < 3:
-                    raise RawFileError(f"raw file {path}: garbled variable line {fields}")
+    for line in block.decode("latin-1").split("\n"):
+        if line.startswith(("\t", " ")):
+            fields = line.split()
+            if len(fields) >= 2:
                 names.append(fields[1].lower())
             continue
-        if key in ("binary", "values"):
-            break
-        if not value and key not in ("title",):
-            raise RawFileError(f"raw file {path}: unexpected header line '{line}'")
-        header[key] = value.strip()
-
-    flags = header.get("flags", "real").lower()
-    is_complex = "complex" in flags
-    points = _header_int(header, "no. points", path)
-    count = len(names)
-    if count == 0:
-        raise RawFileError(f"raw file {path} names no variables")
-
-    if key == "binary":
-        width = 2 if is_complex else 1
-        size = points * count * width * 8
-        chunk = data[position:position + size]
-        if len(chunk) != size:
-            raise RawFileError(
-                f"raw file {path} is cut short: {len(chunk)} of {size} data bytes")
-        values = np.frombuffer(chunk, dtype="<f8").reshape(points, count, width)
-        if not np.all(np.isfinite(values)):
-            raise RawFileError(f"raw file {path} holds values that are not finite")
-        if is_complex:
-            table = values[..., 0] + 1j * values[..., 1]
-        else:
-            table = values[..., 0].copy()
-        position += size
-    else:
-        table, position = _read_ascii(data, position, points, count, is_complex, path)
-
-    plot = Plot(header.get("plotname", ""), is_complex)
-    for index, name in enumerate(names):
-        column = table[:, index]
-        if is_complex and index == 0:
-            column = column.real
-        plot.vectors[name] = column
-    return plot, position
-
-
-def _read_ascii(data, position, points, count, is_complex, path):
-    table = np.zeros((points, count), dtype=complex if is_complex else float)
-    lines = data[position:].decode("latin-1").split("\n")
-    used = 0
-    numbers = []
-    for line in lines:
-        used += len(line) + 1
-        text = line.strip()
-        if not text:
-            if len(numbers) == points * count:
-                break
-            continue
-        if len(numbers) == points * count:
-            used -= len(line) + 1
-            break
-        fields = text.split()
-        if len(numbers) % count == 0:
-            if len(fields) != 2:
-                raise RawFileError(f"raw file {path}: garbled point line '{text}'")
-            fields = fields[1:]
-        numbers.append(_parse_number(fields[0], is_complex, path))
-    if len(numbers) != points * count:
-        raise RawFileError(
-            f"raw file {path} is cut short: {len(numbers)} of {points * count} values")
-    table[:] = np.array(numbers).reshape(points, count)
-    if not np.all(np.isfinite(table)):
-        raise RawFileError(f"raw file {path} holds values that are not finite")
-    return table, position + used
-
-
-def _parse_number(text, is_complex, path):
-    try:
-        if is_complex:
-            real, imaginary = text.split(",")
-            return complex(float(real), float(imaginary))
-        return float(text)
-    except ValueError:
-        raise RawFileError(f"raw file {path}: '{text}' is not a number") from None
+        key, separator, value = line.partition(":")
+        if separator:
+            header[key.strip().lower()] = value.strip().lower()
+    return header, names
 
 
 def _header_int(header, key, path):

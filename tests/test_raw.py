@@ -1,33 +1,146 @@
-import struct
+import shutil
 import subprocess
 import sys
 
 import numpy as np
 import pytest
 
-from rxfe.raw import RawFileError, read_raw
+from rxfe.raw import RawFileError, find_plot, read_raw
+
+# 1 V into a 1 kohm divider with 1 pF across the lower leg: v(out) = 1 / (2 + j w R C)
+DIVIDER = """raw file cases
+V1 in 0 dc 1 ac 1 sin(1 0.5 1G)
+R1 in out 1k
+R2 out 0 1k
+C1 out 0 1p
+.control
+set filetype={kind}
+set appendwrite
+op
+write {name} v(out)
+tran 10p 2n 0 10p
+write {name} v(in) v(out)
+ac lin 3 1G 3G
+write {name} v(in) v(out)
+.endc
+.end
+"""
 
 
-def binary_raw(path, time, wave):
-    header = (
-        "Title: case\nDate: none\nPlotname: Transient Analysis\nFlags: real\n"
-        f"No. Variables: 2\nNo. Points: {len(time)}\n"
-        "Variables:\n\t0\ttime\ttime\n\t1\tv(out)\tvoltage\nBinary:\n")
-    body = b"".join(struct.pack("<2d", t, v) for t, v in zip(time, wave))
-    path.write_bytes(header.encode() + body)
+def ngspice_raw(folder, kind):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is needed to write the raw file cases")
+    name = f"{kind}.raw"
+    (folder / "case.sp").write_text(DIVIDER.format(kind=kind, name=name))
+    subprocess.run(["ngspice", "-b", "case.sp"], cwd=folder, check=True, capture_output=True)
+    return folder / name
 
 
-def test_binary_round_trip(tmp_path):
-    time = np.linspace(0, 1e-9, 11)
-    binary_raw(tmp_path / "case.raw", time, np.sin(time * 1e9))
-    plots = read_raw(tmp_path / "case.raw")
-    assert np.allclose(plots[0]["v(out)"], np.sin(time * 1e9))
+@pytest.fixture(params=["binary", "ascii"])
+def divider(request, tmp_path):
+    return ngspice_raw(tmp_path, request.param)
+
+
+def test_every_appended_plot_is_read(divider):
+    names = [plot.name for plot in read_raw(divider)]
+    assert names == ["Operating Point", "Transient Analysis", "AC Analysis"]
+
+
+def test_real_columns_of_a_transient(divider):
+    plot = find_plot(read_raw(divider), "transient")
+    time = plot["time"]
+    assert np.allclose(plot["v(in)"], 1 + 0.5 * np.sin(2 * np.pi * 1e9 * time), atol=1e-9)
+    assert plot["v(out)"][0] == pytest.approx(0.5)
+    assert time[-1] == pytest.approx(2e-9)
+
+
+def test_complex_columns_keep_both_parts_and_a_real_frequency(divider):
+    plot = find_plot(read_raw(divider), "ac")
+    frequency = plot["frequency"]
+    assert not np.iscomplexobj(frequency)
+    assert frequency == pytest.approx([1e9, 2e9, 3e9])
+    expected = 1 / (2 + 2j * np.pi * frequency * 1e3 * 1e-12)
+    assert np.allclose(plot["v(out)"], expected, rtol=1e-6)
+    assert np.allclose(plot["v(in)"], 1.0)
+
+
+def test_operating_point(divider):
+    plot = find_plot(read_raw(divider), "operating")
+    assert plot["v(out)"][0] == pytest.approx(0.5)
+
+
+def test_scale_written_twice_is_refused(tmp_path):
+    # ngspice puts the operating point's first vector in front as its scale
+    for kind in ("binary", "ascii"):
+        deck = DIVIDER.format(kind=kind, name=f"{kind}.raw").replace(
+            "write {0}.raw v(out)\ntran".format(kind), "write {0}.raw v(in) v(out)\ntran".format(kind))
+        (tmp_path / "case.sp").write_text(deck)
+        subprocess.run(["ngspice", "-b", "case.sp"], cwd=tmp_path, check=True, capture_output=True)
+        with pytest.raises(RawFileError, match="twice"):
+            read_raw(tmp_path / f"{kind}.raw")
+
+
+def test_missing_vector_is_an_error(divider):
+    with pytest.raises(RawFileError):
+        find_plot(read_raw(divider), "ac")["v(absent)"]
+
+
+def test_missing_plot_is_an_error(divider):
+    with pytest.raises(RawFileError):
+        find_plot(read_raw(divider), "ac", 1)
+
+
+def cut(path, keep, tmp_path):
+    data = path.read_bytes()
+    short = tmp_path / "short.raw"
+    short.write_bytes(keep(data))
+    return short
+
+
+@pytest.mark.parametrize("kind", ["binary", "ascii"])
+@pytest.mark.parametrize("trim", [2, 3, 9, 40, 400])
+def test_truncated_raw_is_refused(tmp_path, kind, trim):
+    # 2 and 3 bytes cut the last ASCII number to a shorter, still valid number
+    path = ngspice_raw(tmp_path, kind)
+    with pytest.raises(RawFileError):
+        read_raw(cut(path, lambda data: data[:-trim], tmp_path))
+
+
+@pytest.mark.parametrize("kind", ["binary", "ascii"])
+def test_raw_cut_inside_a_later_header_is_refused(tmp_path, kind):
+    path = ngspice_raw(tmp_path, kind)
+    with pytest.raises(RawFileError):
+        read_raw(cut(path, lambda data: data[:data.rfind(b"Title:") + 70], tmp_path))
+
+
+@pytest.mark.parametrize("kind", ["binary", "ascii"])
+def test_raw_with_a_garbage_tail_is_refused(tmp_path, kind):
+    path = ngspice_raw(tmp_path, kind)
+    with pytest.raises(RawFileError):
+        read_raw(cut(path, lambda data: data + b"garbage that is no plot at all\n", tmp_path))
+
+
+@pytest.mark.parametrize("garbage", [
+    b"",
+    b"Title: x\nNo. Variables: two\n\x00\x01",
+    b"\x00\x01\x02" * 40,
+    b"Title: x\nPlotname: AC Analysis\nFlags: complex\nNo. Variables: 2\nNo. Points: 1\n"
+    b"Variables:\n\t0\tfrequency\tfrequency\n\t1\tv(a)\tvoltage\nValues:\n 0\t1e9,0\n\tnot,a number\n\n",
+])
+def test_garbled_raw_is_refused(tmp_path, garbage):
+    path = tmp_path / "garbled.raw"
+    path.write_bytes(garbage)
+    with pytest.raises(RawFileError):
+        read_raw(path)
+
+
+def run_post(*arguments):
+    return subprocess.run([sys.executable, "-m", "rxfe.post", *arguments],
+                          capture_output=True, text=True)
 
 
 def test_missing_raw_exits_non_zero(tmp_path):
-    result = subprocess.run([sys.executable, "-m", "rxfe.post", "chain",
-                             "--raw", str(tmp_path / "absent.raw")],
-                            capture_output=True, text=True)
+    result = run_post("chain", "--raw", str(tmp_path / "absent.raw"))
     assert result.returncode != 0
     assert "error" in result.stderr
 
@@ -35,18 +148,15 @@ def test_missing_raw_exits_non_zero(tmp_path):
 def test_garbled_raw_exits_non_zero(tmp_path):
     garbled = tmp_path / "garbled.raw"
     garbled.write_bytes(b"Title: x\nNo. Variables: two\n\x00\x01")
-    with pytest.raises(RawFileError):
-        read_raw(garbled)
-    result = subprocess.run([sys.executable, "-m", "rxfe.post", "chain", "--raw", str(garbled)],
-                            capture_output=True, text=True)
+    result = run_post("chain", "--raw", str(garbled))
     assert result.returncode != 0
     assert "error" in result.stderr
 
 
-def test_truncated_raw_is_refused(tmp_path):
-    time = np.linspace(0, 1e-9, 11)
-    binary_raw(tmp_path / "case.raw", time, time)
-    data = (tmp_path / "case.raw").read_bytes()
-    (tmp_path / "short.raw").write_bytes(data[:-20])
-    with pytest.raises(RawFileError):
-        read_raw(tmp_path / "short.raw")
+def test_truncated_raw_exits_non_zero(tmp_path):
+    path = ngspice_raw(tmp_path, "binary")
+    short = cut(path, lambda data: data[:-9], tmp_path)
+    result = run_post("sparam", "--raw", str(short))
+    assert result.returncode != 0
+    assert "error" in result.stderr
+    assert "=" not in result.stdout
