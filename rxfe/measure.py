@@ -33,21 +33,36 @@ def available_dbm(emf_peak, resistance=50.0):
 
 # conversion gain
 
-def conversion_gain_db(time, emf, output, rf_hz, if_hz, start, stop):
-    """Gain from the available voltage (half the source EMF) to the output."""
-    source = Spectrum(time, emf, start, stop).amplitude(rf_hz) / 2
-    if source <= 0:
-        raise MeasureError("the RF source has no tone in the window")
-    return db20(Spectrum(time, output, start, stop).amplitude(if_hz) / source)
+def conversion_gain_db(emf_peak, time, output, if_hz, start, stop):
+    """Gain from the available voltage (half the source emf) to the output.
+
+    emf_peak is the source amplitude as set in the deck. Read back from a
+    20 ps record at 2.45 GHz, the emf comes out about 0.08 dB low.
+    """
+    if emf_peak <= 0:
+        raise MeasureError("the RF source has no amplitude")
+    return db20(Spectrum(time, output, start, stop).amplitude(if_hz) / (emf_peak / 2))
+
+
+def check_source(time, emf, emf_peak, rf_hz, start, stop, tolerance_db=0.5):
+    """Raise unless the recorded emf at rf_hz agrees with the deck's amplitude."""
+    recorded = Spectrum(time, emf, start, stop).amplitude(rf_hz)
+    if recorded <= 0 or abs(db20(recorded / emf_peak)) > tolerance_db:
+        raise MeasureError(
+            f"the record holds {recorded:g} V at {rf_hz / 1e9:g} GHz, but the deck sets "
+            f"{emf_peak:g} V: the source was changed after the line that was read")
 
 
 # two-tone intercept
 
-def iip3_dbm(time, emf, output, low_hz, high_hz, lo_hz, start, stop, resistance=50.0):
-    """Input intercept of each IM3 side and the worse one, in available dBm."""
-    source = Spectrum(time, emf, start, stop)
-    low_input = source.amplitude(low_hz) / 2
-    high_input = source.amplitude(high_hz) / 2
+def iip3_dbm(low_emf, high_emf, time, output, low_hz, high_hz, lo_hz, start, stop,
+             resistance=50.0):
+    """Input intercept of each IM3 side and the worse one, in available dBm.
+
+    low_emf and high_emf are the tones' emf amplitudes as set in the deck.
+    """
+    low_input = low_emf / 2
+    high_input = high_emf / 2
     if min(low_input, high_input) <= 0:
         raise MeasureError("a tone is missing from the source")
 
@@ -157,14 +172,18 @@ def two_port(first_run, second_run, ohms=50.0):
     """
     v1a, v2a, emf_a = (np.atleast_1d(np.asarray(x, dtype=complex)) for x in first_run)
     v1b, v2b, emf_b = (np.atleast_1d(np.asarray(x, dtype=complex)) for x in second_run)
+    if not (np.all(np.abs(emf_a) > 0) and np.all(np.abs(emf_b) > 0)):
+        raise MeasureError("a two-port run has no drive at its own port")
     voltages = np.stack([np.stack([v1a, v1b], -1), np.stack([v2a, v2b], -1)], -2)
     currents = np.stack([np.stack([(emf_a - v1a) / ohms, -v1b / ohms], -1),
                          np.stack([-v2a / ohms, (emf_b - v2b) / ohms], -1)], -2)
+    if np.any(np.linalg.cond(currents) > 1e9):
+        raise MeasureError("the port currents of the two runs are not independent, "
+                           "so the two-port has no impedance matrix")
     try:
-        impedance = voltages @ np.linalg.inv(currents)
+        matrix = z2s(voltages @ np.linalg.inv(currents), ohms)
     except np.linalg.LinAlgError:
-        raise MeasureError("the two port runs are not independent") from None
-    matrix = z2s(impedance, ohms)
+        raise MeasureError("the two-port's impedance matrix cannot be converted") from None
     return matrix[:, 0, 0], matrix[:, 0, 1], matrix[:, 1, 0], matrix[:, 1, 1]
 
 
@@ -200,6 +219,31 @@ def settle_time(time, waves, finals, after, tolerance=0.01):
         if indices.size:
             latest = max(latest, time[indices[-1] + 1])
     return latest - after, late
+
+
+# follower class A
+
+def class_a_ratio(time, currents, start, stop):
+    """Smallest current over its mean within the window, worst of the named currents.
+
+    Returns (ratio, name).
+    """
+    time = np.asarray(time)
+    inside = (time >= start) & (time <= stop)
+    if inside.sum() < 2:
+        raise MeasureError("the window holds fewer than two points")
+    worst = None
+    for name, current in currents.items():
+        current = np.asarray(current)[inside]
+        mean = np.trapezoid(current, time[inside]) / (time[inside][-1] - time[inside][0])
+        if mean <= 0:
+            raise MeasureError(f"{name} carries no current")
+        ratio = float(current.min() / mean)
+        if worst is None or ratio < worst[0]:
+            worst = (ratio, name)
+    if worst is None:
+        raise MeasureError("no currents given")
+    return worst
 
 
 # supply power

@@ -6,6 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from rxfe import measure
+from rxfe.deck import DeckError, read_tones, tone_at
 from rxfe.raw import RawFileError, find_plot, read_raw
 from rxfe.spectrum import GRID_HZ, Spectrum, SpectrumError, last_window
 
@@ -16,6 +17,7 @@ IMAGE_HZ = 1.77e9
 LOW_TONE_HZ = 2.450e9
 HIGH_TONE_HZ = 2.470e9
 BAND_HZ = (2.40e9, 2.48e9)
+DRIVEN = ("chain", "powerup", "twotone", "noise")
 SUPPLIES = ("lna", "mix", "lo", "if", "bias")
 CONDUCTING_A = 50e-6
 
@@ -24,33 +26,34 @@ def differential(plot, positive, negative):
     return plot[positive] - plot[negative]
 
 
+def conversion_gain(plot, options):
+    time = plot["time"]
+    start, stop = window(plot, options)
+    emf = tone_at(options.tones, RF_HZ)
+    measure.check_source(time, plot["v(rf_emf)"], emf, RF_HZ, start, stop)
+    output = differential(plot, "v(ifp)", "v(ifn)")
+    return measure.conversion_gain_db(emf, time, output, IF_HZ, start, stop)
+
+
+def window(plot, options):
+    return last_window(plot["time"], options.periods)
+
+
 def chain(plots, options):
     plot = find_plot(plots, "transient")
     time = plot["time"]
-    start, stop = last_window(time, options.periods)
-    output = differential(plot, "v(ifp)", "v(ifn)")
-    gain = measure.conversion_gain_db(time, plot["v(rf_emf)"], output, RF_HZ, IF_HZ, start, stop)
-    yield "conv_gain_db", gain
+    start, stop = window(plot, options)
+    yield "conv_gain_db", conversion_gain(plot, options)
 
     gates = differential(plot, "v(xdut.xcore.ifmp)", "v(xdut.xcore.ifmn)")
     yield "lo_residue_v", Spectrum(time, gates, start, stop).band_peak(1e9)
 
-    ratios = []
-    for side in ("follower_p", "follower_n"):
-        current = plot[f"i({side})"]
-        inside = (time >= start) & (time <= stop)
-        mean = np.trapezoid(current[inside], time[inside]) / (time[inside][-1] - time[inside][0])
-        if mean <= 0:
-            raise measure.MeasureError(f"{side} carries no current")
-        ratios.append(current[inside].min() / mean)
-    yield "follower_min_ratio", min(ratios)
+    currents = {side: plot[f"i({side})"] for side in ("follower_p", "follower_n")}
+    ratio, _ = measure.class_a_ratio(time, currents, start, stop)
+    yield "follower_min_ratio", ratio
 
     low = find_plot(plots, "transient", 1)
-    time = low["time"]
-    start, stop = last_window(time, options.periods)
-    output = differential(low, "v(ifp)", "v(ifn)")
-    yield "conv_gain_low_gain_db", measure.conversion_gain_db(
-        time, low["v(rf_emf)"], output, RF_HZ, IF_HZ, start, stop)
+    yield "conv_gain_low_gain_db", conversion_gain(low, options)
 
 
 def ramp_from_zero(plot, ramp_end):
@@ -72,18 +75,23 @@ def powerup(plots, options):
     start, stop = options.window
     if time[-1] < stop - 1e-12:
         raise measure.MeasureError(f"the record ends at {time[-1]:g} s, before {stop:g} s")
+    emf = tone_at(options.tones, RF_HZ)
+    measure.check_source(time, plot["v(rf_emf)"], emf, RF_HZ, start, stop)
     output = differential(plot, "v(ifp)", "v(ifn)")
-    yield "conv_gain_db", measure.conversion_gain_db(
-        time, plot["v(rf_emf)"], output, RF_HZ, IF_HZ, start, stop)
+    yield "conv_gain_db", measure.conversion_gain_db(emf, time, output, IF_HZ, start, stop)
 
 
 def twotone(plots, options):
+    low_emf = tone_at(options.tones, LOW_TONE_HZ)
+    high_emf = tone_at(options.tones, HIGH_TONE_HZ)
     for index, label in enumerate(("", "_bias_hi")):
         plot = find_plot(plots, "transient", index)
         time = plot["time"]
-        start, stop = last_window(time, options.periods)
+        start, stop = window(plot, options)
+        for hertz, emf in ((LOW_TONE_HZ, low_emf), (HIGH_TONE_HZ, high_emf)):
+            measure.check_source(time, plot["v(rf_emf)"], emf, hertz, start, stop)
         output = differential(plot, "v(ifp)", "v(ifn)")
-        sides = measure.iip3_dbm(time, plot["v(rf_emf)"], output, LOW_TONE_HZ, HIGH_TONE_HZ,
+        sides = measure.iip3_dbm(low_emf, high_emf, time, output, LOW_TONE_HZ, HIGH_TONE_HZ,
                                  LO_HZ, start, stop)
         yield f"iip3{label}_dbm", sides["worst"]
         yield f"iip3{label}_low_side_dbm", sides["low"]
@@ -145,11 +153,7 @@ def noise(plots, options):
     image_output = spot_density(ahead, "onoise_spectrum", IMAGE_HZ)
     if_output = spot_density(intermediate, "onoise_spectrum", IF_HZ)
 
-    plot = find_plot(plots, "transient")
-    time = plot["time"]
-    start, stop = last_window(time, options.periods)
-    gain = measure.conversion_gain_db(time, plot["v(rf_emf)"], differential(plot, "v(ifp)", "v(ifn)"),
-                                      RF_HZ, IF_HZ, start, stop)
+    gain = conversion_gain(find_plot(plots, "transient"), options)
     yield "chain_nf_db", measure.chain_noise_figure_db(
         signal_input, image_output, signal_gain, if_output, gain, options.temperature)
     yield "noise_conv_gain_db", gain
@@ -206,6 +210,8 @@ def parse(argv):
                                      description="figures from a bench's raw file")
     parser.add_argument("bench", choices=sorted(BENCHES))
     parser.add_argument("--raw", help="raw file (default: BENCH.raw in $SIGNOFF_DIR)")
+    parser.add_argument("--deck", help="deck whose RF source line sets the emf "
+                                       "(default: run.sp beside the raw file)")
     parser.add_argument("--periods", type=int, default=1,
                         help="whole 100 ns grid periods at the end of the record")
     parser.add_argument("--window", type=float, nargs=2, default=(3.0e-6, 3.1e-6))
@@ -235,9 +241,11 @@ def main(argv=None):
         return 2
 
     try:
+        if options.bench in DRIVEN:
+            options.tones = read_tones(options.deck or path.parent / "run.sp")
         plots = read_raw(path)
         figures = list(BENCHES[options.bench](plots, options))
-    except (RawFileError, SpectrumError, measure.MeasureError) as error:
+    except (RawFileError, SpectrumError, measure.MeasureError, DeckError) as error:
         print(f"error: {options.bench}: {error}", file=sys.stderr)
         return 1
     for name, value in figures:
