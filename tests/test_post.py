@@ -1,0 +1,239 @@
+import math
+import struct
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from rxfe import measure, post
+from rxfe.deck import DeckError, source_tones
+from rxfe.raw import Plot
+
+STEP = 10e-12
+TIME = np.arange(0, 200e-9 + STEP / 2, STEP)
+CHAIN_DECK = """chain
+Vrf rf_emf 0 dc 0 sin(0 6.325m 2.45G)
+Rrf rf_emf rfin 50
+.control
+tran 20p 400n 0 20p
+.endc
+"""
+
+
+def tone(amplitude, frequency, phase=0.0):
+    return amplitude * np.cos(2 * np.pi * frequency * TIME + phase)
+
+
+def options(bench, *arguments, tones=None):
+    parsed = post.parse([bench, *arguments])
+    parsed.tones = tones if tones is not None else {2.45e9: 6.325e-3}
+    return parsed
+
+
+def transient(**vectors):
+    plot = Plot("Transient Analysis", False, {"time": TIME})
+    plot.vectors.update({name.lower(): value for name, value in vectors.items()})
+    return plot
+
+
+def chain_plot(gain=10.0, low_side="follower_n"):
+    # 6.325 mV emf is 3.1625 mV available; a gain of 10 makes 31.625 mV at the IF
+    output = tone(gain * 6.325e-3 / 2, 340e6)
+    other = "follower_p" if low_side == "follower_n" else "follower_n"
+    swing = np.cos(2 * np.pi * 2.11e9 * TIME)
+    return transient(**{
+        "v(rf_emf)": tone(6.325e-3, 2.45e9), "v(ifp)": 0.9 + output / 2, "v(ifn)": 0.9 - output / 2,
+        "v(xdut.xcore.ifmp)": 1.2 + tone(0.02, 2.11e9), "v(xdut.xcore.ifmn)": 1.2 - tone(0.02, 2.11e9),
+        f"i({low_side})": 1e-3 + 0.6e-3 * swing, f"i({other})": 1e-3 + 0.2e-3 * swing})
+
+
+@pytest.mark.parametrize("low_side", ["follower_p", "follower_n"])
+def test_chain_figures_of_known_waves(low_side):
+    figures = dict(post.chain([chain_plot(10.0, low_side), chain_plot(3.0)], options("chain")))
+    assert figures["conv_gain_db"] == pytest.approx(20.0, abs=0.01)
+    assert figures["conv_gain_low_gain_db"] == pytest.approx(20 * math.log10(3.0), abs=0.01)
+    assert figures["lo_residue_v"] == pytest.approx(0.04, abs=1e-4)
+    assert figures["follower_min_ratio"] == pytest.approx(0.4, abs=2e-3)
+
+
+def test_chain_gain_follows_the_deck_and_not_the_record():
+    # the record's emf is 0.1 dB low, as a 20 ps record of 2.45 GHz reads
+    plot = chain_plot(10.0)
+    plot.vectors["v(rf_emf)"] = plot["v(rf_emf)"] * 10 ** (-0.1 / 20)
+    figures = dict(post.chain([plot, chain_plot(3.0)], options("chain")))
+    assert figures["conv_gain_db"] == pytest.approx(20.0, abs=0.005)
+
+
+def test_chain_refuses_a_record_whose_source_is_not_the_deck_s():
+    plot = chain_plot(10.0)
+    plot.vectors["v(rf_emf)"] = plot["v(rf_emf)"] * 2
+    with pytest.raises(measure.MeasureError):
+        dict(post.chain([plot, chain_plot(3.0)], options("chain")))
+
+
+def test_chain_without_the_low_gain_run_is_an_error():
+    with pytest.raises(Exception):
+        dict(post.chain([chain_plot(10.0)], options("chain")))
+
+
+@pytest.mark.parametrize("louder_low", [True, False])
+def test_twotone_takes_its_tones_from_the_deck(louder_low):
+    # an ideal mixer behind a cubic a1 x + a3 x^3 with a1 = 1, a3 = -0.2:
+    # the intercept is 4/3 a1 / |a3| squared in volts, 10 log10(6.667 / 100 * 1e3) = 18.24 dBm
+    low, high = (0.02, 0.01) if louder_low else (0.01, 0.02)
+    a3 = -0.2
+    output = (tone(low + 0.75 * a3 * low * (low ** 2 + 2 * high ** 2), 340e6)
+              + tone(high + 0.75 * a3 * high * (high ** 2 + 2 * low ** 2), 360e6)
+              + tone(0.75 * a3 * low ** 2 * high, 320e6)
+              + tone(0.75 * a3 * high ** 2 * low, 380e6))
+    emf = tone(2 * low, 2.45e9) + tone(2 * high, 2.47e9)
+    plot = transient(**{"v(rf_emf)": emf, "v(ifp)": output, "v(ifn)": 0 * output})
+    tones = {2.45e9: 2 * low, 2.47e9: 2 * high}
+    figures = dict(post.twotone([plot, plot], options("twotone", tones=tones)))
+    expected = 10 * math.log10(4 / 3 / 0.2 / 100 * 1e3)
+    assert figures["iip3_dbm"] == pytest.approx(expected, abs=0.02)
+    assert figures["iip3_dbm"] == min(figures["iip3_low_side_dbm"], figures["iip3_high_side_dbm"])
+
+
+def ac_plot(frequency, **vectors):
+    plot = Plot("AC Analysis", True, {"frequency": frequency})
+    plot.vectors.update({name.lower(): np.asarray(value, dtype=complex)
+                         for name, value in vectors.items()})
+    return plot
+
+
+def s11_plot(peak, outside=0.9):
+    """S11 of `peak` at 2.48 GHz falling to a tenth of it at 2.40 GHz, and `outside` beyond the band."""
+    frequency = np.linspace(2.30e9, 2.58e9, 29)
+    s11 = np.where((frequency >= 2.40e9 - 1) & (frequency <= 2.48e9 + 1),
+                   peak * (0.1 + 0.9 * (frequency - 2.40e9) / 0.08e9), outside)
+    emf = np.full(frequency.size, 2.0)
+    return ac_plot(frequency, **{"v(rfin)": emf * (1 + s11) / 2, "v(rf_emf)": emf})
+
+
+@pytest.mark.parametrize("full, low", [(0.2, 0.4), (0.4, 0.2)])
+def test_sparam_worst_of_both_settings(full, low):
+    figures = dict(post.sparam([s11_plot(full), s11_plot(low)], options("sparam")))
+    assert figures["s11_full_gain_db"] == pytest.approx(20 * math.log10(full), abs=1e-6)
+    assert figures["s11_low_gain_db"] == pytest.approx(20 * math.log10(low), abs=1e-6)
+    assert figures["s11_max_db"] == pytest.approx(20 * math.log10(0.4), abs=1e-6)
+
+
+def stability_plots(s22_output):
+    """Forward and reverse runs of a unilateral two-port with S11 = 1/3, S21 = -10/3.
+
+    Port 2 is a resistor to ground whose S22 is s22_output, so mu = 1 / |S22|.
+    """
+    frequency = np.logspace(8, 10, 9)
+    emf = np.full(frequency.size, 2.0)
+    zero = np.zeros(frequency.size)
+    forward = ac_plot(frequency, **{"v(rfin)": emf * 2 / 3, "v(port2)": -emf * 5 / 3,
+                                    "v(rf_emf)": emf, "v(port2_emf)": zero})
+    reverse = ac_plot(frequency, **{"v(rfin)": zero, "v(port2)": emf * (1 + s22_output) / 2,
+                                    "v(rf_emf)": zero, "v(port2_emf)": emf})
+    forward.vectors["v(port2)"] = forward["v(port2)"] * (1 + s22_output)
+    return [forward, reverse]
+
+
+@pytest.mark.parametrize("full, low", [(0.5, 0.8), (0.8, 0.5)])
+def test_stability_worst_of_both_settings(full, low):
+    plots = stability_plots(full) + stability_plots(low)
+    figures = dict(post.stability(plots, options("stability")))
+    assert figures["mu_full_gain"] == pytest.approx(1 / full, rel=1e-9)
+    assert figures["mu_low_gain"] == pytest.approx(1 / low, rel=1e-9)
+    assert figures["mu_min"] == pytest.approx(1.25, rel=1e-9)
+
+
+def test_stability_with_a_swapped_run_is_caught():
+    forward, reverse = stability_plots(0.5)
+    with pytest.raises(measure.MeasureError):
+        dict(post.stability([forward, forward] + stability_plots(0.5), options("stability")))
+    figures = dict(post.stability([forward, reverse, forward, reverse], options("stability")))
+    assert figures["mu_min"] == pytest.approx(2.0)
+
+
+def test_lo_leakage_is_read_across_the_source_resistor():
+    # 10 mV peak across 50 ohm is -30 dBm; the emf node carries a larger LO tone that must cancel
+    emf = tone(0.1, 2.11e9)
+    plot = transient(**{"v(rf_emf)": emf, "v(rfin)": emf + tone(0.01, 2.11e9, 0.3)})
+    figures = dict(post.loleak([plot], options("loleak")))
+    assert figures["lo_at_rf_dbm"] == pytest.approx(-30.0, abs=1e-3)
+
+
+def ramp_plot(start_fraction, reached_fraction, full=1.8):
+    time = np.linspace(0, 2e-6, 2001)
+    supply = np.interp(time, [0, 1e-6, 2e-6],
+                       [start_fraction * full, reached_fraction * full, full])
+    return Plot("Transient Analysis", False, {"time": time, "v(vdd_bias)": supply})
+
+
+@pytest.mark.parametrize("start, reached, accepted", [
+    (0.0, 1.0, True),
+    (0.005, 0.995, True),
+    (0.02, 1.0, False),
+    (-0.02, 1.0, False),
+    (0.0, 0.98, False),
+    (1.0, 1.0, False),
+])
+def test_ramp_guard(start, reached, accepted):
+    plot = ramp_plot(start, reached)
+    if accepted:
+        post.ramp_from_zero(plot, 1e-6)
+    else:
+        with pytest.raises(measure.MeasureError):
+            post.ramp_from_zero(plot, 1e-6)
+
+
+def test_ramp_guard_on_a_dead_supply():
+    with pytest.raises(measure.MeasureError):
+        post.ramp_from_zero(ramp_plot(0.0, 0.0, full=0.0), 1e-6)
+
+
+def test_deck_tones_of_the_benches():
+    assert source_tones(CHAIN_DECK) == {2.45e9: pytest.approx(6.325e-3)}
+    twotone = ("x\nVrf_low rf_emf rf_mid dc 0 sin(0 11.25m 2.450G)\n"
+               "Vrf_high rf_mid 0 dc 0\n+ sin(0 11.25m 2.470G)\n")
+    assert source_tones(twotone) == {2.45e9: pytest.approx(11.25e-3),
+                                     2.47e9: pytest.approx(11.25e-3)}
+    assert source_tones("x\nVRF a 0 SIN(0, 2MEG, 1e9)\n") == {1e9: pytest.approx(2e6)}
+
+
+@pytest.mark.parametrize("deck", [
+    "x\nVlo lo_emf 0 dc 0 sin(0 0.6325 2.11G)\n",
+    "x\nVrf rf_emf 0 dc 0 ac 1\n",
+    "x\n* Vrf rf_emf 0 sin(0 6.325m 2.45G)\n",
+    "x\n.control\nVrf rf_emf 0 sin(0 6.325m 2.45G)\n.endc\n",
+    "x\nVrf rf_emf 0 sin(0 {amp} 2.45G)\n",
+    "x\nVrf rf_emf 0 sin(0 6.325m 2.45G 1n)\n",
+])
+def test_deck_without_a_plain_rf_source_is_an_error(deck):
+    with pytest.raises(DeckError):
+        source_tones(deck)
+
+
+def binary_transient(path, vectors):
+    names = list(vectors)
+    header = ("Title: case\nDate: none\nPlotname: Transient Analysis\nFlags: real\n"
+              f"No. Variables: {len(names)}\nNo. Points: {TIME.size}\nVariables:\n"
+              + "".join(f"\t{index}\t{name}\tvoltage\n" for index, name in enumerate(names))
+              + "Binary:\n")
+    table = np.column_stack([vectors[name] for name in names])
+    path.write_bytes(header.encode() + struct.pack(f"<{table.size}d", *table.ravel()))
+
+
+def test_post_takes_the_deck_beside_the_raw_file(tmp_path):
+    plot = chain_plot(10.0)
+    binary_transient(tmp_path / "chain.raw", {"time": TIME, **plot.vectors})
+    with open(tmp_path / "chain.raw", "ab") as stream:
+        stream.write((tmp_path / "chain.raw").read_bytes())
+    command = [sys.executable, "-m", "rxfe.post", "chain", "--raw", str(tmp_path / "chain.raw")]
+
+    missing = subprocess.run(command, capture_output=True, text=True)
+    assert missing.returncode != 0
+    assert "error" in missing.stderr
+
+    (tmp_path / "run.sp").write_text(CHAIN_DECK)
+    result = subprocess.run(command, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert "conv_gain_db = 20" in result.stdout
