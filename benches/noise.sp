@@ -1,39 +1,79 @@
-noise: LNA noise at 2.45 GHz, and the chain estimate with the switches balanced
+noise: LNA noise at 2.45 GHz, and the chain estimate from .noise at balance and the switching of a chain transient
 
 .param supply_start={vdd}
 .include $ROOT/spice/coil_q8.spice
 .include $ROOT/spice/rx_frontend.spice
 .include $ROOT/benches/fixture.spice
 
-* LO and RF sources at 0 V for the noise runs, running for the gain run
+* LO and RF sources at 0 V for the noise runs, running for the transient
 Vrf rf_emf 0 dc 0 ac 1 sin(0 6.325m 2.45G)
 Rrf rf_emf rfin 50
 Vlo lo_emf 0 dc 0 sin(0 0.6325 2.11G)
 Rlo lo_emf loin 50
 
+* test current into the mixer's common node, for its impedance
+Icom 0 xdut.xcore.xmix.com dc 0 ac 0
+
 .control
 set appendwrite
 
-* two points in every run, so that the spectra are noise1, noise3 and noise5
-* LNA loaded by the mixer; LNAOUT is a port of the core, so it keeps the top level's name
-noise v(xdut.lnaout) vrf lin 2 1.77G 2.45G
-setplot noise1
+* nets and devices that the runs probe
+set lnaout = xdut.lnaout
+set com = xdut.xcore.xmix.com
+set switch_p = @m.xdut.xcore.xmix.xm8.msky130_fd_pr__nfet_01v8
+set switch_n = @m.xdut.xcore.xmix.xm9.msky130_fd_pr__nfet_01v8
+set id = [id]
+set gm = [gm]
+
+* LNA loaded by the mixer; each noise run ends in its integrated plot, so step back
+noise v($lnaout) vrf lin 2 1.77G 2.45G
+setplot previous
 write noise.raw inoise_spectrum onoise_spectrum
 
-* everything ahead of the switches, at the image and at the signal
-noise v(xdut.xcore.xmix.com) vrf lin 2 1.77G 2.45G
-setplot noise3
-write noise.raw inoise_spectrum onoise_spectrum
+* every device at the common node: image and signal, then the sidebands of 3 LO and 5 LO
+noise v($com) vrf lin 2 1.77G 2.45G 1
+setplot previous
+write noise.raw all
+noise v($com) vrf lin 2 5.99G 6.67G 1
+setplot previous
+write noise.raw all
+noise v($com) vrf lin 2 10.21G 10.89G 1
+setplot previous
+write noise.raw all
 
-* switches, loads and buffer at the IF
+* impedance of the common node at the same frequencies; ac lin 2 gives one point
+alter icom ac = 1
+ac lin 3 1.77G 2.45G
+let com_impedance = v($com)
+write noise.raw com_impedance
+ac lin 3 5.99G 6.67G
+let com_impedance = v($com)
+write noise.raw com_impedance
+ac lin 3 10.21G 10.89G
+let com_impedance = v($com)
+write noise.raw com_impedance
+alter icom ac = 0
+
+* every device at the IF output with the switches balanced
 alter vload_sense ac = 1
-noise v(ifp,ifn) vload_sense lin 2 330e6 340e6
-setplot noise5
-write noise.raw onoise_spectrum
+noise v(ifp,ifn) vload_sense lin 2 330e6 340e6 1
+setplot previous
+write noise.raw all
+alter vload_sense ac = 0
 
-* conversion gain at the same corner
-save v(rf_emf) v(ifp) v(ifn)
-tran 20p 200n 0 20p
-write noise.raw v(rf_emf) v(ifp) v(ifn)
+* balanced switch pair
+op
+let switch_gm_p = $switch_p$gm
+let switch_gm_n = $switch_n$gm
+write noise.raw switch_gm_p switch_gm_n
+
+* conversion gain and switching at the same corner; 5 ps keeps the fifth LO harmonic
+save v(rf_emf) v(ifp) v(ifn) $switch_p$id $switch_n$id $switch_p$gm $switch_n$gm
+tran 5p 200n 0 5p
+let switch_id_p = $switch_p$id
+let switch_id_n = $switch_n$id
+let switch_gm_p = $switch_p$gm
+let switch_gm_n = $switch_n$gm
+write noise.raw v(rf_emf) v(ifp) v(ifn) switch_id_p switch_id_n switch_gm_p switch_gm_n
 .endc
 .end

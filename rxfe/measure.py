@@ -116,27 +116,6 @@ def noise_figure_db(input_noise, celsius, source_ohms=50.0):
     return 10 * math.log10(factor)
 
 
-def chain_noise_figure_db(signal_input, image_output, signal_gain, if_output,
-                          conversion_gain_db, celsius, source_ohms=50.0):
-    """Chain NF estimate from .noise runs with the switches held balanced.
-
-    signal_input is the input-referred density at the RF frequency of the
-    stages ahead of the switches, image_output their output density at the
-    image frequency and signal_gain their gain from the source emf at the RF
-    frequency. Both sidebands are converted alike, so the image noise is
-    referred through the signal's gain. if_output is the density at the IF
-    output with the switches balanced, referred through the conversion gain,
-    which is given from the available voltage (half the emf). Densities are in
-    V/rtHz.
-    """
-    if signal_gain <= 0:
-        raise MeasureError("the stages ahead of the switches have no gain")
-    emf_gain = 10 ** (conversion_gain_db / 20) / 2
-    density = (signal_input ** 2 + (image_output / signal_gain) ** 2
-               + (if_output / emf_gain) ** 2)
-    return noise_figure_db(math.sqrt(density), celsius, source_ohms)
-
-
 def friis(stages):
     """Cascade of (gain in dB, NF in dB, IIP3 in dBm) with available power gains.
 

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from rxfe import measure
+from rxfe import chain_noise, measure
 from rxfe.deck import DeckError, read_tones, tone_at
 from rxfe.raw import RawFileError, find_plot, read_raw
 from rxfe.spectrum import GRID_HZ, Spectrum, SpectrumError, last_window
@@ -13,7 +13,6 @@ from rxfe.spectrum import GRID_HZ, Spectrum, SpectrumError, last_window
 RF_HZ = 2.45e9
 LO_HZ = 2.11e9
 IF_HZ = 340e6
-IMAGE_HZ = 1.77e9
 LOW_TONE_HZ = 2.450e9
 HIGH_TONE_HZ = 2.470e9
 BAND_HZ = (2.40e9, 2.48e9)
@@ -132,30 +131,66 @@ def stability(plots, options):
     yield "mu_min", worst
 
 
-def spot_density(plot, name, hertz):
+def spot_index(plot, hertz):
     frequency = plot["frequency"]
     match = np.nonzero(np.abs(frequency - hertz) < 1e3)[0]
     if match.size != 1:
-        raise measure.MeasureError(f"no noise point at {hertz / 1e9:g} GHz in '{plot.name}'")
-    return float(plot[name][match[0]])
+        raise measure.MeasureError(f"no point at {hertz / 1e9:g} GHz in '{plot.name}'")
+    return int(match[0])
+
+
+def spot_density(plot, name, hertz):
+    return float(plot[name][spot_index(plot, hertz)])
 
 
 def noise(plots, options):
     spectra = [plot for plot in plots if plot.name.lower().startswith("noise spectral")]
-    if len(spectra) != 3:
-        raise measure.MeasureError(f"expected 3 noise runs, found {len(spectra)}")
-    lna, ahead, intermediate = spectra
+    if len(spectra) != 5:
+        raise measure.MeasureError(f"expected 5 noise runs, found {len(spectra)}")
+    lna, *common, intermediate = spectra
     yield "lna_nf_db", measure.noise_figure_db(
         spot_density(lna, "inoise_spectrum", RF_HZ), options.temperature)
 
-    signal_input = spot_density(ahead, "inoise_spectrum", RF_HZ)
-    signal_gain = spot_density(ahead, "onoise_spectrum", RF_HZ) / signal_input
-    image_output = spot_density(ahead, "onoise_spectrum", IMAGE_HZ)
-    if_output = spot_density(intermediate, "onoise_spectrum", IF_HZ)
+    impedances = [find_plot(plots, "ac", index) for index in range(3)]
+    bands = []
+    for harmonic, plot, impedance in zip(chain_noise.HARMONICS, common, impedances):
+        for hertz in (harmonic * LO_HZ - IF_HZ, harmonic * LO_HZ + IF_HZ):
+            index = spot_index(plot, hertz)
+            magnitude = abs(impedance["v(com_impedance)"][spot_index(impedance, hertz)])
+            bands.append(chain_noise.Band(harmonic, hertz,
+                                          chain_noise.device_totals(plot.vectors, index=index),
+                                          magnitude))
+    signal_gain = (spot_density(common[0], "onoise_spectrum", RF_HZ)
+                   / spot_density(common[0], "inoise_spectrum", RF_HZ))
+    if_devices = chain_noise.device_totals(intermediate.vectors,
+                                           index=spot_index(intermediate, IF_HZ))
 
-    gain = conversion_gain(find_plot(plots, "transient"), options)
-    yield "chain_nf_db", measure.chain_noise_figure_db(
-        signal_input, image_output, signal_gain, if_output, gain, options.temperature)
+    transient = find_plot(plots, "transient")
+    gain = conversion_gain(transient, options)
+    time = transient["time"]
+    start, stop = window(transient, options)
+    steering = chain_noise.steering_coefficients(
+        time, transient["i(switch_id_p)"], transient["i(switch_id_n)"], LO_HZ, start, stop)
+    balanced = find_plot(plots, "operating point")
+    scales = chain_noise.conductance_scales(
+        time, transient["switch_gm_p"], transient["switch_gm_n"],
+        float(balanced["switch_gm_p"][0]), float(balanced["switch_gm_n"][0]), start, stop)
+
+    result = chain_noise.estimate(bands, RF_HZ, signal_gain, if_devices, 10 ** (gain / 20) / 2,
+                                  steering, scales, options.temperature)
+    print("noise: chain_nf_db is an estimate from .noise at balance and the switching of a "
+          "transient, since ngspice has no periodic noise analysis; largest devices, as shares "
+          "of the source noise:", file=sys.stderr)
+    for name, share in sorted(result.devices.items(), key=lambda item: -item[1])[:10]:
+        print(f"  {chain_noise.element_path(name)}  {share:.3f}", file=sys.stderr)
+
+    yield "chain_nf_db", result.nf_db
+    for group, share in result.contributions.items():
+        yield f"chain_noise_{group}", share
+    for harmonic, value in steering.items():
+        yield f"steering_c{harmonic}", value
+    yield "switch_noise_scale", scales[0]
+    yield "drive_noise_scale", scales[1]
     yield "noise_conv_gain_db", gain
 
 

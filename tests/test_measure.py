@@ -293,31 +293,3 @@ def test_average_power_sign():
     time = np.linspace(0, 1e-6, 101)
     watts = measure.average_power(time, [(np.full(101, 1.8), np.full(101, -0.01))], 0, 1e-6)
     assert watts == pytest.approx(0.018)
-
-
-def source_density(celsius=16.85, ohms=50.0):
-    return math.sqrt(4 * measure.BOLTZMANN * (celsius + 273.15) * ohms)
-
-
-def test_chain_noise_of_source_alone_is_zero():
-    nf = measure.chain_noise_figure_db(source_density(), 0.0, 10.0, 0.0, 20.0, 16.85)
-    assert nf == pytest.approx(0, abs=1e-9)
-
-
-def test_chain_noise_of_an_image_as_loud_as_the_source():
-    # the image density at the output equals the source's through the signal gain
-    nf = measure.chain_noise_figure_db(source_density(), 10 * source_density(), 10.0,
-                                       0.0, 20.0, 16.85)
-    assert nf == pytest.approx(3.0103, abs=1e-3)
-
-
-def test_chain_noise_of_the_if_side_is_referred_to_the_emf():
-    # 20 dB from the available voltage is 5 from the emf
-    nf = measure.chain_noise_figure_db(source_density(), 0.0, 10.0, 5 * source_density(),
-                                       20.0, 16.85)
-    assert nf == pytest.approx(3.0103, abs=1e-3)
-
-
-def test_chain_noise_needs_gain_ahead_of_the_switches():
-    with pytest.raises(measure.MeasureError):
-        measure.chain_noise_figure_db(source_density(), 0.0, 0.0, 0.0, 20.0, 27.0)
