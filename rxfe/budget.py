@@ -55,15 +55,23 @@ def cascade(stages, ohms=SOURCE_OHMS):
             10 * math.log10(intercept ** 2 / (2 * ohms) * 1e3))
 
 
+# M1 at the tt operating point: four devices of 21.33 mS and 76 fF each
+MEASURED_GM_TT = 85.3e-3
+
+
 @dataclass
 class LnaPoint:
-    gate_farads: float = 0.45e-12
+    gate_farads: float = 0.31e-12
     gate_henries: float = 9.0e-9
-    source_henries: float = 0.35e-9
-    gm: float = 65e-3
-    load_ohms: float = 40.0
-    feedback_ohms: float = 2200.0
+    source_henries: float = 0.2e-9
+    gm: float = MEASURED_GM_TT
+    load_ohms: float = 41.0
+    feedback_ohms: float = 3000.0
+    feedback_farads: float = 1.8e-12
     output_farads: float = 0.25e-12
+    pad_farads: float = 100e-15
+    gate_ohms: float = 9.0
+    route_henries: float = 50e-12
     gamma: float = 1.0
 
 
@@ -71,19 +79,23 @@ def lna_response(point, frequency=RF_HZ, temperature=KELVIN):
     """Small-signal LNA with its Q = 8 coils, by nodal analysis.
 
     Nodes are gate, source and output. The cascode passes the drain current
-    unchanged and the feedback capacitor is taken as a short.
+    unchanged and the input coupling capacitor is taken as a short, so the
+    pad at RFG loads the gate. M1's gate resistance is in series with Lg and
+    the SRC route's inductance in series with Ls.
     """
     omega = 2 * math.pi * frequency
     gate_coil = complex(omega * point.gate_henries / COIL_Q, omega * point.gate_henries)
-    source_coil = complex(omega * point.source_henries / COIL_Q, omega * point.source_henries)
-    source_branch = 1 / (SOURCE_OHMS + gate_coil)
+    source_coil = complex(omega * point.source_henries / COIL_Q,
+                          omega * (point.source_henries + point.route_henries))
+    source_branch = 1 / (SOURCE_OHMS + gate_coil + point.gate_ohms)
     gate_cap = 1j * omega * point.gate_farads
-    feedback = 1 / point.feedback_ohms
+    pad = 1j * omega * point.pad_farads
+    feedback = 1 / (point.feedback_ohms + 1 / (1j * omega * point.feedback_farads))
     output = 1 / point.load_ohms + 1j * omega * point.output_farads
     gm = point.gm
 
     matrix = np.array([
-        [source_branch + gate_cap + feedback, -gate_cap, -feedback],
+        [source_branch + pad + gate_cap + feedback, -gate_cap, -feedback],
         [-gate_cap - gm, gate_cap + 1 / source_coil + gm, 0],
         [gm - feedback, -gm, output + feedback],
     ], dtype=complex)
@@ -97,13 +109,15 @@ def lna_response(point, frequency=RF_HZ, temperature=KELVIN):
     gain = abs(out) / 0.5
     s11 = (input_impedance - SOURCE_OHMS) / (input_impedance + SOURCE_OHMS)
 
+    # voltage densities in series with a branch, current densities into a node
     four_kt = 4 * BOLTZMANN * temperature
     sources = {
         "source": (four_kt * SOURCE_OHMS, [source_branch, 0, 0]),
         "gate coil": (four_kt * gate_coil.real, [source_branch, 0, 0]),
+        "gate resistance": (four_kt * point.gate_ohms, [source_branch, 0, 0]),
         "source coil": (four_kt * source_coil.real, [0, 1 / source_coil, 0]),
         "channel": (four_kt * point.gamma * gm, [0, 1, -1]),
-        "feedback": (four_kt * feedback, [1, 0, -1]),
+        "feedback": (four_kt * point.feedback_ohms, [feedback, 0, -feedback]),
         "load": (four_kt / point.load_ohms, [0, 0, 1]),
     }
     powers = {name: density * abs(solve(vector)[2]) ** 2
@@ -142,8 +156,13 @@ def report(point):
     lines.append(f"  gm                   {point.gm * 1e3:.0f} mS (fT {transit / 1e9:.0f} GHz)")
     lines.append(f"  Lg, Ls               {point.gate_henries * 1e9:.2f} nH, "
                  f"{point.source_henries * 1e9:.2f} nH (Q = {COIL_Q:g})")
-    lines.append(f"  Lg loss              {omega * point.gate_henries / COIL_Q:.1f} ohm")
-    lines.append(f"  load, Rf             {point.load_ohms:.0f} ohm, {point.feedback_ohms:.0f} ohm")
+    lines.append(f"  Lg loss, gate R      {omega * point.gate_henries / COIL_Q:.1f} ohm, "
+                 f"{point.gate_ohms:.1f} ohm")
+    lines.append(f"  SRC route            {point.route_henries * 1e12:.0f} pH")
+    lines.append(f"  pad at RFG           {point.pad_farads * 1e15:.0f} fF")
+    lines.append(f"  load                 {point.load_ohms:.0f} ohm")
+    lines.append(f"  Rf, Cf               {point.feedback_ohms:.0f} ohm, "
+                 f"{point.feedback_farads * 1e12:.2f} pF")
     result = lna_response(point)
     lines.append(f"  input impedance      {result['input_ohms'].real:.1f} "
                  f"{result['input_ohms'].imag:+.1f}j ohm, S11 {result['s11_db']:.1f} dB")
@@ -172,13 +191,20 @@ def main(argv=None):
     parser.add_argument("--gm", type=float, default=LnaPoint.gm)
     parser.add_argument("--load", type=float, default=LnaPoint.load_ohms)
     parser.add_argument("--feedback", type=float, default=LnaPoint.feedback_ohms)
+    parser.add_argument("--feedback-pf", type=float, default=LnaPoint.feedback_farads * 1e12)
+    parser.add_argument("--pad-ff", type=float, default=LnaPoint.pad_farads * 1e15)
+    parser.add_argument("--gate-ohms", type=float, default=LnaPoint.gate_ohms)
+    parser.add_argument("--route-ph", type=float, default=LnaPoint.route_henries * 1e12)
     parser.add_argument("--gate-pf", type=float, default=LnaPoint.gate_farads * 1e12)
     parser.add_argument("--lg-nh", type=float, default=LnaPoint.gate_henries * 1e9)
     parser.add_argument("--ls-nh", type=float, default=LnaPoint.source_henries * 1e9)
     arguments = parser.parse_args(argv)
     point = LnaPoint(gate_farads=arguments.gate_pf * 1e-12, gate_henries=arguments.lg_nh * 1e-9,
                      source_henries=arguments.ls_nh * 1e-9, gm=arguments.gm,
-                     load_ohms=arguments.load, feedback_ohms=arguments.feedback)
+                     load_ohms=arguments.load, feedback_ohms=arguments.feedback,
+                     feedback_farads=arguments.feedback_pf * 1e-12,
+                     pad_farads=arguments.pad_ff * 1e-15, gate_ohms=arguments.gate_ohms,
+                     route_henries=arguments.route_ph * 1e-12)
     print(report(point))
 
 

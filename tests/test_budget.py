@@ -28,7 +28,63 @@ def test_cascade_reverse_order():
     assert iip3 == pytest.approx(expected, abs=0.01)
 
 
-def test_lna_point_resonates():
-    result = budget.lna_response(budget.LnaPoint())
-    assert abs(result["input_ohms"].imag) < 30
-    assert 10 < result["gain_db"] < 20
+
+
+OMEGA = 2 * math.pi * budget.RF_HZ
+
+
+def simple_point(**changes):
+    """Reactances at 2.45 GHz: Lg 100 ohm (12.5 ohm loss at Q = 8), Cgs -100 ohm,
+    Ls 8 ohm (1 ohm loss), route 4 ohm; gate resistance 7.5 ohm, load 50 ohm."""
+    values = dict(gate_farads=1 / (OMEGA * 100), gate_henries=100 / OMEGA,
+                  source_henries=8 / OMEGA, route_henries=4 / OMEGA, gate_ohms=7.5,
+                  gm=0.02, load_ohms=50.0, feedback_ohms=1e30, feedback_farads=1e-12,
+                  output_farads=0.0, pad_farads=0.0)
+    values.update(changes)
+    return budget.LnaPoint(**values)
+
+
+def test_degenerated_input_and_gain_by_hand():
+    # Zls = 1 + 12j; gm Zls / (j w Cgs) = 0.02 (1 + 12j)(-100j) = 24 - 2j
+    # Zin = 12.5 + 7.5 + 100j - 100j + 1 + 12j + 24 - 2j = 45 + 10j
+    # S11 = (-5 + 10j) / (95 + 10j), |S11| = 11.1803 / 95.5249 = 0.117041, -18.633 dB
+    # vgs = -100j / (95 + 10j) per volt of emf, vout = 0.02 x 50 x 100 / 95.5249 = 1.046847,
+    # gain from the available voltage 2.093694, 6.4185 dB
+    result = budget.lna_response(simple_point())
+    assert result["input_ohms"] == pytest.approx(45 + 10j, abs=1e-6)
+    assert result["s11_db"] == pytest.approx(-18.633, abs=2e-3)
+    assert result["gain_db"] == pytest.approx(6.4185, abs=2e-3)
+
+
+def test_pad_capacitance_by_hand():
+    # gm = 0 and the pad at -200j ohm: gate branch 1/(1 - 88j) in parallel with j/200,
+    # 1 / (1.29116e-4 + 0.0163622j) = 0.48224 - 61.1125j, so Zin = 20.48224 + 38.8875j
+    result = budget.lna_response(simple_point(gm=0.0, pad_farads=1 / (OMEGA * 200)))
+    assert result["input_ohms"] == pytest.approx(20.48224 + 38.8875j, abs=2e-3)
+
+
+def test_feedback_branch_by_hand():
+    # gm = 0, no Cgs: the gate reaches ground only through Rf, Cf and the load, so
+    # Zin = 20 + 100j + 100 - 50j + 30 = 150 + 50j and S11 = (100 + 50j) / (200 + 50j),
+    # 111.803 / 206.155 = 0.542326, -5.3148 dB; vout = 30 / 206.155 = 0.145522,
+    # gain 0.291043, -10.7207 dB. Every resistor is in one series loop with the
+    # source, so its noise share is its value over 50 ohm, except the load, which
+    # sees the rest of the loop in parallel: |170 + 50j|^2 / (50 x 30) = 20.9333
+    point = simple_point(gm=0.0, gate_farads=1e-30, feedback_ohms=100.0,
+                         feedback_farads=1 / (OMEGA * 50), load_ohms=30.0)
+    result = budget.lna_response(point)
+    assert result["input_ohms"] == pytest.approx(150 + 50j, abs=1e-3)
+    assert result["s11_db"] == pytest.approx(-5.3148, abs=2e-3)
+    assert result["gain_db"] == pytest.approx(-10.7207, abs=2e-3)
+    shares = result["shares"]
+    assert shares["gate coil"] == pytest.approx(0.25, rel=1e-6)
+    assert shares["gate resistance"] == pytest.approx(0.15, rel=1e-6)
+    assert shares["feedback"] == pytest.approx(2.0, rel=1e-6)
+    assert shares["load"] == pytest.approx(20.9333, rel=1e-4)
+
+
+def test_built_point_is_printed():
+    text = budget.report(budget.LnaPoint())
+    for line in ("0.31 pF", "9.00 nH, 0.20 nH", "9.0 ohm", "50 pH", "100 fF", "41 ohm",
+                 "3000 ohm, 1.80 pF", "85 mS"):
+        assert line in text
