@@ -1,15 +1,3 @@
-"""Chain noise figure of the mixer chain from .noise at balance and a transient.
-
-ngspice has no periodic noise analysis, so this is an estimate. The noise
-current that the stages ahead of the switches deliver to the common node is
-converted to the IF by the Fourier coefficients of the pair's steering
-function, at the signal and the image and at the sidebands of the LO's third
-and fifth harmonics. The switches' own noise and that of their gate drive are
-taken at balance and scaled by the pair's conductance over the LO period. The
-stages after the switches count in full at the IF. Each device is counted in
-exactly one of these ways.
-"""
-
 import math
 from dataclasses import dataclass, field
 
@@ -149,6 +137,15 @@ class Estimate:
 def estimate(bands, signal_hz, signal_gain, intermediate, emf_gain, steering, scales,
              celsius, source_ohms=50.0):
     """Noise factor shares of each group, referred to a 290 K source's emf.
+
+    This is an estimate, since ngspice has no periodic noise analysis. The
+    noise current that the stages ahead of the switches deliver to the common
+    node reaches the IF through the steering function's c1, c3 and c5, from
+    the signal, the image and the sidebands of the LO's third and fifth
+    harmonics. The switches and their gate drive are taken at balance and
+    scaled by the pair's conductance over the LO period, and the stages after
+    the switches count in full at the IF. Each device is counted once, in
+    exactly one of these ways.
 
     bands holds the common node's densities at the signal, the image and the
     sidebands of the LO harmonics. signal_gain is the gain from the source
