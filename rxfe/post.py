@@ -5,19 +5,20 @@ from pathlib import Path
 
 import numpy as np
 
+from rxfe import chain_noise, measure
 from rxfe import headroom as saturation
-from rxfe import measure
 from rxfe import supply as supply_network
+from rxfe.deck import DeckError, read_tones, tone_at
 from rxfe.raw import RawFileError, find_plot, read_raw
 from rxfe.spectrum import GRID_HZ, Spectrum, SpectrumError, last_window
 
 RF_HZ = 2.45e9
 LO_HZ = 2.11e9
 IF_HZ = 340e6
-IMAGE_HZ = 1.77e9
 LOW_TONE_HZ = 2.450e9
 HIGH_TONE_HZ = 2.470e9
 BAND_HZ = (2.40e9, 2.48e9)
+DRIVEN = ("chain", "powerup", "twotone", "noise")
 SUPPLIES = ("lna", "mix", "lo", "if", "bias")
 CONDUCTING_A = 50e-6
 
@@ -26,33 +27,34 @@ def differential(plot, positive, negative):
     return plot[positive] - plot[negative]
 
 
+def conversion_gain(plot, options):
+    time = plot["time"]
+    start, stop = window(plot, options)
+    emf = tone_at(options.tones, RF_HZ)
+    measure.check_source(time, plot["v(rf_emf)"], emf, RF_HZ, start, stop)
+    output = differential(plot, "v(ifp)", "v(ifn)")
+    return measure.conversion_gain_db(emf, time, output, IF_HZ, start, stop)
+
+
+def window(plot, options):
+    return last_window(plot["time"], options.periods)
+
+
 def chain(plots, options):
     plot = find_plot(plots, "transient")
     time = plot["time"]
-    start, stop = last_window(time, options.periods)
-    output = differential(plot, "v(ifp)", "v(ifn)")
-    gain = measure.conversion_gain_db(time, plot["v(rf_emf)"], output, RF_HZ, IF_HZ, start, stop)
-    yield "conv_gain_db", gain
+    start, stop = window(plot, options)
+    yield "conv_gain_db", conversion_gain(plot, options)
 
     gates = differential(plot, "v(xdut.ifmp)", "v(xdut.ifmn)")
     yield "lo_residue_v", Spectrum(time, gates, start, stop).band_peak(1e9)
 
-    ratios = []
-    for side in ("follower_p", "follower_n"):
-        current = plot[f"i({side})"]
-        inside = (time >= start) & (time <= stop)
-        mean = np.trapezoid(current[inside], time[inside]) / (time[inside][-1] - time[inside][0])
-        if mean <= 0:
-            raise measure.MeasureError(f"{side} carries no current")
-        ratios.append(current[inside].min() / mean)
-    yield "follower_min_ratio", min(ratios)
+    currents = {side: plot[f"i({side})"] for side in ("follower_p", "follower_n")}
+    ratio, _ = measure.class_a_ratio(time, currents, start, stop)
+    yield "follower_min_ratio", ratio
 
     low = find_plot(plots, "transient", 1)
-    time = low["time"]
-    start, stop = last_window(time, options.periods)
-    output = differential(low, "v(ifp)", "v(ifn)")
-    yield "conv_gain_low_gain_db", measure.conversion_gain_db(
-        time, low["v(rf_emf)"], output, RF_HZ, IF_HZ, start, stop)
+    yield "conv_gain_low_gain_db", conversion_gain(low, options)
 
 
 def ramp_from_zero(plot, ramp_end):
@@ -74,18 +76,23 @@ def powerup(plots, options):
     start, stop = options.window
     if time[-1] < stop - 1e-12:
         raise measure.MeasureError(f"the record ends at {time[-1]:g} s, before {stop:g} s")
+    emf = tone_at(options.tones, RF_HZ)
+    measure.check_source(time, plot["v(rf_emf)"], emf, RF_HZ, start, stop)
     output = differential(plot, "v(ifp)", "v(ifn)")
-    yield "conv_gain_db", measure.conversion_gain_db(
-        time, plot["v(rf_emf)"], output, RF_HZ, IF_HZ, start, stop)
+    yield "conv_gain_db", measure.conversion_gain_db(emf, time, output, IF_HZ, start, stop)
 
 
 def twotone(plots, options):
+    low_emf = tone_at(options.tones, LOW_TONE_HZ)
+    high_emf = tone_at(options.tones, HIGH_TONE_HZ)
     for index, label in enumerate(("", "_bias_hi")):
         plot = find_plot(plots, "transient", index)
         time = plot["time"]
-        start, stop = last_window(time, options.periods)
+        start, stop = window(plot, options)
+        for hertz, emf in ((LOW_TONE_HZ, low_emf), (HIGH_TONE_HZ, high_emf)):
+            measure.check_source(time, plot["v(rf_emf)"], emf, hertz, start, stop)
         output = differential(plot, "v(ifp)", "v(ifn)")
-        sides = measure.iip3_dbm(time, plot["v(rf_emf)"], output, LOW_TONE_HZ, HIGH_TONE_HZ,
+        sides = measure.iip3_dbm(low_emf, high_emf, time, output, LOW_TONE_HZ, HIGH_TONE_HZ,
                                  LO_HZ, start, stop)
         yield f"iip3{label}_dbm", sides["worst"]
         yield f"iip3{label}_low_side_dbm", sides["low"]
@@ -126,34 +133,66 @@ def stability(plots, options):
     yield "mu_min", worst
 
 
-def spot_density(plot, name, hertz):
+def spot_index(plot, hertz):
     frequency = plot["frequency"]
     match = np.nonzero(np.abs(frequency - hertz) < 1e3)[0]
     if match.size != 1:
-        raise measure.MeasureError(f"no noise point at {hertz / 1e9:g} GHz in '{plot.name}'")
-    return float(plot[name][match[0]])
+        raise measure.MeasureError(f"no point at {hertz / 1e9:g} GHz in '{plot.name}'")
+    return int(match[0])
+
+
+def spot_density(plot, name, hertz):
+    return float(plot[name][spot_index(plot, hertz)])
 
 
 def noise(plots, options):
     spectra = [plot for plot in plots if plot.name.lower().startswith("noise spectral")]
-    if len(spectra) != 3:
-        raise measure.MeasureError(f"expected 3 noise runs, found {len(spectra)}")
-    lna, ahead, intermediate = spectra
+    if len(spectra) != 5:
+        raise measure.MeasureError(f"expected 5 noise runs, found {len(spectra)}")
+    lna, *common, intermediate = spectra
     yield "lna_nf_db", measure.noise_figure_db(
         spot_density(lna, "inoise_spectrum", RF_HZ), options.temperature)
 
-    signal_input = spot_density(ahead, "inoise_spectrum", RF_HZ)
-    signal_gain = spot_density(ahead, "onoise_spectrum", RF_HZ) / signal_input
-    image_output = spot_density(ahead, "onoise_spectrum", IMAGE_HZ)
-    if_output = spot_density(intermediate, "onoise_spectrum", IF_HZ)
+    impedances = [find_plot(plots, "ac", index) for index in range(3)]
+    bands = []
+    for harmonic, plot, impedance in zip(chain_noise.HARMONICS, common, impedances):
+        for hertz in (harmonic * LO_HZ - IF_HZ, harmonic * LO_HZ + IF_HZ):
+            index = spot_index(plot, hertz)
+            magnitude = abs(impedance["v(com_impedance)"][spot_index(impedance, hertz)])
+            bands.append(chain_noise.Band(harmonic, hertz,
+                                          chain_noise.device_totals(plot.vectors, index=index),
+                                          magnitude))
+    signal_gain = (spot_density(common[0], "onoise_spectrum", RF_HZ)
+                   / spot_density(common[0], "inoise_spectrum", RF_HZ))
+    if_devices = chain_noise.device_totals(intermediate.vectors,
+                                           index=spot_index(intermediate, IF_HZ))
 
-    plot = find_plot(plots, "transient")
-    time = plot["time"]
-    start, stop = last_window(time, options.periods)
-    gain = measure.conversion_gain_db(time, plot["v(rf_emf)"], differential(plot, "v(ifp)", "v(ifn)"),
-                                      RF_HZ, IF_HZ, start, stop)
-    yield "chain_nf_db", measure.chain_noise_figure_db(
-        signal_input, image_output, signal_gain, if_output, gain, options.temperature)
+    transient = find_plot(plots, "transient")
+    gain = conversion_gain(transient, options)
+    time = transient["time"]
+    start, stop = window(transient, options)
+    steering = chain_noise.steering_coefficients(
+        time, transient["i(switch_id_p)"], transient["i(switch_id_n)"], LO_HZ, start, stop)
+    balanced = find_plot(plots, "operating point")
+    scales = chain_noise.conductance_scales(
+        time, transient["switch_gm_p"], transient["switch_gm_n"],
+        float(balanced["switch_gm_p"][0]), float(balanced["switch_gm_n"][0]), start, stop)
+
+    result = chain_noise.estimate(bands, RF_HZ, signal_gain, if_devices, 10 ** (gain / 20) / 2,
+                                  steering, scales, options.temperature)
+    print("noise: chain_nf_db is an estimate from .noise at balance and the switching of a "
+          "transient, since ngspice has no periodic noise analysis; largest devices, as shares "
+          "of the source noise:", file=sys.stderr)
+    for name, share in sorted(result.devices.items(), key=lambda item: -item[1])[:10]:
+        print(f"  {chain_noise.element_path(name)}  {share:.3f}", file=sys.stderr)
+
+    yield "chain_nf_db", result.nf_db
+    for group, share in result.contributions.items():
+        yield f"chain_noise_{group}", share
+    for harmonic, value in steering.items():
+        yield f"steering_c{harmonic}", value
+    yield "switch_noise_scale", scales[0]
+    yield "drive_noise_scale", scales[1]
     yield "noise_conv_gain_db", gain
 
 
@@ -240,6 +279,8 @@ def parse(argv):
                                      description="figures from a bench's raw file")
     parser.add_argument("bench", choices=sorted(BENCHES))
     parser.add_argument("--raw", help="raw file (default: BENCH.raw in $SIGNOFF_DIR)")
+    parser.add_argument("--deck", help="deck whose RF source line sets the emf "
+                                       "(default: run.sp beside the raw file)")
     parser.add_argument("--periods", type=int, default=1,
                         help="whole 100 ns grid periods at the end of the record")
     parser.add_argument("--window", type=float, nargs=2, default=(3.0e-6, 3.1e-6))
@@ -269,9 +310,11 @@ def main(argv=None):
         return 2
 
     try:
+        if options.bench in DRIVEN:
+            options.tones = read_tones(options.deck or path.parent / "run.sp")
         plots = read_raw(path)
         figures = list(BENCHES[options.bench](plots, options))
-    except (RawFileError, SpectrumError, measure.MeasureError) as error:
+    except (RawFileError, SpectrumError, measure.MeasureError, DeckError) as error:
         print(f"error: {options.bench}: {error}", file=sys.stderr)
         return 1
     for name, value in figures:
