@@ -169,16 +169,17 @@ biased through 5 kohm, and the bias node has 2 pF. Settling at ss_cold is
 Chain noise estimate far above the budget
 -----------------------------------------
 
-The budget expected a chain noise figure near 6.6 dB. The noise bench's
-estimate at tt is 16.4 dB. Referred to the source emf, the stages ahead of the
-switches give 8.1 nV^2/Hz at 2.45 GHz and as much again at the 1.77 GHz image,
-which is not filtered, and the switches, mixer loads, second-pole resistors
-and followers give 18.4 nV^2/Hz, against 0.80 nV^2/Hz of the 290 K source.
-The LNA alone gives 1.45 nV^2/Hz, so the Gm device, its degeneration and the
-bleed PMOS add about 6.6 nV^2/Hz between them. The mixer's gain of about
-3 dB over loads of 850 ohm leaves its load noise large at the input.
-The estimate holds the switches balanced, which overstates their own noise.
-No limit applies to this figure. This is open.
+The first estimate, 16.4 dB at tt, held the switch pair balanced for the whole
+LO period. That counts the switches' own noise at its largest and the idle LO
+buffer's noise at every instant, and it counted the switch noise once more in
+the IF run. Without those two faults it was 11.5 dB with the switches still
+balanced. The first version of this note blamed the Gm stage for 6.6 nV^2/Hz,
+which gives 2.6 of the noise factor, not the 16.4 dB. The estimate now weights
+the noise ahead of the switches with the steering function read from a
+transient (c1, c3 and c5), and scales the switches and the LO drive by the
+pair's conductance over the LO period. The noise bench at tt on the bonded
+fixture gives 10.06 dB, with the bleed PMOS of the Gm stage as the largest
+single contributor.
 
 Bench faults
 ------------
@@ -196,3 +197,26 @@ each was fixed in the bench.
 - The stability bench first placed the blocks by hand instead of using the top
   level, and its Ls had to be changed apart from the top level's. It now uses
   the top level's core subcircuit, which brings out LNAOUT.
+
+Input match detuned by the package and pads
+-------------------------------------------
+
+With bond wires on every supply pin, on-chip decoupling and 100 fF at each
+signal pad, the input impedance at 2.45 GHz at tt became 45.6 + j35 ohm, and
+S11 was -8.6 dB at full gain and -8.0 dB at low gain (sparam, tt, Lg 9 nH).
+The resonance had moved down to about 2.1 GHz. Lg came down to 7 nH, which
+brings S11 to -18.5 dB at full gain and -15.3 dB at low gain at tt, and the
+worst case with 150 fF at RFG to -10.8 dB (sparam, ss_cold).
+
+LO leakage through the main ground
+----------------------------------
+
+On the bonded fixture the LO leakage at the RF pin rose from -90.9 dBm to
+-62.5 dBm (loleak, ss_hot_lowrc, two samples), still within the limit of
+-50 dBm. With an ideal VSS it was -92.6 dBm, so the path is the 0.5 nH of the
+VSS bond wires. The LOIN pad capacitance had been returned to VSS, and its
+2.11 GHz current, with the current through the substrate from VSS_LO, moved
+the die's ground. The pad capacitance now returns to VSS_LO, because the pad
+sits inside the LO buffer's substrate ring, and the leakage at ss_hot_lowrc
+without mismatch fell to -67.1 dBm. The 50 ohm substrate estimate between
+VSS_LO and VSS carries the rest (-84.0 dBm without it).
