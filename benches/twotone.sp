@@ -14,15 +14,17 @@ Rlo lo_emf loin 50
 
 .control
 set appendwrite
-save v(rf_emf) v(ifp) v(ifn)
+save v(rf_emf) v(ifp) v(ifn) v(lnaout) @m.xdut.xmix.xm1.msky130_fd_pr__nfet_01v8[id]
 tran 20p 500n 0 20p
-write twotone.raw v(rf_emf) v(ifp) v(ifn)
+let gm_drain = @m.xdut.xmix.xm1.msky130_fd_pr__nfet_01v8[id]
+write twotone.raw v(rf_emf) v(ifp) v(ifn) v(lnaout) gm_drain
 
 * raised mixer and buffer bias
 alterparam bias_hi=1
 reset
-save v(rf_emf) v(ifp) v(ifn)
+save v(rf_emf) v(ifp) v(ifn) v(lnaout) @m.xdut.xmix.xm1.msky130_fd_pr__nfet_01v8[id]
 tran 20p 500n 0 20p
-write twotone.raw v(rf_emf) v(ifp) v(ifn)
+let gm_drain = @m.xdut.xmix.xm1.msky130_fd_pr__nfet_01v8[id]
+write twotone.raw v(rf_emf) v(ifp) v(ifn) v(lnaout) gm_drain
 .endc
 .end

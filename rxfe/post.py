@@ -78,6 +78,32 @@ def powerup(plots, options):
         time, plot["v(rf_emf)"], output, RF_HZ, IF_HZ, start, stop)
 
 
+def stage_iip3_dbm(time, emf, wave, start, stop, resistance=50.0):
+    """Worse-side IIP3 in available dBm of a wave that carries the two tones at RF.
+
+    Kept apart from the chain's measurement so that the stage figures do not move
+    with it: one FFT of the window resampled on a uniform grid, with each IM3
+    product taken against its nearer tone.
+    """
+    time = np.asarray(time, dtype=float)
+    count = 2 * int(round((stop - start) * 100e9))
+    grid = start + np.arange(count) * (stop - start) / count
+
+    def amplitudes(signal, frequencies):
+        values = np.fft.rfft(np.interp(grid, time, np.asarray(signal, dtype=float))) / count
+        return [2 * abs(values[int(round(f * (stop - start)))]) for f in frequencies]
+
+    low_in, high_in = (a / 2 for a in amplitudes(emf, (LOW_TONE_HZ, HIGH_TONE_HZ)))
+    im3_low_hz = 2 * LOW_TONE_HZ - HIGH_TONE_HZ
+    im3_high_hz = 2 * HIGH_TONE_HZ - LOW_TONE_HZ
+    low, high, im3_low, im3_high = amplitudes(
+        wave, (LOW_TONE_HZ, HIGH_TONE_HZ, im3_low_hz, im3_high_hz))
+    if min(low_in, high_in, im3_low, im3_high) <= 0:
+        raise measure.MeasureError("a tone or an IM3 product is missing")
+    sides = [tone / im3 * low_in * high_in for tone, im3 in ((low, im3_low), (high, im3_high))]
+    return 10 * np.log10(min(sides) / (2 * resistance) * 1e3)
+
+
 def twotone(plots, options):
     for index, label in enumerate(("", "_bias_hi")):
         plot = find_plot(plots, "transient", index)
@@ -89,6 +115,11 @@ def twotone(plots, options):
         yield f"iip3{label}_dbm", sides["worst"]
         yield f"iip3{label}_low_side_dbm", sides["low"]
         yield f"iip3{label}_high_side_dbm", sides["high"]
+
+        # the stages ahead of the switches, to show which one limits
+        for stage, vector in (("lnaout", "v(lnaout)"), ("gm_current", "i(gm_drain)")):
+            yield f"iip3{label}_{stage}_dbm", stage_iip3_dbm(
+                time, plot["v(rf_emf)"], plot[vector], start, stop)
 
 
 def sparam(plots, options):
