@@ -63,7 +63,7 @@ C {lab_pin.sym} 280 50 3 0 {name=l_M2_S sig_type=std_logic lab=IFN}
 N 280 0 300 0 {lab=VSS}
 C {lab_pin.sym} 300 0 2 0 {name=l_M2_B sig_type=std_logic lab=VSS}
 T {same as M1} 200 70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 520 0 0 0 {name=M3
+C {sky130_fd_pr/nfet_01v8.sym} 520 0 0 0 {name=M3a
 W=72
 L=0.3
 nf=24
@@ -81,8 +81,8 @@ N 540 30 540 50 {lab=VSS}
 C {lab_pin.sym} 540 50 3 0 {name=l_M3_S sig_type=std_logic lab=VSS}
 N 540 0 560 0 {lab=VSS}
 C {lab_pin.sym} 560 0 2 0 {name=l_M3_B sig_type=std_logic lab=VSS}
-T {24 fingers of M5, 1.2 mA} 460 70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 780 0 0 0 {name=M4
+T {two copies of 24 fingers, 2 x 0.6 mA; the lower Vdsat keeps 82 mV at ss_hot_lowrc under the LO} 460 70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 780 0 0 0 {name=M4a
 W=72
 L=0.3
 nf=24
@@ -100,11 +100,23 @@ N 800 30 800 50 {lab=VSS}
 C {lab_pin.sym} 800 50 3 0 {name=l_M4_S sig_type=std_logic lab=VSS}
 N 800 0 820 0 {lab=VSS}
 C {lab_pin.sym} 820 0 2 0 {name=l_M4_B sig_type=std_logic lab=VSS}
-T {same as M3} 720 70 0 0 0.2 0.2 {}
+T {same as M3a} 720 70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 260 0 0 {name=M3b W=72 L=0.3 nf=24 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
+C {lab_pin.sym} 540 230 0 0 {name=l_M3b_D sig_type=std_logic lab=IFP}
+C {lab_pin.sym} 500 260 0 1 {name=l_M3b_G sig_type=std_logic lab=IREF}
+C {lab_pin.sym} 540 290 0 0 {name=l_M3b_S sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 540 260 0 0 {name=l_M3b_B sig_type=std_logic lab=VSS}
+T {same as M3a} 460 330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 780 260 0 0 {name=M4b W=72 L=0.3 nf=24 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
+C {lab_pin.sym} 800 230 0 0 {name=l_M4b_D sig_type=std_logic lab=IFN}
+C {lab_pin.sym} 760 260 0 1 {name=l_M4b_G sig_type=std_logic lab=IREF}
+C {lab_pin.sym} 800 290 0 0 {name=l_M4b_S sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 800 260 0 0 {name=l_M4b_B sig_type=std_logic lab=VSS}
+T {same as M3a} 720 330 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 0 0 0 {name=M5
-W=3
+W=6
 L=0.3
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -119,7 +131,7 @@ N 1060 30 1060 50 {lab=VSS}
 C {lab_pin.sym} 1060 50 3 0 {name=l_M5_S sig_type=std_logic lab=VSS}
 N 1060 0 1080 0 {lab=VSS}
 C {lab_pin.sym} 1080 0 2 0 {name=l_M5_B sig_type=std_logic lab=VSS}
-T {3u diode, Vov near 0.2} 980 70 0 0 0.2 0.2 {}
+T {2 fingers of 3u, diode, Vov near 0.2} 980 70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 0 0 0 {name=C1 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 N 1300 -30 1300 -50 {lab=IREF}
 C {lab_pin.sym} 1300 -50 1 0 {name=l_C1_c0 sig_type=std_logic lab=IREF}
