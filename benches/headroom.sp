@@ -24,16 +24,24 @@ set devices = ( @m.xdut.xlna.xm1a.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xlna.xm1
 + @m.xdut.xlna.xm2b.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xlna.xm2b.msky130_fd_pr__nfet_01v8[vdsat]
 + @m.xdut.xmix.xm1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xmix.xm1.msky130_fd_pr__nfet_01v8[vdsat]
 + @m.xdut.xmix.xm3.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xmix.xm3.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xdut.xmix.xm5.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xmix.xm5.msky130_fd_pr__pfet_01v8[vdsat]
++ @m.xdut.xmix.xm5a.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xmix.xm5a.msky130_fd_pr__pfet_01v8[vdsat]
++ @m.xdut.xmix.xm5b.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xmix.xm5b.msky130_fd_pr__pfet_01v8[vdsat]
++ @m.xdut.xmix.xm5c.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xmix.xm5c.msky130_fd_pr__pfet_01v8[vdsat]
++ @m.xdut.xmix.xm5d.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xmix.xm5d.msky130_fd_pr__pfet_01v8[vdsat]
 + @m.xdut.xmix.xm6.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xmix.xm6.msky130_fd_pr__pfet_01v8[vdsat]
++ @m.xdut.xmix.xm10.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xmix.xm10.msky130_fd_pr__pfet_01v8[vdsat]
++ @m.xdut.xmix.xm12a.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xmix.xm12a.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xdut.xmix.xm12b.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xmix.xm12b.msky130_fd_pr__nfet_01v8[vdsat]
 + @m.xdut.xlo.xm3.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xlo.xm3.msky130_fd_pr__nfet_01v8[vdsat]
 + @m.xdut.xlo.xm4.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xlo.xm4.msky130_fd_pr__nfet_01v8[vdsat]
 + @m.xdut.xlo.xm5.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xlo.xm5.msky130_fd_pr__nfet_01v8[vdsat]
 + @m.xdut.xlo.xm6.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xlo.xm6.msky130_fd_pr__nfet_01v8[vdsat]
 + @m.xdut.xif.xm1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xif.xm1.msky130_fd_pr__nfet_01v8[vdsat]
 + @m.xdut.xif.xm2.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xif.xm2.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xdut.xif.xm3.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xif.xm3.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xdut.xif.xm4.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xif.xm4.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xdut.xif.xm3a.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xif.xm3a.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xdut.xif.xm3b.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xif.xm3b.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xdut.xif.xm4a.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xif.xm4a.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xdut.xif.xm4b.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xif.xm4b.msky130_fd_pr__nfet_01v8[vdsat]
 + @m.xdut.xbias.xm2.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xbias.xm2.msky130_fd_pr__nfet_01v8[vdsat]
 + @m.xdut.xbias.xm3.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xbias.xm3.msky130_fd_pr__pfet_01v8[vdsat]
 + @m.xdut.xbias.xm5.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xbias.xm5.msky130_fd_pr__pfet_01v8[vdsat]
