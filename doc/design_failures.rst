@@ -196,3 +196,61 @@ each was fixed in the bench.
 - The stability bench first placed the blocks by hand instead of using the top
   level, and its Ls had to be changed apart from the top level's. It now uses
   the top level's core subcircuit, which brings out LNAOUT.
+
+Mixer stack split by AC coupling
+--------------------------------
+
+The Gm device's drain was AC-coupled to the switches, with the Gm current
+from a self-biased PMOS load and the switches on their own mirrored sinks.
+The attempts before the kept version, with the chain, twotone and headroom
+benches:
+
+.. list-table::
+   :header-rows: 1
+
+   * - change
+     - result
+     - cause and fix
+   * - 80 um of sink (0.6 mA in the pair at tt), 250 ohm LO loads, COM
+       near 0.6 V
+     - IIP3 -11.32 dBm at tt and -14.62 dBm at ss_cold, M1 -12 mV and the
+       replica PMOS -76 mV under the LO at ss_hot_lowrc
+     - the pair carried 0.3 mA at ss_cold against about 0.45 mA peak of
+       two-tone current; more sink, COM lower
+   * - 160 um of sink
+     - conversion gain 4.74 dB at ss_hot_lowrc, residue 0.116 V
+     - the load drop put the switches in triode; the sink went back to
+       100 um
+   * - 120 um of sink with the LO buffer divider
+     - IIP3 -9.60 dBm at tt, residue 0.099 V at ss_hot_lowrc, IF sinks
+       -35 mV under the LO there
+     - too close to the residue limit and the load drop too large for the
+       IF sinks; 100 um of sink and IF sinks twice as wide
+   * - PMOS loads at L = 0.18 um
+     - M1 15 mV under the LO at ss_hot_lowrc
+     - GMD too low; L = 0.15 um lowers Vsg, M1 116 mV
+   * - LO pair gates at 0.87 VDD, three tail devices
+     - LO tail 51 mV under the LO at ss_hot_lowrc
+     - 0.9 VDD and four tail devices, 105 mV
+   * - LO pair 60 um with 330 ohm loads and 3.4 mA, 0.5 pF to the switch
+       gates
+     - switch gates 0.66 Vpp at tt and 0.48 Vpp at ss_hot_lowrc, against
+       0.73 and 0.54 Vpp before
+     - the larger coupling capacitor helps, but the buffer's own output fell
+       from 0.85 to 0.71 Vpp; kept for its headroom and current, open
+
+The kept version gives -10.17 dBm at tt and -13.26 dBm at ss_cold. The
+conversion gain at ss_cold fell from 13.04 to 11.08 dB, because the pair
+carries 0.42 mA there and COM presents a higher impedance beside the load
+capacitance at GMD. This is open.
+
+LO reaches the LNA
+------------------
+
+With the LO running, the twotone bench finds the LNA output's own intercept
+at -8.1 dBm at tt, against -2.3 dBm with the LO source at 0 V, and the Gm
+drain current follows it. About 16 mV peak of 2.11 GHz stands at LNAOUT and
+6.5 mV at the LNA gate, which matches the 24 mV on VSS_LO, 2 mV on VSS
+through the substrate estimate and 4 mV on the bias cell's PMOS gate line.
+Taking the pair gate lift out of the IREF_LO path left 15.8 mV at LNAOUT,
+so the ground path is the larger one. This is open.
