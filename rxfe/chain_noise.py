@@ -21,7 +21,8 @@ GROUPS = (
     ("lna", (f"{CORE}.xlna", f"{CORE}.xlg", f"{CORE}.xls")),
     ("bias", (f"{CORE}.xbias",)),
     ("gm_stage", tuple(f"{MIXER}.{name}" for name in
-                       ("xm1", "xm2", "xm3", "xm4", "xm5", "xr1", "xr2", "xr3", "xr4", "xr12"))),
+                       ("xm1", "xm2", "xm3", "xm4", "xm5a", "xm5b", "xm5c", "xm5d", "xm10",
+                        "xm11", "xm12a", "xm12b", "xr1", "xr2", "xr3", "xr12", "xr13"))),
 )
 AHEAD = ("source", "lna", "bias", "gm_stage")
 IF_STAGE = "if_stage"

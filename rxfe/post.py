@@ -82,32 +82,6 @@ def powerup(plots, options):
     yield "conv_gain_db", measure.conversion_gain_db(emf, time, output, IF_HZ, start, stop)
 
 
-def stage_iip3_dbm(time, emf, wave, start, stop, resistance=50.0):
-    """Worse-side IIP3 in available dBm of a wave that carries the two tones at RF.
-
-    Kept apart from the chain's measurement so that the stage figures do not move
-    with it: one FFT of the window resampled on a uniform grid, with each IM3
-    product taken against its nearer tone.
-    """
-    time = np.asarray(time, dtype=float)
-    count = 2 * int(round((stop - start) * 100e9))
-    grid = start + np.arange(count) * (stop - start) / count
-
-    def amplitudes(signal, frequencies):
-        values = np.fft.rfft(np.interp(grid, time, np.asarray(signal, dtype=float))) / count
-        return [2 * abs(values[int(round(f * (stop - start)))]) for f in frequencies]
-
-    low_in, high_in = (a / 2 for a in amplitudes(emf, (LOW_TONE_HZ, HIGH_TONE_HZ)))
-    im3_low_hz = 2 * LOW_TONE_HZ - HIGH_TONE_HZ
-    im3_high_hz = 2 * HIGH_TONE_HZ - LOW_TONE_HZ
-    low, high, im3_low, im3_high = amplitudes(
-        wave, (LOW_TONE_HZ, HIGH_TONE_HZ, im3_low_hz, im3_high_hz))
-    if min(low_in, high_in, im3_low, im3_high) <= 0:
-        raise measure.MeasureError("a tone or an IM3 product is missing")
-    sides = [tone / im3 * low_in * high_in for tone, im3 in ((low, im3_low), (high, im3_high))]
-    return 10 * np.log10(min(sides) / (2 * resistance) * 1e3)
-
-
 def twotone(plots, options):
     low_emf = tone_at(options.tones, LOW_TONE_HZ)
     high_emf = tone_at(options.tones, HIGH_TONE_HZ)
@@ -126,8 +100,9 @@ def twotone(plots, options):
 
         # the stages ahead of the switches, to show which one limits
         for stage, vector in (("lnaout", "v(lnaout)"), ("gm_current", "i(gm_drain)")):
-            yield f"iip3{label}_{stage}_dbm", stage_iip3_dbm(
-                time, plot["v(rf_emf)"], plot[vector], start, stop)
+            stage_sides = measure.iip3_dbm(low_emf, high_emf, time, plot[vector], LOW_TONE_HZ,
+                                           HIGH_TONE_HZ, 0.0, start, stop)
+            yield f"iip3{label}_{stage}_dbm", stage_sides["worst"]
 
 
 def sparam(plots, options):

@@ -165,7 +165,7 @@ def test_noise_run_without_devices_is_an_error():
     (GM, "gm_stage"),
     ("onoise_r.xdut.xmix.xr12.rbody", "gm_stage"),
     ("onoise_r.xdut.xmix.xr1.rhead", "gm_stage"),
-    ("onoise.m.xdut.xmix.xm5.msky130_fd_pr__pfet_01v8", "gm_stage"),
+    ("onoise.m.xdut.xmix.xm5a.msky130_fd_pr__pfet_01v8", "gm_stage"),
     (SWITCH, "switches"),
     ("onoise.m.xdut.xmix.xm9.msky130_fd_pr__nfet_01v8.id", "switches"),
     (BUFFER, "lo_drive"),

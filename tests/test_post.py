@@ -88,12 +88,27 @@ def test_twotone_takes_its_tones_from_the_deck(louder_low):
               + tone(0.75 * a3 * low ** 2 * high, 320e6)
               + tone(0.75 * a3 * high ** 2 * low, 380e6))
     emf = tone(2 * low, 2.45e9) + tone(2 * high, 2.47e9)
-    plot = transient(**{"v(rf_emf)": emf, "v(ifp)": output, "v(ifn)": 0 * output})
+    plot = transient(**{"v(rf_emf)": emf, "v(ifp)": output, "v(ifn)": 0 * output,
+                        "v(lnaout)": rf_cubic(low, high, -0.8),
+                        "i(gm_drain)": 1e-3 * rf_cubic(low, high, -0.05)})
     tones = {2.45e9: 2 * low, 2.47e9: 2 * high}
     figures = dict(post.twotone([plot, plot], options("twotone", tones=tones)))
     expected = 10 * math.log10(4 / 3 / 0.2 / 100 * 1e3)
     assert figures["iip3_dbm"] == pytest.approx(expected, abs=0.02)
     assert figures["iip3_dbm"] == min(figures["iip3_low_side_dbm"], figures["iip3_high_side_dbm"])
+
+    # the stages ahead of the switches keep their own intercepts: 6 dB lower
+    # for a3 four times larger, 6 dB higher for a quarter
+    assert figures["iip3_lnaout_dbm"] == pytest.approx(expected - 6.02, abs=0.1)
+    assert figures["iip3_gm_current_dbm"] == pytest.approx(expected + 6.02, abs=0.1)
+
+
+def rf_cubic(low, high, a3):
+    """Tones and IM3 at RF of a1 x + a3 x^3 with a1 = 1."""
+    return (tone(low + 0.75 * a3 * low * (low ** 2 + 2 * high ** 2), 2.45e9)
+            + tone(high + 0.75 * a3 * high * (high ** 2 + 2 * low ** 2), 2.47e9)
+            + tone(0.75 * a3 * low ** 2 * high, 2.43e9)
+            + tone(0.75 * a3 * high ** 2 * low, 2.49e9))
 
 
 def ac_plot(frequency, **vectors):
