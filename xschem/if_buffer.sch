@@ -143,15 +143,15 @@ C {devices/lab_pin.sym} 1500 400 0 0 {name=l_dec_vdd lab=VDD}
 N 1500 600 1590 600 {lab=VSS}
 N 1590 600 1620 600 {lab=VSS}
 C {devices/lab_pin.sym} 1500 600 0 0 {name=l_dec_vss lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 500 0 0 {name=Cdec model=cap_mim_m3_1 W=30 L=30 MF=3 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 500 0 0 {name=Cdec model=cap_mim_m3_1 W=30 L=30 MF=4 spiceprefix=X}
 N 1500 400 1500 470 {lab=VDD}
 N 1500 530 1500 600 {lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1620 460 0 0 {name=Cdamp model=cap_mim_m3_1 W=30 L=30 MF=3 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1620 460 0 0 {name=Cdamp model=cap_mim_m3_1 W=30 L=30 MF=4 spiceprefix=X}
 N 1620 400 1620 430 {lab=VDD}
 N 1620 490 1620 510 {lab=damp}
-C {sky130_fd_pr/res_high_po.sym} 1620 540 0 0 {name=Rdamp W=5.73 L=1 model=res_high_po spiceprefix=X mult=7}
+C {sky130_fd_pr/res_high_po.sym} 1620 540 0 0 {name=Rdamp W=5.73 L=1 model=res_high_po spiceprefix=X mult=10}
 N 1620 570 1620 600 {lab=VSS}
 N 1600 540 1590 540 {lab=VSS}
 N 1590 540 1590 600 {lab=VSS}
-T {2 x 5.5p supply decoupling, half damped} 1440 630 0 0 0.2 0.2 {}
-T {7 in parallel, 18 ohm damps the bond-wire resonance} 1650 530 0 0 0.2 0.2 {}
+T {2 x 7.3p supply decoupling, half damped} 1440 630 0 0 0.2 0.2 {}
+T {10 in parallel, 13 ohm damps the bond-wire resonance} 1650 530 0 0 0.2 0.2 {}

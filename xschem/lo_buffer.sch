@@ -98,15 +98,15 @@ C {devices/lab_pin.sym} 1800 800 0 0 {name=l_dec_vdd lab=VDD}
 N 1800 1000 1890 1000 {lab=VSS}
 N 1890 1000 1920 1000 {lab=VSS}
 C {devices/lab_pin.sym} 1800 1000 0 0 {name=l_dec_vss lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 900 0 0 {name=Cdec model=cap_mim_m3_1 W=30 L=30 MF=3 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 900 0 0 {name=Cdec model=cap_mim_m3_1 W=30 L=30 MF=4 spiceprefix=X}
 N 1800 800 1800 870 {lab=VDD}
 N 1800 930 1800 1000 {lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1920 860 0 0 {name=Cdamp model=cap_mim_m3_1 W=30 L=30 MF=3 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1920 860 0 0 {name=Cdamp model=cap_mim_m3_1 W=30 L=30 MF=4 spiceprefix=X}
 N 1920 800 1920 830 {lab=VDD}
 N 1920 890 1920 910 {lab=damp}
-C {sky130_fd_pr/res_high_po.sym} 1920 940 0 0 {name=Rdamp W=5.73 L=1 model=res_high_po spiceprefix=X mult=7}
+C {sky130_fd_pr/res_high_po.sym} 1920 940 0 0 {name=Rdamp W=5.73 L=1 model=res_high_po spiceprefix=X mult=10}
 N 1920 970 1920 1000 {lab=VSS}
 N 1900 940 1890 940 {lab=VSS}
 N 1890 940 1890 1000 {lab=VSS}
-T {2 x 5.5p supply decoupling, half damped} 1740 1030 0 0 0.2 0.2 {}
-T {7 in parallel, 18 ohm damps the bond-wire resonance} 1950 930 0 0 0.2 0.2 {}
+T {2 x 7.3p supply decoupling, half damped} 1740 1030 0 0 0.2 0.2 {}
+T {10 in parallel, 13 ohm damps the bond-wire resonance} 1950 930 0 0 0.2 0.2 {}

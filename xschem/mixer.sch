@@ -229,15 +229,15 @@ C {devices/lab_pin.sym} 1900 800 0 0 {name=l_dec_vdd lab=VDD}
 N 1900 1000 1990 1000 {lab=VSS}
 N 1990 1000 2020 1000 {lab=VSS}
 C {devices/lab_pin.sym} 1900 1000 0 0 {name=l_dec_vss lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 900 0 0 {name=Cdec model=cap_mim_m3_1 W=30 L=30 MF=3 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 900 0 0 {name=Cdec model=cap_mim_m3_1 W=30 L=30 MF=4 spiceprefix=X}
 N 1900 800 1900 870 {lab=VDD}
 N 1900 930 1900 1000 {lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2020 860 0 0 {name=Cdamp model=cap_mim_m3_1 W=30 L=30 MF=3 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2020 860 0 0 {name=Cdamp model=cap_mim_m3_1 W=30 L=30 MF=4 spiceprefix=X}
 N 2020 800 2020 830 {lab=VDD}
 N 2020 890 2020 910 {lab=damp}
-C {sky130_fd_pr/res_high_po.sym} 2020 940 0 0 {name=Rdamp W=5.73 L=1 model=res_high_po spiceprefix=X mult=7}
+C {sky130_fd_pr/res_high_po.sym} 2020 940 0 0 {name=Rdamp W=5.73 L=1 model=res_high_po spiceprefix=X mult=10}
 N 2020 970 2020 1000 {lab=VSS}
 N 2000 940 1990 940 {lab=VSS}
 N 1990 940 1990 1000 {lab=VSS}
-T {2 x 5.5p supply decoupling, half damped} 1840 1030 0 0 0.2 0.2 {}
-T {7 in parallel, 18 ohm damps the bond-wire resonance} 2050 930 0 0 0.2 0.2 {}
+T {2 x 7.3p supply decoupling, half damped} 1840 1030 0 0 0.2 0.2 {}
+T {10 in parallel, 13 ohm damps the bond-wire resonance} 2050 930 0 0 0.2 0.2 {}
