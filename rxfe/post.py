@@ -217,6 +217,8 @@ def power(plots, options):
     start, stop = last_window(time, options.periods)
     pairs = [(plot[f"v(vdd_{name})"], plot[f"i(vdd_{name})"]) for name in SUPPLIES]
     yield "supply_mw", 1e3 * measure.average_power(time, pairs, start, stop)
+    for name, pair in zip(SUPPLIES, pairs):
+        yield f"supply_{name}_mw", 1e3 * measure.average_power(time, [pair], start, stop)
 
 
 def startup(plots, options):

@@ -252,3 +252,15 @@ def test_post_takes_the_deck_beside_the_raw_file(tmp_path):
     result = subprocess.run(command, capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     assert "conv_gain_db = 20" in result.stdout
+
+
+def test_power_splits_by_supply():
+    # 1.8 V with 1, 2, 3, 4 and 5 mA drawn: 1.8 mW up to 9 mW, 27 mW in all
+    vectors = {}
+    for index, name in enumerate(post.SUPPLIES):
+        vectors[f"v(vdd_{name})"] = np.full_like(TIME, 1.8)
+        vectors[f"i(vdd_{name})"] = np.full_like(TIME, -(index + 1) * 1e-3)
+    figures = dict(post.power([transient(**vectors)], options("power")))
+    assert figures["supply_mw"] == pytest.approx(27.0)
+    for index, name in enumerate(post.SUPPLIES):
+        assert figures[f"supply_{name}_mw"] == pytest.approx(1.8 * (index + 1))
