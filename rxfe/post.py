@@ -49,6 +49,9 @@ def chain(plots, options):
     gates = differential(plot, "v(xdut.ifmp)", "v(xdut.ifmn)")
     yield "lo_residue_v", Spectrum(time, gates, start, stop).band_peak(1e9)
 
+    common = (plot["v(ifp)"] + plot["v(ifn)"]) / 2
+    yield "if_common_v", float(Spectrum(time, common, start, stop).phasor(0).real)
+
     currents = {side: plot[f"i({side})"] for side in ("follower_p", "follower_n")}
     ratio, _ = measure.class_a_ratio(time, currents, start, stop)
     yield "follower_min_ratio", ratio

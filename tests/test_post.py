@@ -264,3 +264,11 @@ def test_power_splits_by_supply():
     assert figures["supply_mw"] == pytest.approx(27.0)
     for index, name in enumerate(post.SUPPLIES):
         assert figures[f"supply_{name}_mw"] == pytest.approx(1.8 * (index + 1))
+
+
+def test_chain_if_common_mode_is_the_mean_of_both_outputs():
+    plot = chain_plot(10.0)
+    plot.vectors["v(ifp)"] = plot.vectors["v(ifp)"] + 0.05
+    plot.vectors["v(ifn)"] = plot.vectors["v(ifn)"] - 0.15
+    figures = dict(post.chain([plot, chain_plot(3.0)], options("chain")))
+    assert figures["if_common_v"] == pytest.approx(0.85, abs=1e-4)
