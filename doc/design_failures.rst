@@ -196,3 +196,39 @@ each was fixed in the bench.
 - The stability bench first placed the blocks by hand instead of using the top
   level, and its Ls had to be changed apart from the top level's. It now uses
   the top level's core subcircuit, which brings out LNAOUT.
+
+Bias currents rose at hot once the core was saturated
+-----------------------------------------------------
+
+The first resize kept the core NMOS at its old overdrive for a 50 uA branch
+(M1 4 um, M2 16 um, 2.6 kohm) and gave every PMOS of the mirror 100/1. M2
+came out of triode (60 mV at the operating point of the headroom bench at
+ss_hot_lowrc), but the outputs rose to 98 uA there against 54 uA at tt. A
+strongly inverted constant-gm core follows 1/(mobility x R squared), and the
+first cut held its 1.45 times only because its M2 was in triode. Its own
+NMOS sizes under a saturated mirror gave 1.79 times. The mixer and LO outputs
+were then 41 and 90 mV into triode. M1 and M2 now run at a lower overdrive
+(24 and 96 um with 1.35 kohm), where the current follows absolute
+temperature over R more than mobility, and the outputs give 1.43 times the
+tt current at ss_hot_lowrc and 0.69 times at ss_cold (0.59 before).
+
+BIAS_HI boost short of 30 %
+---------------------------
+
+With the boost devices at 30 % of the output width (30 um), BIAS_HI raised
+the mixer and IF currents by 27 % at tt, because the outputs now run near
+weak inversion and the few millivolts across the boost switch cost more
+current. At 34 um the rise is 30 % at tt and ss_cold.
+
+LO reference too high for a PMOS output at ss_hot_lowrc
+-------------------------------------------------------
+
+The LO buffer's reference node is its mirror diode plus the 10 kohm gate
+lift. Fed from an ideal source at ss_hot_lowrc it sits at 1.58 V with 73 uA
+(1.37 V at tt with 50 uA), 40 mV below the 1.62 V supply and less than the
+Vdsat of any PMOS output (about 0.12 V at the least). With the resized
+outputs M7 is 12 mV into triode at the operating point and 41 mV in the
+transient of the headroom bench at ss_hot_lowrc, and delivers 63 uA against
+70 uA from the other outputs. With the lift shorted in a copy of the LO
+buffer, M7 keeps 557 mV at the operating point and 527 mV in the transient
+there. This is open until the lift leaves the reference path.

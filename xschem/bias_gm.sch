@@ -11,61 +11,61 @@ C {devices/opin.sym} -200 120 0 0 {name=p4 lab=IREF_LO}
 C {devices/opin.sym} -200 160 0 0 {name=p5 lab=IREF_IF}
 C {devices/iopin.sym} -200 200 0 0 {name=p6 lab=VDD}
 C {devices/iopin.sym} -200 240 0 0 {name=p7 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=M1 W=12 L=1 nf=2 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=M1 W=24 L=1 nf=3 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
 C {devices/lab_pin.sym} 220 -30 0 0 {name=l0D lab=nbias}
 C {devices/lab_pin.sym} 180 0 0 1 {name=l0G lab=nbias}
 C {devices/lab_pin.sym} 220 30 0 0 {name=l0S lab=VSS}
 C {devices/lab_pin.sym} 220 0 0 0 {name=l0B lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 460 0 0 0 {name=M2 W=48 L=1 nf=8 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 460 0 0 0 {name=M2 W=96 L=1 nf=12 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
 C {devices/lab_pin.sym} 480 -30 0 0 {name=l1D lab=pbias}
 C {devices/lab_pin.sym} 440 0 0 1 {name=l1G lab=nbias}
 C {devices/lab_pin.sym} 480 30 0 0 {name=l1S lab=source}
 C {devices/lab_pin.sym} 480 0 0 0 {name=l1B lab=VSS}
 T {K = 4} 420 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 720 0 0 0 {name=R1 W=2 L=4.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 720 0 0 0 {name=R1 W=1.41 L=4.66 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 720 -30 0 0 {name=l2P lab=source}
 C {devices/lab_pin.sym} 720 30 0 0 {name=l2M lab=VSS}
 C {devices/lab_pin.sym} 700 0 0 1 {name=l2B lab=VSS}
-T {860 ohm sets gm of M1 and 50u out} 680 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 980 0 0 0 {name=M3 W=60 L=1 nf=6 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
+T {1.35k sets gm of M1, 49u out at tt} 680 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 980 0 0 0 {name=M3 W=100 L=1 nf=10 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
 C {devices/lab_pin.sym} 1000 -30 0 0 {name=l3S lab=VDD}
 C {devices/lab_pin.sym} 960 0 0 1 {name=l3G lab=pbias}
 C {devices/lab_pin.sym} 1000 30 0 0 {name=l3D lab=nbias}
 C {devices/lab_pin.sym} 1000 0 0 0 {name=l3B lab=VDD}
-T {150u per core branch} 940 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1240 0 0 0 {name=M4 W=60 L=1 nf=6 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
+T {one output unit per core branch} 940 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1240 0 0 0 {name=M4 W=100 L=1 nf=10 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
 C {devices/lab_pin.sym} 1260 -30 0 0 {name=l4S lab=VDD}
 C {devices/lab_pin.sym} 1220 0 0 1 {name=l4G lab=pbias}
 C {devices/lab_pin.sym} 1260 30 0 0 {name=l4D lab=pbias}
 C {devices/lab_pin.sym} 1260 0 0 0 {name=l4B lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 0 0 0 {name=M5 W=20 L=1 nf=2 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 0 0 0 {name=M5 W=100 L=1 nf=10 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
 C {devices/lab_pin.sym} 1520 -30 0 0 {name=l5S lab=VDD}
 C {devices/lab_pin.sym} 1480 0 0 1 {name=l5G lab=pbias}
 C {devices/lab_pin.sym} 1520 30 0 0 {name=l5D lab=IREF_LNA}
 C {devices/lab_pin.sym} 1520 0 0 0 {name=l5B lab=VDD}
-T {one third of the core, 50u} 1460 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 300 0 0 {name=M6 W=20 L=1 nf=2 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
+T {same unit as the core, 49u} 1460 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 300 0 0 {name=M6 W=100 L=1 nf=10 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
 C {devices/lab_pin.sym} 220 270 0 0 {name=l6S lab=VDD}
 C {devices/lab_pin.sym} 180 300 0 1 {name=l6G lab=pbias}
 C {devices/lab_pin.sym} 220 330 0 0 {name=l6D lab=IREF_MIX}
 C {devices/lab_pin.sym} 220 300 0 0 {name=l6B lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 460 300 0 0 {name=M7 W=20 L=1 nf=2 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 460 300 0 0 {name=M7 W=100 L=1 nf=10 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
 C {devices/lab_pin.sym} 480 270 0 0 {name=l7S lab=VDD}
 C {devices/lab_pin.sym} 440 300 0 1 {name=l7G lab=pbias}
 C {devices/lab_pin.sym} 480 330 0 0 {name=l7D lab=IREF_LO}
 C {devices/lab_pin.sym} 480 300 0 0 {name=l7B lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 720 300 0 0 {name=M8 W=20 L=1 nf=2 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 720 300 0 0 {name=M8 W=100 L=1 nf=10 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
 C {devices/lab_pin.sym} 740 270 0 0 {name=l8S lab=VDD}
 C {devices/lab_pin.sym} 700 300 0 1 {name=l8G lab=pbias}
 C {devices/lab_pin.sym} 740 330 0 0 {name=l8D lab=IREF_IF}
 C {devices/lab_pin.sym} 740 300 0 0 {name=l8B lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 980 300 0 0 {name=M9 W=6 L=1 nf=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 980 300 0 0 {name=M9 W=34 L=1 nf=3 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
 C {devices/lab_pin.sym} 1000 270 0 0 {name=l9S lab=boost_mix}
 C {devices/lab_pin.sym} 960 300 0 1 {name=l9G lab=pbias}
 C {devices/lab_pin.sym} 1000 330 0 0 {name=l9D lab=IREF_MIX}
 C {devices/lab_pin.sym} 1000 300 0 0 {name=l9B lab=VDD}
 T {30 % extra} 940 360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1240 300 0 0 {name=M10 W=6 L=1 nf=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 1240 300 0 0 {name=M10 W=34 L=1 nf=3 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
 C {devices/lab_pin.sym} 1260 270 0 0 {name=l10S lab=boost_if}
 C {devices/lab_pin.sym} 1220 300 0 1 {name=l10G lab=pbias}
 C {devices/lab_pin.sym} 1260 330 0 0 {name=l10D lab=IREF_IF}
