@@ -4,125 +4,238 @@ K {}
 V {}
 S {}
 E {}
-C {devices/ipin.sym} -200 0 0 0 {name=p1 lab=BIAS_HI}
-C {devices/opin.sym} -200 40 0 0 {name=p2 lab=IREF_LNA}
-C {devices/opin.sym} -200 80 0 0 {name=p3 lab=IREF_MIX}
-C {devices/opin.sym} -200 120 0 0 {name=p4 lab=IREF_LO}
-C {devices/opin.sym} -200 160 0 0 {name=p5 lab=IREF_IF}
-C {devices/iopin.sym} -200 200 0 0 {name=p6 lab=VDD}
-C {devices/iopin.sym} -200 240 0 0 {name=p7 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=M1 W=24 L=1 nf=3 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
-C {devices/lab_pin.sym} 220 -30 0 0 {name=l0D lab=nbias}
-C {devices/lab_pin.sym} 180 0 0 1 {name=l0G lab=nbias}
-C {devices/lab_pin.sym} 220 30 0 0 {name=l0S lab=VSS}
-C {devices/lab_pin.sym} 220 0 0 0 {name=l0B lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 460 0 0 0 {name=M2 W=96 L=1 nf=12 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
-C {devices/lab_pin.sym} 480 -30 0 0 {name=l1D lab=pbias}
-C {devices/lab_pin.sym} 440 0 0 1 {name=l1G lab=nbias}
-C {devices/lab_pin.sym} 480 30 0 0 {name=l1S lab=source}
-C {devices/lab_pin.sym} 480 0 0 0 {name=l1B lab=VSS}
-T {K = 4} 420 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 720 0 0 0 {name=R1 W=1.41 L=4.66 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 720 -30 0 0 {name=l2P lab=source}
-C {devices/lab_pin.sym} 720 30 0 0 {name=l2M lab=VSS}
-C {devices/lab_pin.sym} 700 0 0 1 {name=l2B lab=VSS}
-T {1.35k sets gm of M1, 49u out at tt} 680 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 980 0 0 0 {name=M3 W=100 L=1 nf=10 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
-C {devices/lab_pin.sym} 1000 -30 0 0 {name=l3S lab=VDD}
-C {devices/lab_pin.sym} 960 0 0 1 {name=l3G lab=pbias}
-C {devices/lab_pin.sym} 1000 30 0 0 {name=l3D lab=nbias}
-C {devices/lab_pin.sym} 1000 0 0 0 {name=l3B lab=VDD}
-T {one output unit per core branch} 940 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1240 0 0 0 {name=M4 W=100 L=1 nf=10 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
-C {devices/lab_pin.sym} 1260 -30 0 0 {name=l4S lab=VDD}
-C {devices/lab_pin.sym} 1220 0 0 1 {name=l4G lab=pbias}
-C {devices/lab_pin.sym} 1260 30 0 0 {name=l4D lab=pbias}
-C {devices/lab_pin.sym} 1260 0 0 0 {name=l4B lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 0 0 0 {name=M5 W=100 L=1 nf=10 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
-C {devices/lab_pin.sym} 1520 -30 0 0 {name=l5S lab=VDD}
-C {devices/lab_pin.sym} 1480 0 0 1 {name=l5G lab=pbias}
-C {devices/lab_pin.sym} 1520 30 0 0 {name=l5D lab=IREF_LNA}
-C {devices/lab_pin.sym} 1520 0 0 0 {name=l5B lab=VDD}
-T {same unit as the core, 49u} 1460 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 300 0 0 {name=M6 W=100 L=1 nf=10 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
-C {devices/lab_pin.sym} 220 270 0 0 {name=l6S lab=VDD}
-C {devices/lab_pin.sym} 180 300 0 1 {name=l6G lab=pbias}
-C {devices/lab_pin.sym} 220 330 0 0 {name=l6D lab=IREF_MIX}
-C {devices/lab_pin.sym} 220 300 0 0 {name=l6B lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 460 300 0 0 {name=M7 W=100 L=1 nf=10 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
-C {devices/lab_pin.sym} 480 270 0 0 {name=l7S lab=VDD}
-C {devices/lab_pin.sym} 440 300 0 1 {name=l7G lab=pbias}
-C {devices/lab_pin.sym} 480 330 0 0 {name=l7D lab=IREF_LO}
-C {devices/lab_pin.sym} 480 300 0 0 {name=l7B lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 720 300 0 0 {name=M8 W=100 L=1 nf=10 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
-C {devices/lab_pin.sym} 740 270 0 0 {name=l8S lab=VDD}
-C {devices/lab_pin.sym} 700 300 0 1 {name=l8G lab=pbias}
-C {devices/lab_pin.sym} 740 330 0 0 {name=l8D lab=IREF_IF}
-C {devices/lab_pin.sym} 740 300 0 0 {name=l8B lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 980 300 0 0 {name=M9 W=34 L=1 nf=3 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
-C {devices/lab_pin.sym} 1000 270 0 0 {name=l9S lab=boost_mix}
-C {devices/lab_pin.sym} 960 300 0 1 {name=l9G lab=pbias}
-C {devices/lab_pin.sym} 1000 330 0 0 {name=l9D lab=IREF_MIX}
-C {devices/lab_pin.sym} 1000 300 0 0 {name=l9B lab=VDD}
-T {30 % extra} 940 360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1240 300 0 0 {name=M10 W=34 L=1 nf=3 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
-C {devices/lab_pin.sym} 1260 270 0 0 {name=l10S lab=boost_if}
-C {devices/lab_pin.sym} 1220 300 0 1 {name=l10G lab=pbias}
-C {devices/lab_pin.sym} 1260 330 0 0 {name=l10D lab=IREF_IF}
-C {devices/lab_pin.sym} 1260 300 0 0 {name=l10B lab=VDD}
-T {30 % extra} 1200 360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 300 0 0 {name=M11 W=10 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
-C {devices/lab_pin.sym} 1520 270 0 0 {name=l11S lab=VDD}
-C {devices/lab_pin.sym} 1480 300 0 1 {name=l11G lab=boost_n}
-C {devices/lab_pin.sym} 1520 330 0 0 {name=l11D lab=boost_mix}
-C {devices/lab_pin.sym} 1520 300 0 0 {name=l11B lab=VDD}
-T {wide switch, few mV drop} 1460 360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 600 0 0 {name=M12 W=10 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
-C {devices/lab_pin.sym} 220 570 0 0 {name=l12S lab=VDD}
-C {devices/lab_pin.sym} 180 600 0 1 {name=l12G lab=boost_n}
-C {devices/lab_pin.sym} 220 630 0 0 {name=l12D lab=boost_if}
-C {devices/lab_pin.sym} 220 600 0 0 {name=l12B lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 460 600 0 0 {name=M13 W=1 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
-C {devices/lab_pin.sym} 480 570 0 0 {name=l13S lab=VDD}
-C {devices/lab_pin.sym} 440 600 0 1 {name=l13G lab=BIAS_HI}
-C {devices/lab_pin.sym} 480 630 0 0 {name=l13D lab=boost_n}
-C {devices/lab_pin.sym} 480 600 0 0 {name=l13B lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 720 600 0 0 {name=M14 W=0.5 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
-C {devices/lab_pin.sym} 740 570 0 0 {name=l14D lab=boost_n}
-C {devices/lab_pin.sym} 700 600 0 1 {name=l14G lab=BIAS_HI}
-C {devices/lab_pin.sym} 740 630 0 0 {name=l14S lab=VSS}
-C {devices/lab_pin.sym} 740 600 0 0 {name=l14B lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 980 600 0 0 {name=M15 W=0.42 L=20 nf=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
-C {devices/lab_pin.sym} 1000 570 0 0 {name=l15S lab=VDD}
-C {devices/lab_pin.sym} 960 600 0 1 {name=l15G lab=VSS}
-C {devices/lab_pin.sym} 1000 630 0 0 {name=l15D lab=kick}
-C {devices/lab_pin.sym} 1000 600 0 0 {name=l15B lab=VDD}
-T {long so the leg stays under 1 uA} 940 660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1240 600 0 0 {name=M16 W=1 L=1 nf=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
-C {devices/lab_pin.sym} 1260 570 0 0 {name=l16D lab=kick}
-C {devices/lab_pin.sym} 1220 600 0 1 {name=l16G lab=nbias}
-C {devices/lab_pin.sym} 1260 630 0 0 {name=l16S lab=VSS}
-C {devices/lab_pin.sym} 1260 600 0 0 {name=l16B lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 600 0 0 {name=M17 W=1 L=0.5 nf=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
-C {devices/lab_pin.sym} 1520 570 0 0 {name=l17D lab=pbias}
-C {devices/lab_pin.sym} 1480 600 0 1 {name=l17G lab=kick}
-C {devices/lab_pin.sym} 1520 630 0 0 {name=l17S lab=VSS}
-C {devices/lab_pin.sym} 1520 600 0 0 {name=l17B lab=VSS}
-T {pulls pbias down until nbias rises} 1460 660 0 0 0.2 0.2 {}
-N 1800 800 1920 800 {lab=VDD}
-C {devices/lab_pin.sym} 1800 800 0 0 {name=l_dec_vdd lab=VDD}
-N 1800 1000 1890 1000 {lab=VSS}
-N 1890 1000 1920 1000 {lab=VSS}
-C {devices/lab_pin.sym} 1800 1000 0 0 {name=l_dec_vss lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 900 0 0 {name=Cdec model=cap_mim_m3_1 W=30 L=30 MF=3 spiceprefix=X}
-N 1800 800 1800 870 {lab=VDD}
-N 1800 930 1800 1000 {lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1920 860 0 0 {name=Cdamp model=cap_mim_m3_1 W=30 L=30 MF=3 spiceprefix=X}
-N 1920 800 1920 830 {lab=VDD}
-N 1920 890 1920 910 {lab=damp}
-C {sky130_fd_pr/res_high_po.sym} 1920 940 0 0 {name=Rdamp W=5.73 L=1 model=res_high_po spiceprefix=X mult=7}
-N 1920 970 1920 1000 {lab=VSS}
-N 1900 940 1890 940 {lab=VSS}
-N 1890 940 1890 1000 {lab=VSS}
-T {2 x 5.5p supply decoupling, half damped} 1740 1030 0 0 0.2 0.2 {}
-T {7 in parallel, 18 ohm damps the bond-wire resonance} 1950 930 0 0 0.2 0.2 {}
+T {constant-gm core, K = 4} 560 -360 0 0 0.3 0.3 {}
+T {start-up leg} 0 -360 0 0 0.3 0.3 {}
+T {outputs} 1300 -360 0 0 0.3 0.3 {}
+T {BIAS_HI boost} 2760 -360 0 0 0.3 0.3 {}
+T {decoupling} 3200 -360 0 0 0.3 0.3 {}
+C {devices/iopin.sym} 220 -420 0 1 {name=p6 lab=VDD}
+C {devices/iopin.sym} -360 340 0 1 {name=p7 lab=VSS}
+C {devices/ipin.sym} 2760 0 0 0 {name=p1 lab=BIAS_HI}
+C {devices/opin.sym} 1320 80 1 0 {name=p2 lab=IREF_LNA}
+C {devices/opin.sym} 1580 80 1 0 {name=p3 lab=IREF_MIX}
+C {devices/opin.sym} 2100 80 1 0 {name=p4 lab=IREF_LO}
+C {devices/opin.sym} 2360 80 1 0 {name=p5 lab=IREF_IF}
+C {devices/lab_pin.sym} 680 0 0 0 {name=l1 sig_type=std_logic lab=pbias}
+C {devices/lab_pin.sym} 400 40 0 0 {name=l2 sig_type=std_logic lab=nbias}
+C {devices/lab_pin.sym} 1760 -260 0 0 {name=l3 sig_type=std_logic lab=boost_n}
+C {devices/lab_pin.sym} 2540 -260 0 0 {name=l4 sig_type=std_logic lab=boost_n}
+C {devices/lab_pin.sym} 2940 0 0 1 {name=l5 sig_type=std_logic lab=boost_n}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -100 0 1 {name=M3 W=100 L=1 nf=10 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
+T {49 uA at tt, 737 mV margin at ss_hot_lowrc
+same 100/1 unit as M4, so the core runs 1:1} 340 -220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 760 -100 0 0 {name=M4 W=100 L=1 nf=10 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
+T {pbias diode, 49 uA at tt
+100/1 holds vsg to 1.04 V at ss_hot_lowrc,
+which leaves M2 its drain voltage} 810 -230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 100 0 1 {name=M1 W=24 L=1 nf=3 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
+T {49 uA at tt, vgs 0.70 V
+24/1 at low overdrive holds the hot
+current to 1.43 times tt} 380 160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 760 100 0 0 {name=M2 W=96 L=1 nf=12 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
+T {K = 4, 49 uA at tt
+387 mV margin at ss_hot_lowrc} 900 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 780 190 0 0 {name=R1 W=1.41 L=4.66 model=res_high_po spiceprefix=X mult=1}
+T {1.35 kohm at tt sets gm of M1
+and 49 uA in every output} 900 170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 280 -100 0 0 {name=M15 W=0.42 L=20 nf=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
+T {0.5 uA at tt, 1.0 uA at ff_cold
+long so the leg stays near 1 uA} 20 -250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 320 100 0 1 {name=M16 W=1 L=1 nf=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
+T {holds kick at 28 mV once nbias is up
+1/24 of M1 outweighs M15} 40 170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -20 100 0 1 {name=M17 W=1 L=0.5 nf=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
+T {pulls pbias down until
+nbias rises, off in operation} -280 170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 -100 0 0 {name=M5 W=100 L=1 nf=10 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
+T {IREF_LNA 49.1 uA at tt
+578 mV margin at ss_hot_lowrc} 1350 -210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1560 -100 0 0 {name=M6 W=100 L=1 nf=10 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
+T {IREF_MIX 48.5 uA at tt
+101 mV margin at ss_hot_lowrc
+under a 1.35 V reference} 1610 -230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2080 -100 0 0 {name=M7 W=100 L=1 nf=10 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
+T {IREF_LO 48.1 uA at tt, 42 mV into
+triode at ss_hot_lowrc, where the
+LO reference reaches 1.47 V} 2130 -230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2340 -100 0 0 {name=M8 W=100 L=1 nf=10 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
+T {IREF_IF 49.1 uA at tt
+552 mV margin at ss_hot_lowrc} 2390 -210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1820 -260 0 0 {name=M11 W=10 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
+T {boost switch, 15 uA
+wide, so its drop costs little} 1930 -310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1820 -100 0 0 {name=M9 W=34 L=1 nf=3 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
+T {adds 30 % to IREF_MIX
+with BIAS_HI = 1 (15 uA at tt)
+34 um makes up for the switch drop} 1880 -230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2600 -260 0 0 {name=M12 W=10 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
+T {boost switch, 15 uA
+wide, so its drop costs little} 2710 -310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2600 -100 0 0 {name=M10 W=34 L=1 nf=3 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
+T {adds 30 % to IREF_IF
+with BIAS_HI = 1 (15 uA at tt)
+34 um makes up for the switch drop} 2660 -230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2860 -100 0 0 {name=M13 W=1 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
+T {static inverter, minimum size} 2920 -200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2860 100 0 0 {name=M14 W=0.5 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
+T {static inverter, minimum size} 2920 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 -20 0 0 {name=Cdec model=cap_mim_m3_1 W=30 L=30 MF=3 spiceprefix=X}
+T {5.5 pF across the supply} 3040 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3340 -100 0 0 {name=Cdamp model=cap_mim_m3_1 W=30 L=30 MF=3 spiceprefix=X}
+T {5.5 pF through Rdamp} 3420 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 3340 100 0 0 {name=Rdamp W=5.73 L=1 model=res_high_po spiceprefix=X mult=7}
+T {7 in parallel, 18 ohm damps
+the bond-wire resonance} 3420 80 0 0 0.2 0.2 {}
+N 220 -420 300 -420 {lab=VDD}
+N 300 -420 580 -420 {lab=VDD}
+N 580 -420 780 -420 {lab=VDD}
+N 780 -420 1320 -420 {lab=VDD}
+N 1320 -420 1580 -420 {lab=VDD}
+N 1580 -420 1840 -420 {lab=VDD}
+N 1840 -420 1860 -420 {lab=VDD}
+N 1860 -420 2100 -420 {lab=VDD}
+N 2100 -420 2360 -420 {lab=VDD}
+N 2360 -420 2620 -420 {lab=VDD}
+N 2620 -420 2640 -420 {lab=VDD}
+N 2640 -420 2880 -420 {lab=VDD}
+N 2880 -420 3200 -420 {lab=VDD}
+N 3200 -420 3340 -420 {lab=VDD}
+N -360 340 -300 340 {lab=VSS}
+N -300 340 -40 340 {lab=VSS}
+N -40 340 300 340 {lab=VSS}
+N 300 340 580 340 {lab=VSS}
+N 580 340 780 340 {lab=VSS}
+N 780 340 800 340 {lab=VSS}
+N 800 340 2880 340 {lab=VSS}
+N 2880 340 3200 340 {lab=VSS}
+N 3200 340 3340 340 {lab=VSS}
+N 580 -130 580 -420 {lab=VDD}
+N 580 -100 560 -100 {lab=VDD}
+N 560 -100 560 -130 {lab=VDD}
+N 560 -130 580 -130 {lab=VDD}
+N 780 -130 780 -420 {lab=VDD}
+N 780 -100 800 -100 {lab=VDD}
+N 800 -100 800 -130 {lab=VDD}
+N 800 -130 780 -130 {lab=VDD}
+N 620 -100 680 -100 {lab=pbias}
+N 680 -100 740 -100 {lab=pbias}
+N 680 -100 680 -20 {lab=pbias}
+N 680 -20 680 0 {lab=pbias}
+N 680 0 780 0 {lab=pbias}
+N 780 -70 780 0 {lab=pbias}
+N 780 0 780 70 {lab=pbias}
+N 580 -70 580 40 {lab=nbias}
+N 580 40 580 70 {lab=nbias}
+N 580 40 680 40 {lab=nbias}
+N 680 40 680 100 {lab=nbias}
+N 620 100 680 100 {lab=nbias}
+N 680 100 740 100 {lab=nbias}
+N 580 130 580 340 {lab=VSS}
+N 580 100 560 100 {lab=VSS}
+N 560 100 560 130 {lab=VSS}
+N 560 130 580 130 {lab=VSS}
+N 780 100 800 100 {lab=VSS}
+N 800 100 800 340 {lab=VSS}
+N 780 130 780 160 {}
+N 780 220 780 340 {lab=VSS}
+N 760 190 760 220 {lab=VSS}
+N 760 220 780 220 {lab=VSS}
+N 300 -130 300 -420 {lab=VDD}
+N 300 -100 320 -100 {lab=VDD}
+N 320 -100 320 -130 {lab=VDD}
+N 320 -130 300 -130 {lab=VDD}
+N 260 -100 -300 -100 {lab=VSS}
+N -300 -100 -300 340 {lab=VSS}
+N 300 -70 300 0 {}
+N 300 0 300 70 {}
+N 300 0 20 0 {}
+N 20 0 20 100 {}
+N 20 100 0 100 {}
+N 300 130 300 340 {lab=VSS}
+N 300 100 280 100 {lab=VSS}
+N 280 100 280 130 {lab=VSS}
+N 280 130 300 130 {lab=VSS}
+N 580 40 400 40 {lab=nbias}
+N 400 40 400 100 {lab=nbias}
+N 400 100 340 100 {lab=nbias}
+N -40 70 -40 -20 {lab=pbias}
+N -40 -20 680 -20 {lab=pbias}
+N -40 130 -40 340 {lab=VSS}
+N -40 100 -60 100 {lab=VSS}
+N -60 100 -60 130 {lab=VSS}
+N -60 130 -40 130 {lab=VSS}
+N 780 0 1280 0 {lab=pbias}
+N 1280 0 1540 0 {lab=pbias}
+N 1540 0 1800 0 {lab=pbias}
+N 1800 0 2060 0 {lab=pbias}
+N 2060 0 2320 0 {lab=pbias}
+N 2320 0 2580 0 {lab=pbias}
+N 1280 -100 1280 0 {lab=pbias}
+N 1540 -100 1540 0 {lab=pbias}
+N 1800 -100 1800 0 {lab=pbias}
+N 2060 -100 2060 0 {lab=pbias}
+N 2320 -100 2320 0 {lab=pbias}
+N 2580 -100 2580 0 {lab=pbias}
+N 1320 -130 1320 -420 {lab=VDD}
+N 1320 -100 1340 -100 {lab=VDD}
+N 1340 -100 1340 -130 {lab=VDD}
+N 1340 -130 1320 -130 {lab=VDD}
+N 1320 -70 1320 80 {lab=IREF_LNA}
+N 1580 -130 1580 -420 {lab=VDD}
+N 1580 -100 1600 -100 {lab=VDD}
+N 1600 -100 1600 -130 {lab=VDD}
+N 1600 -130 1580 -130 {lab=VDD}
+N 1580 -70 1580 40 {lab=IREF_MIX}
+N 1580 40 1580 80 {lab=IREF_MIX}
+N 1840 -70 1840 40 {lab=IREF_MIX}
+N 1840 40 1580 40 {lab=IREF_MIX}
+N 1840 -290 1840 -420 {lab=VDD}
+N 1800 -260 1760 -260 {lab=boost_n}
+N 1840 -230 1840 -130 {}
+N 1840 -100 1860 -100 {lab=VDD}
+N 1860 -100 1860 -260 {lab=VDD}
+N 1840 -260 1860 -260 {lab=VDD}
+N 1860 -260 1860 -420 {lab=VDD}
+N 2100 -130 2100 -420 {lab=VDD}
+N 2100 -100 2120 -100 {lab=VDD}
+N 2120 -100 2120 -130 {lab=VDD}
+N 2120 -130 2100 -130 {lab=VDD}
+N 2100 -70 2100 80 {lab=IREF_LO}
+N 2360 -130 2360 -420 {lab=VDD}
+N 2360 -100 2380 -100 {lab=VDD}
+N 2380 -100 2380 -130 {lab=VDD}
+N 2380 -130 2360 -130 {lab=VDD}
+N 2360 -70 2360 40 {lab=IREF_IF}
+N 2360 40 2360 80 {lab=IREF_IF}
+N 2620 -70 2620 40 {lab=IREF_IF}
+N 2620 40 2360 40 {lab=IREF_IF}
+N 2620 -290 2620 -420 {lab=VDD}
+N 2580 -260 2540 -260 {lab=boost_n}
+N 2620 -230 2620 -130 {}
+N 2620 -100 2640 -100 {lab=VDD}
+N 2640 -100 2640 -260 {lab=VDD}
+N 2620 -260 2640 -260 {lab=VDD}
+N 2640 -260 2640 -420 {lab=VDD}
+N 2880 -130 2880 -420 {lab=VDD}
+N 2880 -100 2900 -100 {lab=VDD}
+N 2900 -100 2900 -130 {lab=VDD}
+N 2900 -130 2880 -130 {lab=VDD}
+N 2880 -70 2880 0 {lab=boost_n}
+N 2880 0 2880 70 {lab=boost_n}
+N 2880 0 2940 0 {lab=boost_n}
+N 2880 130 2880 340 {lab=VSS}
+N 2880 100 2900 100 {lab=VSS}
+N 2900 100 2900 130 {lab=VSS}
+N 2900 130 2880 130 {lab=VSS}
+N 2840 -100 2820 -100 {lab=BIAS_HI}
+N 2820 -100 2820 0 {lab=BIAS_HI}
+N 2820 0 2820 100 {lab=BIAS_HI}
+N 2820 100 2840 100 {lab=BIAS_HI}
+N 2760 0 2820 0 {lab=BIAS_HI}
+N 3200 -50 3200 -420 {lab=VDD}
+N 3200 10 3200 340 {lab=VSS}
+N 3340 -130 3340 -420 {lab=VDD}
+N 3340 -70 3340 70 {}
+N 3340 130 3340 340 {lab=VSS}
+N 3320 100 3320 130 {lab=VSS}
+N 3320 130 3340 130 {lab=VSS}

@@ -1,0 +1,26 @@
+Schematic redraw
+================
+
+bias_gm
+-------
+
+The bias cell is drawn by function: the constant-gm core stands in two
+columns (M3 over M1, M4 over M2 over R1), the start-up leg is placed to its
+left, the outputs stand in a row on the pbias bus with the BIAS_HI boost
+devices beside the outputs they add to, and the decoupling is placed apart.
+Devices are joined by wires. Labels are kept for the ports and for the
+pbias, nbias and boost_n nets, so the source, start-up and boost switch
+nodes take the names that xschem gives them (net1 to net5).
+
+The netlist of the last version drawn as a grid, with the present sizes,
+was compared with the netlist of the redrawn schematic, both written by
+``make netlist``, with netgen 1.5.321 and the kit's setup file::
+
+    netgen -batch lvs "grid.spice bias_gm" "drawn.spice bias_gm" \
+        $PDK_ROOT/sky130A/libs.tech/netgen/sky130A_setup.tcl out.txt
+
+Both netlists hold 21 devices and 15 nets, and netgen reports that the
+circuits match uniquely. The kit's devices are black boxes to netgen here,
+because the netlists call their subcircuits without the model files, so the
+device parameters were compared apart, instance by instance. W, L, nf, mult
+and MF agree for every device.
