@@ -79,12 +79,12 @@ C {sky130_fd_pr/pfet_01v8.sym} 2860 -100 0 0 {name=M13 W=1 L=0.15 nf=1 model=pfe
 T {static inverter, minimum size} 2920 -200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2860 100 0 0 {name=M14 W=0.5 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
 T {static inverter, minimum size} 2920 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 -20 0 0 {name=Cdec model=cap_mim_m3_1 W=30 L=30 MF=3 spiceprefix=X}
-T {5.5 pF across the supply} 3040 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3340 -100 0 0 {name=Cdamp model=cap_mim_m3_1 W=30 L=30 MF=3 spiceprefix=X}
-T {5.5 pF through Rdamp} 3420 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 3340 100 0 0 {name=Rdamp W=5.73 L=1 model=res_high_po spiceprefix=X mult=7}
-T {7 in parallel, 18 ohm damps
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 -20 0 0 {name=Cdec model=cap_mim_m3_1 W=30 L=30 MF=4 spiceprefix=X}
+T {7.3 pF across the supply} 3040 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3340 -100 0 0 {name=Cdamp model=cap_mim_m3_1 W=30 L=30 MF=4 spiceprefix=X}
+T {7.3 pF through Rdamp} 3420 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 3340 100 0 0 {name=Rdamp W=5.73 L=1 model=res_high_po spiceprefix=X mult=10}
+T {10 in parallel, 13 ohm damps
 the bond-wire resonance} 3420 80 0 0 0.2 0.2 {}
 N 220 -420 300 -420 {lab=VDD}
 N 300 -420 580 -420 {lab=VDD}
