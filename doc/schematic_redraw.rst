@@ -24,3 +24,24 @@ circuits match uniquely. The kit's devices are black boxes to netgen here,
 because the netlists call their subcircuits without the model files, so the
 device parameters were compared apart, instance by instance. W, L, nf, mult
 and MF agree for every device.
+
+lna
+---
+
+The LNA is drawn with the signal entering at the left through Cin, the four
+common-source devices M1a to M1d in a row on the gate bus, the cascode
+devices M2a and M2b standing over M1a and M1b, and the load resistors and the
+GAIN_HI shunt standing between LNAOUT and the VDD rail. Rf and Cf run from
+LNAOUT down to the gate bus, the gate-bias mirror (Mref, Cref, Rbias) is
+placed below it, the cascode gate divider to the right and the decoupling
+apart. Labels are kept for the ports, for vcas (which crosses the drawing)
+and for the gate, cascode and feedback nets, so that those nodes keep their
+names.
+
+Cin, a single 40 x 40 um MIM before the redraw, became two 30 x 30 um units
+in the same change, because one unit of cap_mim_m3_1 is at most 30 um on a
+side. The netlist written by ``make netlist`` before the redraw, with that
+one line changed to the two units, was compared with the netlist of the
+redrawn schematic with the same netgen command, and netgen reports that the
+circuits match uniquely. With the two units the input match moved by less
+than 0.6 dB (sparam, tt).
