@@ -51,59 +51,3 @@ IF buffer
 
 Each sink is two 72 um devices, which lowers its saturation voltage and keeps
 82 mV at ss_hot_lowrc under the LO. The followers are unchanged.
-
-Results
--------
-
-Schematic, packaged fixture, GAIN_HI = 1, BIAS_HI = 0. Headroom is the
-smallest margin among the devices of these three cells, with the device.
-
-.. list-table::
-   :header-rows: 1
-
-   * - figure
-     - tt
-     - ss_hot_lowrc
-     - ss_cold
-     - ff_cold
-   * - conversion gain (chain)
-     - 13.73 dB
-     - 12.86 dB
-     - 11.08 dB
-     - 17.45 dB
-   * - IIP3 (chain)
-     - -10.17 dBm
-     - -9.39 dBm
-     - -13.26 dBm
-     - -11.06 dBm
-   * - IIP3 at LNAOUT
-     - -8.12 dBm
-     - -6.28 dBm
-     - -9.18 dBm
-     - -6.42 dBm
-   * - IIP3 in the Gm drain current
-     - -8.51 dBm
-     - -7.12 dBm
-     - -10.29 dBm
-     - -6.72 dBm
-   * - headroom of these cells
-     - 260 mV (sink M12a, op)
-     - 82 mV (IF sink M4a, LO)
-     - 120 mV (sink M12a, op)
-     - 317 mV (sink M12a, op)
-   * - LO residue
-     - 0.048 V
-     - 0.085 V
-     - 0.022 V
-     - 0.069 V
-   * - follower ratio
-     - 0.73
-     - 0.64
-     - 0.81
-     - 0.49
-
-Supply power at tt is 33.0 mW. The stage figures are taken at RF from the
-same twotone run as the chain's, so the stage that limits the intercept can
-be read at each corner. With the LO running, LNAOUT itself carries IM3 at
--8.1 dBm at tt, against -2.3 dBm with the LO off, so the LO reaching the LNA
-now sets much of the chain's intercept.
