@@ -142,7 +142,9 @@ Bias output with little headroom
 The LO buffer's reference node sits at 1.32 V at tt, so the bias cell's PMOS
 output keeps little drain voltage at 1.62 V (about 0.3 V in the LO buffer's
 block testbench, 0.46 V at ss_cold in the startup bench) and the delivered
-current depends on the supply. This is open.
+current depends on the supply. The LO buffer's reference input is now its
+tail mirror's diode and the gate lift has its own divider, see the note on the
+LO reference below.
 
 Start-up and power-up benches did not ramp
 ------------------------------------------
@@ -313,4 +315,6 @@ outputs M7 is 12 mV into triode at the operating point and 41 mV in the
 transient of the headroom bench at ss_hot_lowrc, and delivers 63 uA against
 70 uA from the other outputs. With the lift shorted in a copy of the LO
 buffer, M7 keeps 557 mV at the operating point and 527 mV in the transient
-there. This is open until the lift leaves the reference path.
+there. The lift has since left the reference path (the pair gates are lifted
+by a divider at 0.9 VDD), and the headroom bench on the merged circuits finds
+no bias output among the smallest margins at any corner.
