@@ -48,8 +48,8 @@ and cap low), ss_cold (1.62 V, -40 C, res and cap high) and ff_cold (1.98 V,
 | conversion gain | at least 10 dB | 13.71 dB | 11.68 dB at ss_hot | chain |
 | whole chain from a cold start | at least 10 dB | 13.71 dB | 11.68 dB at ss_hot | powerup |
 | IIP3, worse IM3 side | at least -15 dBm | -9.03 dBm | -12.08 dBm at ss_cold | twotone |
-| S11, 2.40 to 2.48 GHz, both gain settings | at most -8 dB | -15.3 dB | -13.99 dB at ss_cold | sparam |
-| S11 with 50 and 150 fF at RFG, both gain settings | at most -8 dB | -11.4 dB | -10.54 dB at ss_cold, 150 fF | sparam |
+| S11, 2.40 to 2.48 GHz, both gain settings | at most -8 dB | -14.51 dB | -13.99 dB at ss_cold | sparam |
+| S11 with 50 and 150 fF at RFG, both gain settings | at most -8 dB | -10.81 dB | -10.54 dB at ss_cold, 150 fF | sparam |
 | LNA NF at 2.45 GHz | at most 5 dB | 2.73 dB | 3.39 dB at ss_hot_lowrc | noise |
 | LO leakage at RFIN, 10 mismatch samples | at most -50 dBm | | -63.36 dBm at ff_cold | loleak |
 | supply power | at most 36 mW | 32.71 mW | (tt only) | power |
@@ -86,7 +86,7 @@ The static pins change these figures:
 | setting | figure | tt | worst corner | bench |
 |---|---|---|---|---|
 | GAIN_HI = 0 | conversion gain | 6.57 dB | 4.69 dB at ss_hot | chain |
-| GAIN_HI = 0 | S11 | -15.3 dB | -13.99 dB at ss_cold | sparam |
+| GAIN_HI = 0 | S11 | -14.51 dB | -13.99 dB at ss_cold | sparam |
 | GAIN_HI = 0 | mu | 1.19 | 1.18 at ff_cold | stability |
 | BIAS_HI = 1 | IIP3 | -10.35 dBm | -10.59 dBm at ss_cold | twotone |
 
