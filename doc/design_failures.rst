@@ -180,8 +180,11 @@ which gives 2.6 of the noise factor, not the 16.4 dB. The estimate now weights
 the noise ahead of the switches with the steering function read from a
 transient (c1, c3 and c5), and scales the switches and the LO drive by the
 pair's conductance over the LO period. The noise bench at tt on the bonded
-fixture gives 10.06 dB, with the bleed PMOS of the Gm stage as the largest
-single contributor.
+fixture gave 10.06 dB with the bleed PMOS of the first mixer as the largest
+single contributor. With the AC-coupled mixer it is 11.19 dB at tt (noise,
+clean-clone run), above the 10 dB target, and the Gm stage's PMOS load is
+now the largest contributor (5.8 of the noise factor at tt, against 1.7 for
+the LNA). No limit applies to this figure. This is open.
 
 Bench faults
 ------------
