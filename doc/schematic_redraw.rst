@@ -45,3 +45,17 @@ one line changed to the two units, was compared with the netlist of the
 redrawn schematic with the same netgen command, and netgen reports that the
 circuits match uniquely. With the two units the input match moved by less
 than 0.6 dB (sparam, tt).
+
+lo_buffer
+---------
+
+The LO buffer is drawn with LOIN, its 50 ohm termination and the coupling
+capacitor at the left, the pair in the middle with its load resistors
+standing over the drains, the gate-lift divider and its decoupling beside the
+pair, the four tail devices in a row under the tail bus, the mirror diode and
+IREF to the left of the tail, and the decoupling apart. Labels are kept for
+the ports, for the gate, lift, tail and mirror nets, and for some body and
+supply ties. The netlist before the redraw and the netlist of the redrawn
+schematic were compared with the same netgen command, and netgen reports that
+the circuits match uniquely. The two netlists are also identical line for
+line.
