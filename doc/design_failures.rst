@@ -321,3 +321,14 @@ buffer, M7 keeps 557 mV at the operating point and 527 mV in the transient
 there. The lift has since left the reference path (the pair gates are lifted
 by a divider at 0.9 VDD), and the headroom bench on the merged circuits finds
 no bias output among the smallest margins at any corner.
+
+Budget match apart from the simulated one
+-----------------------------------------
+
+The budget's LNA model, with an ideal transistor (gate capacitance and gm
+only, no Cgd, no output conductance), gives 97.6 - j42.3 ohm and S11 of
+-7.6 dB at the point as built with Lg 7 nH, while the sparam bench gives
+-17.6 dB at full gain at tt. The model misses the Miller capacitance of M1
+and the cascode node, which add gate capacitance and move the resonance up.
+The budget therefore sets the design point and its noise shares, and the
+match is set by simulation. This is open.

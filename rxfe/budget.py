@@ -62,7 +62,7 @@ MEASURED_GM_TT = 85.3e-3
 @dataclass
 class LnaPoint:
     gate_farads: float = 0.31e-12
-    gate_henries: float = 9.0e-9
+    gate_henries: float = 7.0e-9
     source_henries: float = 0.2e-9
     gm: float = MEASURED_GM_TT
     load_ohms: float = 41.0
