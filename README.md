@@ -61,9 +61,7 @@ and cap low), ss_cold (1.62 V, -40 C, res and cap high) and ff_cold (1.98 V,
 | die supply impedance against the package | at most 30 ohm | 22.0 ohm | 25.7 ohm at ff_cold | supply |
 | model against transistors | within 1 dB | not built | | model |
 
-The LO leakage of the 50 samples lies between -64.36 and -63.36 dBm. The
-supply impedance row was added after the clean-clone run, and its figures
-are from `signoff sim` of the supply bench at each corner.
+The LO leakage of the 50 samples lies between -64.36 and -63.36 dBm.
 
 The stretch rows and the printed estimate stand beside the binding ones:
 
