@@ -119,7 +119,8 @@ Ls) on the board ground, the LO and RF sources returned to the board ground,
 and the IF load of 1 kohm in parallel with 1 pF across IFP and IFN on the
 board. Each block has about 15 pF of MIM decoupling on chip (22 pF in the
 LNA), half of it through a damping resistor, which places the supply
-resonances between 1.2 and 1.5 GHz.
+resonances between 1.2 and 1.5 GHz (supply bench). The LO buffer's supply,
+returned through VSS_LO, has no peak below 10 GHz and rises to 21 ohm there.
 
 | pin | direction | description |
 |---|---|---|
