@@ -272,3 +272,39 @@ def test_chain_if_common_mode_is_the_mean_of_both_outputs():
     plot.vectors["v(ifn)"] = plot.vectors["v(ifn)"] - 0.15
     figures = dict(post.chain([plot, chain_plot(3.0)], options("chain")))
     assert figures["if_common_v"] == pytest.approx(0.85, abs=1e-4)
+
+
+def resonance(ohms, frequency):
+    # parallel 1 nH and 10 pF, peak of `ohms` at 1.59 GHz
+    omega = 2j * np.pi * frequency
+    return 1 / (1 / ohms + 1 / (omega * 1e-9) + omega * 10e-12)
+
+
+@pytest.mark.parametrize("loudest", [0, 4])
+def test_supply_takes_the_highest_peak_in_either_order(loudest):
+    frequency = np.logspace(8, 10, 801)
+    plots = []
+    for index, name in enumerate(post.SUPPLIES):
+        ohms = 25.0 if index == loudest else 10.0 + index
+        plots.append(ac_plot(frequency, **{f"v(die_vdd_{name})": resonance(ohms, frequency)}))
+    figures = dict(post.supply(plots, options("supply")))
+    assert figures["z_peak_ohm"] == pytest.approx(25.0, rel=1e-3)
+    assert figures[f"z_{post.SUPPLIES[loudest]}_peak_ohm"] == pytest.approx(25.0, rel=1e-3)
+    assert figures[f"z_{post.SUPPLIES[loudest]}_peak_ghz"] == pytest.approx(1.5915, rel=1e-2)
+
+
+def headroom_plots(op_vds, tran_vds):
+    device = "@m.xdut.xmix.xm1.msky130_fd_pr__nfet_01v8"
+    operating = Plot("Operating Point", False, {
+        f"{device}[vds]": np.array([op_vds]), f"{device}[vdsat]": np.array([0.2])})
+    driven = transient(**{f"v({device}[vds])": np.full_like(TIME, tran_vds),
+                          f"v({device}[vdsat])": np.full_like(TIME, 0.2)})
+    return [operating, driven]
+
+
+@pytest.mark.parametrize("op_vds, tran_vds, worst", [(0.26, 0.4, 60.0), (0.4, 0.27, 70.0)])
+def test_headroom_takes_the_smaller_of_op_and_transient(op_vds, tran_vds, worst):
+    figures = dict(post.headroom(headroom_plots(op_vds, tran_vds), options("headroom")))
+    assert figures["headroom_op_mv"] == pytest.approx((op_vds - 0.2) * 1e3)
+    assert figures["headroom_tran_mv"] == pytest.approx((tran_vds - 0.2) * 1e3)
+    assert figures["headroom_mv"] == pytest.approx(worst)
