@@ -268,7 +268,9 @@ benches:
      - the larger coupling capacitor helps, but the buffer's own output fell
        from 0.85 to 0.71 Vpp; kept for its headroom and current, open
 
-The kept version gives -10.17 dBm at tt and -13.26 dBm at ss_cold. The
+These figures were taken before the bias cell rework was merged. The kept
+version gave -10.17 dBm at tt and -13.26 dBm at ss_cold then, and the
+merged circuits give the figures in the README's results. The
 conversion gain at ss_cold fell from 13.04 to 11.08 dB, because the pair
 carries 0.42 mA there and COM presents a higher impedance beside the load
 capacitance at GMD. This is open.
@@ -332,3 +334,13 @@ only, no Cgd, no output conductance), gives 97.6 - j42.3 ohm and S11 of
 and the cascode node, which add gate capacitance and move the resonance up.
 The budget therefore sets the design point and its noise shares, and the
 match is set by simulation. This is open.
+
+Supply resonance near the LO
+----------------------------
+
+The first decoupling of the mixer, IF buffer, LO buffer and bias cell was
+three MIM units straight across the supply and three through 18 ohm. The
+undamped half set a resonance with the bond wires at 1.7 GHz, and the supply
+bench at tt found 24 ohm peaks there and 16 ohm at 2.11 GHz on VDD_MIX. Four
+units on each side and 13 ohm of damping moved the peaks to 1.4 GHz at
+20 to 22 ohm, with 8 ohm at 2.11 GHz (supply, tt).
