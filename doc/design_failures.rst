@@ -278,8 +278,9 @@ capacitance at GMD. This is open.
 LO reaches the LNA
 ------------------
 
-With the LO running, the twotone bench finds the LNA output's own intercept
-at -8.1 dBm at tt, against -2.3 dBm with the LO source at 0 V, and the Gm
+With the LO running, the twotone bench found the LNA output's own intercept
+at -8.1 dBm at tt before the bias cell rework (-6.06 dBm with the merged
+circuits), against -2.3 dBm with the LO source at 0 V, and the Gm
 drain current follows it. About 16 mV peak of 2.11 GHz stands at LNAOUT and
 6.5 mV at the LNA gate, which matches the 24 mV on VSS_LO, 2 mV on VSS
 through the substrate estimate and 4 mV on the bias cell's PMOS gate line.
