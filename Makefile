@@ -2,13 +2,23 @@ CELLS = lna mixer lo_buffer if_buffer bias_gm
 NETLISTS = $(CELLS:%=build/netlist/%.spice)
 PYTHON ?= python3
 
-.PHONY: netlist budget test chain crossings clean
+.PHONY: netlist layout budget test chain crossings clean
 
 netlist: $(NETLISTS)
 
 build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	mkdir -p build/netlist $(HOME)/.xschem
 	xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set undo_type memory' -o build/netlist $<
+	test -s $@
+
+LAYOUTS = lna mixer
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(LAYOUTS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/$*.log 2>&1
 	test -s $@
 
 budget:
