@@ -14,40 +14,10 @@ Rlo lo_emf loin 50
 .control
 set appendwrite
 
-* saturated devices, by block: LNA M1 and M2, mixer Gm device, its mirror and
-* replica sources, LO tail, IF followers and sinks, bias core and outputs
-set devices = ( @m.xdut.xlna.xm1a.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xlna.xm1a.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xdut.xlna.xm1b.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xlna.xm1b.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xdut.xlna.xm1c.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xlna.xm1c.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xdut.xlna.xm1d.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xlna.xm1d.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xdut.xlna.xm2a.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xlna.xm2a.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xdut.xlna.xm2b.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xlna.xm2b.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xdut.xmix.xm1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xmix.xm1.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xdut.xmix.xm3.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xmix.xm3.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xdut.xmix.xm5a.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xmix.xm5a.msky130_fd_pr__pfet_01v8[vdsat]
-+ @m.xdut.xmix.xm5b.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xmix.xm5b.msky130_fd_pr__pfet_01v8[vdsat]
-+ @m.xdut.xmix.xm5c.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xmix.xm5c.msky130_fd_pr__pfet_01v8[vdsat]
-+ @m.xdut.xmix.xm5d.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xmix.xm5d.msky130_fd_pr__pfet_01v8[vdsat]
-+ @m.xdut.xmix.xm6.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xmix.xm6.msky130_fd_pr__pfet_01v8[vdsat]
-+ @m.xdut.xmix.xm10.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xmix.xm10.msky130_fd_pr__pfet_01v8[vdsat]
-+ @m.xdut.xmix.xm12a.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xmix.xm12a.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xdut.xmix.xm12b.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xmix.xm12b.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xdut.xlo.xm3.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xlo.xm3.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xdut.xlo.xm4.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xlo.xm4.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xdut.xlo.xm5.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xlo.xm5.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xdut.xlo.xm6.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xlo.xm6.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xdut.xif.xm1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xif.xm1.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xdut.xif.xm2.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xif.xm2.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xdut.xif.xm3a.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xif.xm3a.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xdut.xif.xm3b.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xif.xm3b.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xdut.xif.xm4a.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xif.xm4a.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xdut.xif.xm4b.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xif.xm4b.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xdut.xbias.xm2.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xbias.xm2.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xdut.xbias.xm3.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xbias.xm3.msky130_fd_pr__pfet_01v8[vdsat]
-+ @m.xdut.xbias.xm5.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xbias.xm5.msky130_fd_pr__pfet_01v8[vdsat]
-+ @m.xdut.xbias.xm6.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xbias.xm6.msky130_fd_pr__pfet_01v8[vdsat]
-+ @m.xdut.xbias.xm7.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xbias.xm7.msky130_fd_pr__pfet_01v8[vdsat]
-+ @m.xdut.xbias.xm8.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xbias.xm8.msky130_fd_pr__pfet_01v8[vdsat] )
+* saturated devices by block (LNA M1 and M2, mixer Gm device, its mirror and
+* replica sources, LO tail, IF followers and sinks, bias core and outputs).
+* An extracted cell numbers its fingers anew, so they are found by their nets.
+set devices = ( `python3 $ROOT/rxfe/probes.py run.sp cells.spice headroom` )
 
 op
 write headroom.raw $devices

@@ -20,10 +20,9 @@ set appendwrite
 * nets and devices that the runs probe
 set lnaout = lnaout
 set com = xdut.xmix.com
-set switch_p = @m.xdut.xmix.xm8.msky130_fd_pr__nfet_01v8
-set switch_n = @m.xdut.xmix.xm9.msky130_fd_pr__nfet_01v8
-set id = [id]
-set gm = [gm]
+
+* switch fingers by their nets, since an extracted cell numbers them anew
+set probe = "python3 $ROOT/rxfe/probes.py run.sp cells.spice"
 
 * LNA loaded by the mixer; each noise run ends in its integrated plot, so step back
 noise v($lnaout) vrf lin 2 1.77G 2.45G
@@ -63,17 +62,18 @@ alter vload_sense ac = 0
 
 * balanced switch pair
 op
-let switch_gm_p = $switch_p$gm
-let switch_gm_n = $switch_n$gm
+let switch_gm_p = `$probe switch_p gm sum`
+let switch_gm_n = `$probe switch_n gm sum`
 write noise.raw switch_gm_p switch_gm_n
 
 * conversion gain and switching at the same corner; 5 ps keeps the fifth LO harmonic
-save v(rf_emf) v(ifp) v(ifn) $switch_p$id $switch_n$id $switch_p$gm $switch_n$gm
+save v(rf_emf) v(ifp) v(ifn) `$probe switch_p id list` `$probe switch_n id list`
+save `$probe switch_p gm list` `$probe switch_n gm list`
 tran 5p 200n 0 5p
-let switch_id_p = $switch_p$id
-let switch_id_n = $switch_n$id
-let switch_gm_p = $switch_p$gm
-let switch_gm_n = $switch_n$gm
+let switch_id_p = `$probe switch_p id current`
+let switch_id_n = `$probe switch_n id current`
+let switch_gm_p = `$probe switch_p gm sum`
+let switch_gm_n = `$probe switch_n gm sum`
 write noise.raw v(rf_emf) v(ifp) v(ifn) switch_id_p switch_id_n switch_gm_p switch_gm_n
 .endc
 .end

@@ -14,17 +14,18 @@ Rlo lo_emf loin 50
 
 .control
 set appendwrite
-save v(rf_emf) v(ifp) v(ifn) v(lnaout) @m.xdut.xmix.xm1.msky130_fd_pr__nfet_01v8[id]
-tran 20p 500n 0 20p
-let gm_drain = @m.xdut.xmix.xm1.msky130_fd_pr__nfet_01v8[id]
-write twotone.raw v(rf_emf) v(ifp) v(ifn) v(lnaout) gm_drain
 
-* raised mixer and buffer bias
-alterparam bias_hi=1
-reset
-save v(rf_emf) v(ifp) v(ifn) v(lnaout) @m.xdut.xmix.xm1.msky130_fd_pr__nfet_01v8[id]
-tran 20p 500n 0 20p
-let gm_drain = @m.xdut.xmix.xm1.msky130_fd_pr__nfet_01v8[id]
-write twotone.raw v(rf_emf) v(ifp) v(ifn) v(lnaout) gm_drain
+* Gm device fingers by their nets, since an extracted cell numbers them anew
+set probe = "python3 $ROOT/rxfe/probes.py run.sp cells.spice"
+
+* nominal, then raised mixer and buffer bias
+foreach bias 0 1
+  alterparam bias_hi=$bias
+  reset
+  save v(rf_emf) v(ifp) v(ifn) v(lnaout) `$probe mixer_gm id list`
+  tran 20p 500n 0 20p
+  let gm_drain = `$probe mixer_gm id current`
+  write twotone.raw v(rf_emf) v(ifp) v(ifn) v(lnaout) gm_drain
+end
 .endc
 .end

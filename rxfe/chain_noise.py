@@ -10,19 +10,15 @@ CORE = "xdut"
 MIXER = f"{CORE}.xmix"
 HARMONICS = (1, 3, 5)
 
-# device groups by element path; anything not named here counts in full at the IF
+# device groups by element path; the mixer's own come from its nets (probes.mixer_groups),
+# and anything named nowhere counts in full at the IF
 GROUPS = (
     ("source", ("rrf",)),
     ("load", ("rload",)),
-    ("switches", (f"{MIXER}.xm8", f"{MIXER}.xm9")),
-    ("lo_drive", (f"{CORE}.xlo", f"{MIXER}.xm6", f"{MIXER}.xm7", f"{MIXER}.xr5",
-                  f"{MIXER}.xr6", f"{MIXER}.xr7", f"{CORE}.rsubstrate", "rlo",
+    ("lo_drive", (f"{CORE}.xlo", f"{CORE}.rsubstrate", "rlo",
                   "xbond_vdd_lo", "xbond_vss_lo", "xbond_loin")),
     ("lna", (f"{CORE}.xlna", f"{CORE}.xlg", f"{CORE}.xls")),
     ("bias", (f"{CORE}.xbias",)),
-    ("gm_stage", tuple(f"{MIXER}.{name}" for name in
-                       ("xm1", "xm2", "xm3", "xm4", "xm5a", "xm5b", "xm5c", "xm5d", "xm10",
-                        "xm11", "xm12a", "xm12b", "xr1", "xr2", "xr3", "xr12", "xr13"))),
 )
 AHEAD = ("source", "lna", "bias", "gm_stage")
 IF_STAGE = "if_stage"
@@ -39,8 +35,14 @@ def element_path(name):
     return rest
 
 
-def group_of(name):
+def group_of(name, mixer):
+    """Group of a .noise vector; mixer maps the mixer's element paths to their groups."""
     path = element_path(name)
+    if path.startswith(MIXER + "."):
+        for prefix, group in mixer.items():
+            if path == prefix or path.startswith(prefix + "."):
+                return group
+        raise MeasureError(f"mixer element {path} is in no group")
     for group, prefixes in GROUPS:
         for prefix in prefixes:
             if path == prefix or path.startswith(prefix + "."):
@@ -136,7 +138,7 @@ class Estimate:
 
 
 def estimate(bands, signal_hz, signal_gain, intermediate, emf_gain, steering, scales,
-             celsius, source_ohms=50.0):
+             celsius, mixer, source_ohms=50.0):
     """Noise factor shares of each group, referred to a 290 K source's emf.
 
     This is an estimate, since ngspice has no periodic noise analysis. The
@@ -153,7 +155,8 @@ def estimate(bands, signal_hz, signal_gain, intermediate, emf_gain, steering, sc
     emf to the common node at the signal, at balance. intermediate holds the
     IF output densities at balance, and emf_gain the chain's conversion gain
     from the emf to the IF output. steering maps n to |c_n|, and scales is
-    (switch, gate drive) from conductance_scales. The whole current into the
+    (switch, gate drive) from conductance_scales, and mixer the mixer's
+    groups from probes.mixer_groups. The whole current into the
     common node is taken to enter the pair, which errs high where the node's
     capacitance shunts it at the higher harmonics.
     """
@@ -177,7 +180,7 @@ def estimate(bands, signal_hz, signal_gain, intermediate, emf_gain, steering, sc
     for band in bands:
         weight = (steering.get(band.harmonic, 0.0) / steering[1]) ** 2
         for name, density in band.densities.items():
-            group = group_of(name)
+            group = group_of(name, mixer)
             if group not in AHEAD:
                 continue
             power = weight * (density / band.impedance / current_gain) ** 2
@@ -189,7 +192,7 @@ def estimate(bands, signal_hz, signal_gain, intermediate, emf_gain, steering, sc
 
     switch_scale, drive_scale = scales
     for name, density in intermediate.items():
-        group = group_of(name)
+        group = group_of(name, mixer)
         if group in AHEAD or group == "load":
             continue
         power = (density / emf_gain) ** 2

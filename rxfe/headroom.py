@@ -13,7 +13,9 @@ def margins(plot, start=None):
     """Smallest Vds less Vdsat of each device in a plot, from `start` on in a transient.
 
     ngspice gives both quantities of a PMOS with the NMOS sign, so one
-    difference serves both types.
+    difference serves both types. An extracted finger may have its drain and
+    source exchanged, and then reads a negative Vds with Vdsat taken in the
+    reversed frame, so the magnitude of Vds is used.
     """
     found = {}
     for name, values in plot.vectors.items():
@@ -35,7 +37,7 @@ def margins(plot, start=None):
         missing = {"vds", "vdsat"} - set(quantities)
         if missing:
             raise MeasureError(f"{path} has no {', '.join(sorted(missing))}")
-        margin = quantities["vds"][kept] - quantities["vdsat"][kept]
+        margin = np.abs(quantities["vds"][kept]) - quantities["vdsat"][kept]
         if margin.size == 0 or not np.all(np.isfinite(margin)):
             raise MeasureError(f"{path} has no finite margin in the window")
         result[path] = float(margin.min())

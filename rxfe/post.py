@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from rxfe import chain_noise, measure
+from rxfe import chain_noise, measure, probes
 from rxfe import headroom as saturation
 from rxfe import supply as supply_network
 from rxfe.deck import DeckError, read_tones, tone_at
@@ -19,6 +19,7 @@ LOW_TONE_HZ = 2.450e9
 HIGH_TONE_HZ = 2.470e9
 BAND_HZ = (2.40e9, 2.48e9)
 DRIVEN = ("chain", "powerup", "twotone", "noise")
+PROBED = ("headroom", "noise")
 SUPPLIES = ("lna", "mix", "lo", "if", "bias")
 CONDUCTING_A = 50e-6
 
@@ -187,8 +188,14 @@ def noise(plots, options):
         time, transient["switch_gm_p"], transient["switch_gm_n"],
         float(balanced["switch_gm_p"][0]), float(balanced["switch_gm_n"][0]), start, stop)
 
+    if options.netlist is None:
+        raise measure.MeasureError("the noise estimate needs the netlist to group the mixer")
+    try:
+        mixer = probes.mixer_groups(probes.read(options.netlist)[0])
+    except (OSError, probes.ProbeError) as error:
+        raise measure.MeasureError(f"netlist: {error}") from error
     result = chain_noise.estimate(bands, RF_HZ, signal_gain, if_devices, 10 ** (gain / 20) / 2,
-                                  steering, scales, options.temperature)
+                                  steering, scales, options.temperature, mixer)
     print("noise: chain_nf_db is an estimate from .noise at balance and the switching of a "
           "transient, since ngspice has no periodic noise analysis; largest devices, as shares "
           "of the source noise:", file=sys.stderr)
@@ -253,10 +260,17 @@ def headroom(plots, options):
     driven = saturation.margins(plot, start)
     if set(operating) != set(driven):
         raise measure.MeasureError("the operating point and the transient list other devices")
+    labels = expected_saturated(options)
+    if labels is not None and set(operating) != set(labels):
+        missing = sorted(set(labels) - set(operating))[:3]
+        raise measure.MeasureError(f"the run holds {len(operating)} of the {len(labels)} "
+                                   f"saturated fingers of the netlist (missing {missing})")
 
     worst = None
     for label, table in (("op", operating), ("tran", driven)):
         device, value = saturation.smallest(table)
+        if labels is not None:
+            device = f"{labels[device]} ({device})"
         print(f"headroom: smallest at {label} is {device}, {value * 1e3:.1f} mV")
         yield f"headroom_{label}_mv", value * 1e3
         worst = value if worst is None else min(worst, value)
@@ -278,6 +292,17 @@ def supply(plots, options):
     yield "z_peak_ohm", worst_peak
 
 
+def expected_saturated(options):
+    """The netlist's saturated fingers with their devices, or None with no netlist given."""
+    if options.netlist is None:
+        return None
+    try:
+        cells, _ = probes.read(options.netlist)
+        return probes.saturated(cells)
+    except (OSError, probes.ProbeError) as error:
+        raise measure.MeasureError(f"netlist: {error}") from error
+
+
 BENCHES = {
     "chain": chain, "powerup": powerup, "twotone": twotone, "sparam": sparam,
     "stability": stability, "noise": noise, "loleak": loleak, "power": power,
@@ -296,6 +321,9 @@ def parse(argv):
                         help="whole 100 ns grid periods at the end of the record")
     parser.add_argument("--window", type=float, nargs=2, default=(3.0e-6, 3.1e-6))
     parser.add_argument("--ramp-end", type=float, default=1e-6)
+    parser.add_argument("--netlist", nargs="+",
+                        help="netlists that name the probed devices "
+                             "(default: run.sp and cells.spice beside the raw file)")
     parser.add_argument("--temperature", type=float,
                         help="simulation temperature in C (default: $SIGNOFF_TEMP)")
     return parser.parse_args(argv)
@@ -319,6 +347,9 @@ def main(argv=None):
     if (options.window[1] - options.window[0]) * GRID_HZ < 0.999:
         print("error: the window must hold at least one 100 ns period", file=sys.stderr)
         return 2
+
+    if options.netlist is None and options.bench in PROBED:
+        options.netlist = [path.parent / "run.sp", path.parent / "cells.spice"]
 
     try:
         if options.bench in DRIVEN:

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from rxfe import chain_noise
+from rxfe import chain_noise, probes
 from rxfe.measure import BOLTZMANN, MeasureError
 
 LO_HZ = 2.11e9
@@ -16,6 +16,9 @@ GM = "onoise.m.xdut.xmix.xm1.msky130_fd_pr__nfet_01v8"
 SWITCH = "onoise.m.xdut.xmix.xm8.msky130_fd_pr__nfet_01v8"
 BUFFER = "onoise.m.xdut.xlo.xm1.msky130_fd_pr__nfet_01v8"
 LOAD = "onoise_r.xdut.xmix.xr8.rbody"
+
+# the mixer's groups from its schematic netlist, written by make netlist
+MIXER = probes.mixer_groups(probes.read(["build/netlist/mixer.spice"])[0])
 
 
 def square_currents():
@@ -84,14 +87,14 @@ def test_white_noise_ahead_through_square_steering():
     # with a gain of 4 from the emf to the node: signal, image and the 3 LO and 5 LO
     # sidebands give 2 (1 + 1/9 + 1/25) = 2.3022 times the source
     result = chain_noise.estimate(white_bands({GM: 4 * SOURCE}), 2.45e9, 4.0, {}, 10.0,
-                                  ideal_square(), (1.0, 1.0), 16.85)
+                                  ideal_square(), (1.0, 1.0), 16.85, mixer=MIXER)
     assert result.contributions["gm_stage"] == pytest.approx(2 * (1 + 1 / 9 + 1 / 25), rel=1e-9)
     assert result.nf_db == pytest.approx(10 * math.log10(1 + 2 * (1 + 1 / 9 + 1 / 25)), abs=1e-9)
 
 
 def test_white_noise_ahead_through_sine_steering():
     result = chain_noise.estimate(white_bands({GM: 4 * SOURCE}), 2.45e9, 4.0, {}, 10.0,
-                                  {1: 0.5, 3: 0.0, 5: 0.0}, (1.0, 1.0), 16.85)
+                                  {1: 0.5, 3: 0.0, 5: 0.0}, (1.0, 1.0), 16.85, mixer=MIXER)
     assert result.contributions["gm_stage"] == pytest.approx(2.0, rel=1e-9)
     assert result.nf_db == pytest.approx(10 * math.log10(3.0), abs=1e-9)
 
@@ -100,14 +103,14 @@ def test_common_node_impedance_refers_the_harmonic_bands():
     # half the impedance at the harmonics doubles the current there: the 3 LO and
     # 5 LO sidebands weigh 4 (2/9 + 2/25) instead of 2/9 + 2/25
     result = chain_noise.estimate(white_bands({GM: 4 * SOURCE}, 100.0, 50.0), 2.45e9, 4.0, {},
-                                  10.0, ideal_square(), (1.0, 1.0), 16.85)
+                                  10.0, ideal_square(), (1.0, 1.0), 16.85, mixer=MIXER)
     assert result.contributions["gm_stage"] == pytest.approx(2 + 4 * (2 / 9 + 2 / 25), rel=1e-9)
 
 
 def test_source_counts_outside_the_signal_band_at_290_kelvin():
     # the source at 27 C is referred to 290 K, and its signal band is the reference itself
     result = chain_noise.estimate(white_bands({"onoise_rrf": 4 * SOURCE}), 2.45e9, 4.0, {},
-                                  10.0, ideal_square(), (1.0, 1.0), 26.85)
+                                  10.0, ideal_square(), (1.0, 1.0), 26.85, mixer=MIXER)
     expected = (1 + 2 / 9 + 2 / 25) * 290.0 / 300.0
     assert result.contributions["source"] == pytest.approx(expected, rel=1e-9)
 
@@ -117,7 +120,7 @@ def test_if_stage_counts_in_full_and_switches_and_drive_by_their_scales():
     intermediate = {LOAD: 10 * SOURCE, SWITCH: 10 * SOURCE, BUFFER: 10 * SOURCE,
                     GM: 10 * SOURCE, "onoise_rload": 10 * SOURCE}
     result = chain_noise.estimate(white_bands({}), 2.45e9, 4.0, intermediate, 10.0,
-                                  ideal_square(), (0.25, 0.125), 16.85)
+                                  ideal_square(), (0.25, 0.125), 16.85, mixer=MIXER)
     assert result.contributions["if_stage"] == pytest.approx(1.0, rel=1e-9)
     assert result.contributions["switches"] == pytest.approx(0.25, rel=1e-9)
     assert result.contributions["lo_drive"] == pytest.approx(0.125, rel=1e-9)
@@ -127,14 +130,14 @@ def test_if_stage_counts_in_full_and_switches_and_drive_by_their_scales():
 
 def test_stages_after_the_switches_are_not_counted_at_the_common_node():
     bands = white_bands({LOAD: 4 * SOURCE, SWITCH: 4 * SOURCE, BUFFER: 4 * SOURCE})
-    result = chain_noise.estimate(bands, 2.45e9, 4.0, {}, 10.0, ideal_square(), (1, 1), 16.85)
+    result = chain_noise.estimate(bands, 2.45e9, 4.0, {}, 10.0, ideal_square(), (1, 1), 16.85, mixer=MIXER)
     assert result.factor == 1.0
 
 
 def test_estimate_without_a_signal_band_is_an_error():
     bands = [band for band in white_bands({GM: SOURCE}) if band.hertz != 2.45e9]
     with pytest.raises(MeasureError):
-        chain_noise.estimate(bands, 2.45e9, 4.0, {}, 10.0, ideal_square(), (1, 1), 27.0)
+        chain_noise.estimate(bands, 2.45e9, 4.0, {}, 10.0, ideal_square(), (1, 1), 27.0, mixer=MIXER)
 
 
 def test_device_totals_leave_out_the_parts():
@@ -181,4 +184,4 @@ def test_noise_run_without_devices_is_an_error():
     ("onoise_rlo", "lo_drive"),
 ])
 def test_device_groups(name, group):
-    assert chain_noise.group_of(name) == group
+    assert chain_noise.group_of(name, MIXER) == group
