@@ -24,7 +24,7 @@ build/layout/%.gds: layout/%.tcl
 budget:
 	$(PYTHON) -m rxfe.budget
 
-test: netlist
+test: netlist build/layout/lna.gds
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/rx_frontend.toml
 

@@ -16,12 +16,8 @@ set appendwrite
 
 * saturated devices, by block: LNA M1 and M2, mixer Gm device, its mirror and
 * replica sources, LO tail, IF followers and sinks, bias core and outputs
-set devices = ( @m.xdut.xlna.xm1a.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xlna.xm1a.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xdut.xlna.xm1b.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xlna.xm1b.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xdut.xlna.xm1c.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xlna.xm1c.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xdut.xlna.xm1d.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xlna.xm1d.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xdut.xlna.xm2a.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xlna.xm2a.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xdut.xlna.xm2b.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xlna.xm2b.msky130_fd_pr__nfet_01v8[vdsat]
+set devices = ( @m.xdut.xlna.xm1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xlna.xm1.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xdut.xlna.xm2.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xlna.xm2.msky130_fd_pr__nfet_01v8[vdsat]
 + @m.xdut.xmix.xm1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xmix.xm1.msky130_fd_pr__nfet_01v8[vdsat]
 + @m.xdut.xmix.xm3.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xmix.xm3.msky130_fd_pr__nfet_01v8[vdsat]
 + @m.xdut.xmix.xm5a.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xmix.xm5a.msky130_fd_pr__pfet_01v8[vdsat]

@@ -279,7 +279,7 @@ def supply(plots, options):
 
 
 BENCHES = {
-    "chain": chain, "powerup": powerup, "twotone": twotone, "sparam": sparam,
+    "chain": chain, "powerup": powerup, "twotone": twotone, "sparam": sparam, "lna_s11": sparam,
     "stability": stability, "noise": noise, "loleak": loleak, "power": power,
     "startup": startup, "headroom": headroom, "supply": supply,
 }

@@ -174,7 +174,7 @@ def test_noise_run_without_devices_is_an_error():
     ("onoise_r.xdut.xmix.xr10.rbody", "if_stage"),
     ("onoise.m.xdut.xif.xm1.msky130_fd_pr__nfet_01v8", "if_stage"),
     ("onoise_r.xdut.xlg.r1", "lna"),
-    ("onoise.m.xdut.xlna.xm1a.msky130_fd_pr__nfet_01v8", "lna"),
+    ("onoise.m.xdut.xlna.xm1.msky130_fd_pr__nfet_01v8", "lna"),
     ("onoise.m.xdut.xbias.xm1.msky130_fd_pr__nfet_01v8", "bias"),
     ("onoise_rrf", "source"),
     ("onoise_rload", "load"),

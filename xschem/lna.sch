@@ -31,80 +31,39 @@ N 820 -350 820 -400 {lab=VDD}
 N 820 -290 820 -240 {lab=LNAOUT}
 C {devices/lab_pin.sym} 800 -320 0 1 {name=l10 lab=VSS}
 T {three in parallel, 41 ohm} 560 -480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 960 -320 0 0 {name=Mlowa W=100 L=0.15 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8}
+C {sky130_fd_pr/pfet_01v8.sym} 960 -320 0 0 {name=Mlow W=200 L=0.15 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8}
 N 980 -350 980 -400 {lab=VDD}
 N 980 -290 980 -240 {lab=LNAOUT}
 N 980 -320 1000 -320 {lab=VDD}
 C {devices/lab_pin.sym} 1000 -320 2 0 {name=l11 lab=VDD}
 C {devices/lab_pin.sym} 940 -320 0 0 {name=l12 lab=GAIN_HI}
-C {sky130_fd_pr/pfet_01v8.sym} 1060 -320 0 0 {name=Mlowb W=100 L=0.15 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8}
-N 1080 -350 1080 -400 {lab=VDD}
-N 1080 -290 1080 -240 {lab=LNAOUT}
-N 1080 -320 1100 -320 {lab=VDD}
-C {devices/lab_pin.sym} 1100 -320 2 0 {name=l13 lab=VDD}
-C {devices/lab_pin.sym} 1040 -320 0 0 {name=l14 lab=GAIN_HI}
 N 760 -440 800 -440 {lab=GAIN_HI}
 C {devices/lab_pin.sym} 800 -440 2 0 {name=l15 lab=GAIN_HI}
-T {2 x 100u shunt the load for 8.5 dB less gain} 900 -480 0 0 0.2 0.2 {}
+T {200u shunts the load for 8.5 dB less gain, one device in its own n-well} 900 -480 0 0 0.2 0.2 {}
 N 480 -240 620 -240 {lab=LNAOUT}
 N 620 -240 720 -240 {lab=LNAOUT}
 N 720 -240 820 -240 {lab=LNAOUT}
 N 820 -240 980 -240 {lab=LNAOUT}
 N 980 -240 1080 -240 {lab=LNAOUT}
 N 1080 -240 1120 -240 {lab=LNAOUT}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -160 0 0 {name=M2a W=100 L=0.15 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -160 0 0 {name=M2 W=200 L=0.15 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8}
 N 620 -190 620 -240 {lab=LNAOUT}
 N 620 -160 640 -160 {lab=VSS}
 C {devices/lab_pin.sym} 640 -160 2 0 {name=l16 lab=VSS}
 C {devices/lab_pin.sym} 580 -160 0 0 {name=l17 lab=vcas}
-C {sky130_fd_pr/nfet_01v8.sym} 700 -160 0 0 {name=M2b W=100 L=0.15 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8}
-N 720 -190 720 -240 {lab=LNAOUT}
-N 720 -160 740 -160 {lab=VSS}
-C {devices/lab_pin.sym} 740 -160 2 0 {name=l18 lab=VSS}
-C {devices/lab_pin.sym} 680 -160 0 0 {name=l19 lab=vcas}
-T {2 x 100u cascode, 0.93 V across at tt} 760 -170 0 0 0.2 0.2 {}
-N 620 -60 720 -60 {lab=cascode}
-N 720 -60 820 -60 {lab=cascode}
-N 820 -60 920 -60 {lab=cascode}
-C {devices/lab_pin.sym} 920 -60 2 0 {name=l20 lab=cascode}
+T {cascode of 20 fingers of 10u as one device, 0.93 V across at tt} 660 -170 0 0 0.2 0.2 {}
 N 620 -130 620 -60 {lab=cascode}
-N 720 -130 720 -60 {lab=cascode}
-C {sky130_fd_pr/nfet_01v8.sym} 600 40 0 0 {name=M1a W=100 L=0.15 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8}
+C {sky130_fd_pr/nfet_01v8.sym} 600 40 0 0 {name=M1 W=400 L=0.15 nf=40 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8}
 N 620 10 620 -60 {lab=cascode}
 N 620 40 640 40 {lab=VSS}
 C {devices/lab_pin.sym} 640 40 2 0 {name=l21 lab=VSS}
 N 580 40 580 100 {lab=gate}
 N 620 70 620 140 {lab=SRC}
-C {sky130_fd_pr/nfet_01v8.sym} 700 40 0 0 {name=M1b W=100 L=0.15 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8}
-N 720 10 720 -60 {lab=cascode}
-N 720 40 740 40 {lab=VSS}
-C {devices/lab_pin.sym} 740 40 2 0 {name=l22 lab=VSS}
-N 680 40 680 100 {lab=gate}
-N 720 70 720 140 {lab=SRC}
-C {sky130_fd_pr/nfet_01v8.sym} 800 40 0 0 {name=M1c W=100 L=0.15 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8}
-N 820 10 820 -60 {lab=cascode}
-N 820 40 840 40 {lab=VSS}
-C {devices/lab_pin.sym} 840 40 2 0 {name=l23 lab=VSS}
-N 780 40 780 100 {lab=gate}
-N 820 70 820 140 {lab=SRC}
-C {sky130_fd_pr/nfet_01v8.sym} 900 40 0 0 {name=M1d W=100 L=0.15 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8}
-N 920 10 920 -60 {lab=cascode}
-N 920 40 940 40 {lab=VSS}
-C {devices/lab_pin.sym} 940 40 2 0 {name=l24 lab=VSS}
-N 880 40 880 100 {lab=gate}
-N 920 70 920 140 {lab=SRC}
-T {4 x 100u, 0.31 pF resonates with Lg, 2.0 mA and 21 mS each at tt} 600 180 0 0 0.2 0.2 {}
-N 620 140 720 140 {lab=SRC}
-N 720 140 820 140 {lab=SRC}
-N 820 140 920 140 {lab=SRC}
-N 920 140 1000 140 {lab=SRC}
+T {one device of 40 fingers of 10u, so one gate strap reaches both ends of every finger} 600 180 0 0 0.2 0.2 {}
+T {0.31 pF resonates with Lg, 7.9 mA and 84 mS at tt} 600 210 0 0 0.2 0.2 {}
 N 340 100 420 100 {lab=gate}
 N 420 100 480 100 {lab=gate}
 N 480 100 580 100 {lab=gate}
-N 580 100 680 100 {lab=gate}
-N 680 100 780 100 {lab=gate}
-N 780 100 880 100 {lab=gate}
-C {devices/lab_pin.sym} 880 100 2 0 {name=l25 lab=gate}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 420 -10 0 0 {name=Cin model=cap_mim_m3_1 W=30 L=30 MF=2 spiceprefix=X}
 N 300 -40 420 -40 {lab=RFG}
 N 420 20 420 100 {lab=gate}
@@ -174,3 +133,7 @@ N 1600 -260 1590 -260 {lab=VSS}
 N 1590 -260 1590 -200 {lab=VSS}
 T {2 x 11p supply decoupling, half damped} 1440 -170 0 0 0.2 0.2 {}
 T {14 in parallel, 9 ohm damps the bond-wire resonance} 1650 -270 0 0 0.2 0.2 {}
+N 620 140 1000 140 {lab=SRC}
+N 620 -60 680 -60 {lab=cascode}
+C {devices/lab_pin.sym} 680 -60 2 0 {name=l20 lab=cascode}
+C {devices/lab_pin.sym} 580 100 2 0 {name=l25 lab=gate}

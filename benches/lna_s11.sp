@@ -1,0 +1,68 @@
+lna_s11: S11 of the LNA alone at the RF pin, 2.40 to 2.48 GHz, the mixer's input as load, both gain settings
+
+.include $ROOT/spice/coil_q8.spice
+.include $ROOT/build/netlist/bias_gm.spice
+.include $ROOT/build/netlist/mixer.spice
+
+* package, the same bond wires as the chain's fixture
+.subckt bond_wire board die
+L1 board mid 1n
+R1 mid die 0.1
+.ends bond_wire
+
+.subckt bond_pair board die
+L1 board mid 0.5n
+R1 mid die 0.05
+.ends bond_pair
+
+* board supplies and static pins
+Vdd_lna vdd_lna 0 dc {vdd}
+Vdd_mix vdd_mix 0 dc {vdd}
+Vdd_bias vdd_bias 0 dc {vdd}
+Vgain_hi gain_hi 0 dc {vdd}
+Vbias_hi bias_hi 0 dc 0
+
+Xbond_vdd_lna vdd_lna die_vdd_lna bond_wire
+Xbond_vdd_mix vdd_mix die_vdd_mix bond_wire
+Xbond_vdd_bias vdd_bias die_vdd_bias bond_wire
+Xbond_gain_hi gain_hi die_gain_hi bond_wire
+Xbond_bias_hi bias_hi die_bias_hi bond_wire
+Xbond_vss 0 die_vss bond_pair
+
+* RF port and the off-core coils, Ls to the board ground
+Vrf rf_emf 0 dc 0 ac 2
+Rrf rf_emf rfin 50
+Xlg rfin rfg coil_q8 l=7n
+Xls src 0 coil_q8 l=0.2n
+
+* signal pads
+Cpad_rfg rfg die_vss 100f
+Cpad_src src die_vss 100f
+
+* gate resistance and SRC route, the top level's layout estimates
+Rgate rfg rfg_gate 9
+Lroute src_m1 src 50p
+
+Xlna rfg_gate src_m1 lnaout die_gain_hi iref_lna die_vdd_lna die_vss lna
+
+* the mixer as the load at LNAOUT, its LO inputs idle behind 50 ohm
+Xmix lnaout lop lon ifmp ifmn iref_mix die_vdd_mix die_vss mixer
+Rlop lop die_vss 50
+Rlon lon die_vss 50
+
+* reference currents from the bias core, the LO and IF outputs parked at its supply
+Xbias die_bias_hi iref_lna iref_mix die_vdd_bias die_vdd_bias die_vdd_bias die_vss bias_gm
+
+.nodeset v(xbias.pbias)={vdd-0.8} v(xbias.nbias)=0.65
+
+.control
+set appendwrite
+ac lin 81 2.40G 2.48G
+write lna_s11.raw v(rfin) v(rf_emf)
+
+* low-gain setting
+alter vgain_hi dc = 0
+ac lin 81 2.40G 2.48G
+write lna_s11.raw v(rfin) v(rf_emf)
+.endc
+.end
