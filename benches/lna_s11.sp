@@ -35,8 +35,9 @@ Rrf rf_emf rfin 50
 Xlg rfin rfg coil_q8 l=7n
 Xls src 0 coil_q8 l=0.2n
 
-* signal pads
-Cpad_rfg rfg die_vss 100f
+* signal pads, the RFG one swept by the top level's S11 rows
+.param pad_rfg=100f
+Cpad_rfg rfg die_vss {pad_rfg}
 Cpad_src src die_vss 100f
 
 * gate resistance and SRC route, the top level's layout estimates

@@ -185,10 +185,11 @@ sideways
 select clear
 rect m4 66.0 [expr {$rfy + 0.86}] [expr {$rfx + 2.19}] [expr {$rfy + 2.965}]
 
-# gate route: Cin and Cf bottom plates to both M1 gate bars
-rect m3 0.6 4.6 [expr {$bx - 1.0}] 8.6
-rect m3 56.0 8.0 62.0 12.5
-stack [expr {$bx - 2.0}] 4.6 [expr {$bx - 1.1}] 8.6 1 3
+# gate route: Cin and Cf bottom plates to both M1 gate bars, kept narrow
+# because every fF on the gate moves the input match
+rect m3 0.6 4.6 [expr {$bx - 1.0}] 6.1
+rect m3 56.0 4.6 58.0 12.5
+stack [expr {$bx - 2.0}] 4.6 [expr {$bx - 1.1}] 6.1 1 3
 
 # bias mirror, its resistor and filter capacitor beside M1
 set rbx 105.0
