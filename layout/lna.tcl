@@ -49,7 +49,9 @@ set poly_sheet 48.2
 set poly_contact 152.0
 set metal2_thickness 0.36e-6
 
-# M1, 40 fingers of 10 um, gate contacted at both finger ends
+# M1, 40 fingers of 10 um, gate contacted at both finger ends. Below L 0.26 um
+# the generator contacts each finger at one end only, so min_allc 0 and no
+# contacts are asked of it and the bars below contact every finger twice.
 set finger_width 10.0
 set gate_length 0.15
 set fingers 40
