@@ -3,16 +3,16 @@
 * RFIN and RFGND are the board ends of the gate and source coils
 .subckt rx_frontend RFIN RFGND LOIN IFP IFN GAIN_HI BIAS_HI VDD_LNA VDD_MIX VDD_LO VDD_IF
 + VDD_BIAS VSS VSS_LO
-+ lg=7n ls=0.2n pad=100f pad_rfg=100f rgate=9 lroute=50p wire=1
++ lg=6n ls=0.3n pad=100f pad_rfg=100f rgate=8.05 lstrap=1.75p lroute=11p wire=1
 Xcore RFIN RFGND LOIN IFP IFN GAIN_HI BIAS_HI VDD_LNA VDD_MIX VDD_LO VDD_IF VDD_BIAS VSS VSS_LO
 + LNAOUT rx_frontend_core lg={lg} ls={ls} pad={pad} pad_rfg={pad_rfg} rgate={rgate}
-+ lroute={lroute} wire={wire}
++ lstrap={lstrap} lroute={lroute} wire={wire}
 .ends rx_frontend
 
 * the same chain with LNAOUT brought out for the LNA stability bench
 .subckt rx_frontend_core RFIN RFGND LOIN IFP IFN GAIN_HI BIAS_HI VDD_LNA VDD_MIX VDD_LO VDD_IF
 + VDD_BIAS VSS VSS_LO LNAOUT
-+ lg=7n ls=0.2n pad=100f pad_rfg=100f rgate=9 lroute=50p wire=1
++ lg=6n ls=0.3n pad=100f pad_rfg=100f rgate=8.05 lstrap=1.75p lroute=11p wire=1
 
 * off-core coils, Q = 8
 Xlg RFIN RFG coil_q8 l={lg}
@@ -28,11 +28,14 @@ Cpad_loin LOIN VSS_LO {pad}
 Cpad_ifp IFP VSS {pad}
 Cpad_ifn IFN VSS {pad}
 
-* layout estimates that a capacitance extraction cannot show
-* M1 gate resistance, contacted at both ends
+* what a capacitance extraction cannot show, as printed by layout/lna.tcl from
+* its geometry: M1's gate resistance, contacted at both ends, and its SRC strap
 Rgate RFG RFG_GATE {rgate}
-* SRC strap and route to the pad
-Lroute SRC_M1 SRC {lroute}
+Lstrap SRC_M1 SRC_EDGE {lstrap}
+
+* SRC route from the cell edge to the pad, not drawn: 30 um of the strap's
+* 19.5 um width by the same bar formula
+Lroute SRC_EDGE SRC {lroute}
 
 * blocks
 Xlna RFG_GATE SRC_M1 LNAOUT GAIN_HI IREF_LNA VDD_LNA VSS lna
@@ -41,9 +44,9 @@ Xlo LOIN LOP LON IREF_LO VDD_LO VSS_LO lo_buffer
 Xif IFMP IFMN IFP IFN IREF_IF VDD_IF VSS if_buffer
 Xbias BIAS_HI IREF_LNA IREF_MIX IREF_LO IREF_IF VDD_BIAS VSS bias_gm
 
-* estimated wire loads, dropped once a block is drawn and extracted
+* estimated loads of the routes between cells and to the pads; the wiring inside
+* the drawn LNA and mixer comes from their extraction
 Cwire_rfg RFG_GATE VSS {20f*wire}
-Cwire_src SRC_M1 VSS {10f*wire}
 Cwire_lnaout LNAOUT VSS {15f*wire}
 Cwire_lop LOP VSS {15f*wire}
 Cwire_lon LON VSS {15f*wire}

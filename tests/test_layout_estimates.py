@@ -103,3 +103,26 @@ def test_complete_log_is_read():
     text = "noise\nm1_gate_resistance_ohm = 8.052\nsrc_route_inductance_ph = 1.753\n"
     assert parse_estimates(text) == {"m1_gate_resistance_ohm": 8.052,
                                      "src_route_inductance_ph": 1.753}
+
+
+def top_level_defaults():
+    text = (ROOT / "spice" / "rx_frontend.spice").read_text()
+    header = re.search(r"\.subckt rx_frontend_core .*?\n(\+.*\n)+", text).group(0)
+    values = dict(re.findall(r"(\w+)=([\w.]+)", header))
+    scale = {"p": 1e-12, "n": 1e-9, "f": 1e-15}
+    return {name: float(value[:-1]) * scale[value[-1]] if value[-1] in scale else float(value)
+            for name, value in values.items()}
+
+
+def test_top_level_takes_the_printed_estimates(estimates):
+    defaults = top_level_defaults()
+    assert defaults["rgate"] == pytest.approx(estimates["m1_gate_resistance_ohm"], rel=0.01)
+    assert defaults["lstrap"] * 1e12 == pytest.approx(estimates["src_route_inductance_ph"],
+                                                      rel=0.01)
+
+
+def test_pad_route_estimate():
+    # 30 um of the 19.5 um strap from the cell edge to the SRC pad centre
+    length, side = 30e-6, 19.5e-6 + 0.36e-6
+    henry = 2e-7 * length * (math.log(2 * length / side) + 0.5 + side / (3 * length))
+    assert top_level_defaults()["lroute"] == pytest.approx(henry, rel=0.02)
