@@ -136,10 +136,6 @@ C {devices/lab_pin.sym} 240 1040 0 1 {name=l_M12b_G lab=IREF}
 C {devices/lab_pin.sym} 280 1070 0 0 {name=l_M12b_S lab=VSS}
 C {devices/lab_pin.sym} 280 1040 0 0 {name=l_M12b_B lab=VSS}
 T {same as M12a} 200 1110 0 0 0.2 0.2 {}
-C {devices/capa.sym} 520 1040 0 0 {name=Cwire_com m=1 value=75f}
-C {devices/lab_pin.sym} 520 1010 0 0 {name=l_Cw_p lab=COM}
-C {devices/lab_pin.sym} 520 1070 0 0 {name=l_Cw_m lab=VSS}
-T {wire estimate, dropped once the mixer is drawn and extracted} 460 1110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 780 1040 0 0 {name=M6 W=12 L=0.18 nf=4 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
 C {devices/lab_pin.sym} 800 1070 0 0 {name=l_M6_D lab=SWBIAS}
 C {devices/lab_pin.sym} 760 1040 0 1 {name=l_M6_G lab=PREF}

@@ -1,0 +1,590 @@
+# mixer core: Gm device, switch quad, loads and bias, drawn with the kit's generators
+# run from the project root by make layout, writes build/layout/mixer.gds
+
+file delete -force build/layout/mixer
+file mkdir build/layout/mixer
+cd build/layout/mixer
+load mixer
+snap internal
+
+proc rect {layer x1 y1 x2 y2} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+# the kit places a device with its bounding box's lower left at the box corner,
+# so every device is placed here by its centre and its half sizes are kept
+proc place {name device cx cy hw hh args} {
+    global dev
+    box [expr {$cx - $hw}]um [expr {$cy - $hh}]um [expr {$cx - $hw}]um [expr {$cy - $hh}]um
+    magic::gencell sky130::$device $name {*}$args
+    dict set dev $name [dict create cx $cx cy $cy hw $hw hh $hh]
+}
+
+# transistor: strip and finger positions follow the generator's pitch
+proc fet {name kind cx cy w l nf} {
+    global dev
+    if {$l >= 0.26} {set pitch [expr {$l + 0.29}]} elseif {$nf == 1} {set pitch [expr {$l + 0.29}]} else {set pitch 0.48}
+    set hw [expr {$nf * $pitch / 2.0 + 0.57}]
+    set hh [expr {$w / 2.0 + ($kind eq "n" ? 0.785 : 0.83)}]
+    place $name sky130_fd_pr__${kind}fet_01v8 $cx $cy $hw $hh w $w l $l nf $nf guard 1
+    dict set dev $name pitch $pitch
+    dict set dev $name nf $nf
+    dict set dev $name w $w
+    dict set dev $name pad [expr {$w / 2.0 + ($kind eq "n" ? 0.275 : 0.32)}]
+    dict set dev $name alt [expr {$l < 0.26 && $nf > 1}]
+}
+proc sx {name i} {
+    global dev
+    set d [dict get $dev $name]
+    expr {[dict get $d cx] + ($i - [dict get $d nf] / 2.0) * [dict get $d pitch]}
+}
+proc v {name key} {
+    global dev
+    dict get $dev $name $key
+}
+
+# via1 on a narrow m1 finger, with the extra m1 the rule asks for along the finger
+proc v1 {x y} {
+    rect m1 [expr {$x - 0.13}] [expr {$y - 0.2}] [expr {$x + 0.13}] [expr {$y + 0.2}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+# source and drain strips onto an m2 strap, gate pads onto m1 bars, ring tapped on m1
+proc strap {name y1 y2 strips x1 x2} {
+    foreach i $strips {
+        set x [sx $name $i]
+        v1 $x [expr {($y1 + $y2) / 2.0}]
+    }
+    rect m2 $x1 $y1 $x2 $y2
+}
+proc gatebar {name side x1 {x2 {}}} {
+    set y [expr {[v $name cy] + ($side eq "t" ? 1 : -1) * [v $name pad]}]
+    if {$x2 eq {}} {
+        set k [expr {[v $name nf] - 1}]
+        if {[v $name alt] && ($k % 2) != ($side eq "t")} {incr k -1}
+        set x2 [expr {[sx $name [expr {$k + 0.5}]] + 0.145}]
+    }
+    rect m1 $x1 [expr {$y - 0.115}] $x2 [expr {$y + 0.115}]
+    return $y
+}
+proc ring {name side {from 0.4}} {
+    set cx [v $name cx]; set cy [v $name cy]; set hw [v $name hw]; set hh [v $name hh]
+    switch $side {
+        b {rect mcon [expr {$cx - $hw + $from}] [expr {$cy - $hh - 0.085}] [expr {$cx + $hw - $from}] [expr {$cy - $hh + 0.085}]
+           rect m1 [expr {$cx - $hw + $from - 0.06}] [expr {$cy - $hh - 0.145}] [expr {$cx + $hw - $from + 0.06}] [expr {$cy - $hh + 0.145}]}
+        t {rect mcon [expr {$cx - $hw + $from}] [expr {$cy + $hh - 0.085}] [expr {$cx + $hw - $from}] [expr {$cy + $hh + 0.085}]
+           rect m1 [expr {$cx - $hw + $from - 0.06}] [expr {$cy + $hh - 0.145}] [expr {$cx + $hw - $from + 0.06}] [expr {$cy + $hh + 0.145}]}
+        l {rect mcon [expr {$cx - $hw - 0.085}] [expr {$cy - $hh + $from}] [expr {$cx - $hw + 0.085}] [expr {$cy + $hh - $from}]
+           rect m1 [expr {$cx - $hw - 0.145}] [expr {$cy - $hh + $from - 0.06}] [expr {$cx - $hw + 0.145}] [expr {$cy + $hh - $from + 0.06}]}
+        r {rect mcon [expr {$cx + $hw - 0.085}] [expr {$cy - $hh + $from}] [expr {$cx + $hw + 0.085}] [expr {$cy + $hh - $from}]
+           rect m1 [expr {$cx + $hw - 0.145}] [expr {$cy - $hh + $from - 0.06}] [expr {$cx + $hw + 0.145}] [expr {$cy + $hh - $from + 0.06}]}
+    }
+}
+
+# resistor: heads at l/2 + 1.0 from the centre, columns at w + 0.48
+proc res {name cx cy w l {nx 1}} {
+    global dev
+    set code [dict get {0.35 0p35 0.69 0p69 1.41 1p41 2.85 2p85 5.73 5p73} $w]
+    set hw [expr {(($nx - 1) * ($w + 0.48) + $w) / 2.0 + 0.565}]
+    set hh [expr {$l / 2.0 + 2.645}]
+    place $name sky130_fd_pr__res_high_po_$code $cx $cy $hw $hh w $w l $l nx $nx guard 1
+    dict set dev $name pitch [expr {$w + 0.48}]
+    dict set dev $name nf [expr {$nx - 1}]
+    dict set dev $name head [expr {$l / 2.0 + 1.0}]
+}
+proc head {name i side} {
+    list [sx $name [expr {$i + 0.0}]] [expr {[v $name cy] + ($side eq "t" ? 1 : -1) * [v $name head]}]
+}
+
+# mim unit by the centre of its bottom plate; the bottom plate's tab is on the right
+proc mim {name cx cy w l} {
+    box [expr {$cx - $w / 2.0 - 0.93}]um [expr {$cy - $l / 2.0 - 0.2}]um [expr {$cx - $w / 2.0 - 0.93}]um [expr {$cy - $l / 2.0 - 0.2}]um
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $w l $l
+}
+
+# decoupling and bias caps over the bias devices, the coupling cap C12 on top
+set col {17 51 85}
+set row {18 51 84 117}
+foreach {name c r} {Cdec_0 0 0 Cdec_1 1 0 Cdec_2 2 0 Cdec_3 0 1 Cdamp_0 1 1 Cdamp_1 2 1 Cdamp_2 0 2 Cdamp_3 1 2 C11 2 2 C12_0 0 3 C12_1 1 3 C12_2 2 3} {
+    mim $name [lindex $col $c] [lindex $row $r] 30 30
+}
+
+# bias mirror under the decoupling
+fet M11 n 6 9 5 0.3 1
+fet M3 n 14 9 5 0.3 2
+fet M4 p 8 45 4 0.18 6
+fet M10 p 20 45 3 0.18 4
+
+# bleed pmos in its own well under C11, with its feedback resistor beside it
+fet M5 p 87 76 8 0.15 41
+res R13 71.5 90 0.35 12.25 4
+
+# damping resistor under Cdamp
+res Rdamp_0 51 44 5.73 1 5
+res Rdamp_1 51 58 5.73 1 5
+
+# input coupling and reference filter caps
+mim C1 116 14.5 22 22
+mim C2 140 13.5 20 20
+mim C10 164 13.5 20 20
+
+# gm device between its degeneration resistors, gm replica beside
+fet M1 n 116 39 14.5 0.15 4
+res R1 108.5 39 5.73 1.22
+res R12 123.5 39 5.73 1.22
+res R2 128.5 39 0.35 19.63
+mim C3 151 39.5 20 20
+fet M2 n 166 33 1 0.15 1
+res R3 172 39 1.41 16.81
+
+# loads, halves interdigitated as dummy, R8, R9, R9, R8, dummy
+set ax 132
+foreach {name i l} {Rl_0 0 3.18 R8_0 1 3.17 R9_0 2 3.18 R9_1 3 3.17 R8_1 4 3.18 Rl_1 5 3.17} {
+    res $name [expr {$ax + ($i - 2.5) * 4.8}] 57 2.85 $l
+}
+mim C7 114 70 13 13
+mim C8 150 70 13 13
+res R10 124 70 1.41 3.21
+res R11 140 70 1.41 3.21
+mim C9 168 70 8 8
+
+# switch quad on one COM diffusion, sinks left, replica right
+fet Mq n $ax 90 5 0.15 18
+fet M12 n 118 90 5 0.3 20
+fet M6 p 148 90 3 0.18 4
+fet M7 n 154 90 4 0.15 1
+res R5 159 90 0.35 7.2
+
+# lo coupling and gate bias, mirrored about the switch axis
+mim C5 122 118 16 16
+mim C6 142 118 16 16
+res R6 108 118 0.35 19.63
+res R7 156 118 0.35 19.63
+mim C4 167 117 20 20
+
+# supply rails: VSS along the bottom, VDD along the top and the left edge, both trunks on the right
+rect m1 -4 0 185 2
+rect m2 -4 0 185 2
+rect via1 -3.5 0.5 184.5 1.5
+rect m1 -4 134 185 136
+rect m2 -4 134 185 136
+rect via1 -3.5 134.5 184.5 135.5
+foreach layer {m2 m3 m4} {rect $layer -4 2.5 -1 136}
+rect via2 -3.6 3 -1.4 133
+rect via3 -3.6 3 -1.4 133
+rect m3 183 0 185 133
+rect via2 183.3 0.3 184.7 1.7
+rect m4 180 3 182 136
+rect m3 180 133.8 182 136
+rect via2 180.3 134.3 181.7 135.7
+rect via3 180.3 134.2 181.7 135.6
+
+# decoupling: VSS plates joined on m3 and tied to the bottom rail, VDD plates joined on m4
+foreach {x1 y1 x2 y2} {32.9 10 35.1 26  66.9 10 69.1 26  5 33 29 36} {rect m3 $x1 $y1 $x2 $y2}
+foreach x {17 51 85} {
+    rect m3 [expr {$x - 10}] 0 [expr {$x + 10}] 3
+    rect via2 [expr {$x - 9.5}] 0.3 [expr {$x + 9.5}] 1.7
+}
+foreach {x1 y1 x2 y2} {66.9 43 69.1 59  32.9 76 35.1 92  45 66 57 69  32.9 40 33.6 62} {rect m3 $x1 $y1 $x2 $y2}
+foreach {x y1 y2} {17 32 37  17 65 70  51 32 37  51 65 70  85 32 37} {
+    rect m4 [expr {$x - 10}] $y1 [expr {$x + 10}] $y2
+}
+rect m4 -4 33.6 100.9 35.4
+rect m4 -4 66.6 100.9 68.4
+rect m4 100.43 68 100.91 69.2
+
+# C12: GMD plates joined above the row, COM plates joined on m3
+foreach x {32.9 66.9} {rect m3 $x 110 [expr {$x + 2.2}] 125}
+foreach x {17 51 85} {rect m4 [expr {$x - 10}] 131 [expr {$x + 10}] 133.4}
+rect m4 7 132.6 95 133.4
+
+# bias bus to the spine: IREF, PREF, GREF
+rect m2 4 27.0 177.3 27.4
+rect m2 4 28.0 177.3 28.4
+rect m2 4 29.0 166 29.4
+box 6um 27.0um 8um 27.4um
+label IREF c m2
+
+# M11 diode and M3 mirror, sources through the Cdec plate above
+strap M11 10.3 10.9 {0} 4.0 6.0
+strap M11 6.8 7.4 {1} 6.0 8.6
+rect m2 8.0 0 8.6 7.4
+gatebar M11 b 4.15
+gatebar M11 t 5.5 6.5
+rect m1 4.15 6.11 4.45 27.4
+rect via1 4.17 10.47 4.43 10.73
+rect via1 4.17 27.07 4.43 27.33
+strap M3 6.8 7.4 {0 2} 13.2 16.8
+strap M3 10.3 10.9 {1} 13.8 16.8
+gatebar M3 b 11.85
+gatebar M3 t 13.56
+rect m1 11.85 6.11 12.15 27.4
+rect via1 11.87 27.07 12.13 27.33
+rect m1 16.35 10.3 16.65 28.4
+rect via1 16.37 10.47 16.63 10.73
+rect via1 16.37 28.07 16.63 28.33
+rect m2 16.2 0 16.8 7.4
+
+# M4 diode and M10, VDD from the left trunk
+rect m2 -4 43.3 21.9 44.4
+foreach i {0 2 4 6} {v1 [sx M4 $i] 43.6}
+foreach i {0 2 4} {v1 [sx M10 $i] 44.1}
+strap M4 46.1 46.7 {1 3 5} 4.9 9.6
+gatebar M4 b 5.05
+gatebar M4 t 5.05
+rect m1 5.05 28.0 5.35 47.435
+rect via1 5.07 46.27 5.33 46.53
+rect via1 5.07 28.07 5.33 28.33
+ring M4 r
+ring M10 r
+rect via1 [expr {[v M4 cx] + [v M4 hw] - 0.13}] 43.6 [expr {[v M4 cx] + [v M4 hw] + 0.13}] 43.86
+rect via1 [expr {[v M10 cx] + [v M10 hw] - 0.13}] 43.97 [expr {[v M10 cx] + [v M10 hw] + 0.13}] 44.23
+strap M10 45.6 46.2 {1 3} 19.3 23.0
+gatebar M10 b 17.55
+gatebar M10 t 17.55
+rect m1 17.55 28.0 17.85 46.935
+rect via1 17.57 28.07 17.83 28.33
+rect m1 22.65 29.0 22.95 46.2
+rect via1 22.67 45.77 22.93 46.03
+rect via1 22.67 29.07 22.93 29.33
+
+# damping resistor: damp ends up into the Cdamp plate, VSS ends into the Cdec plate
+foreach {name yd yv} {Rdamp_0 t b Rdamp_1 b t} {
+    foreach {side net} [list $yd damp $yv vss] {
+        set y [lindex [head $name 0 $side] 1]
+        for {set i 0} {$i < 5} {incr i} {
+            set x [sx $name $i]
+            rect via1 [expr {$x - 2.5}] [expr {$y - 0.13}] [expr {$x + 2.5}] [expr {$y + 0.13}]
+        }
+        if {$net eq "damp"} {
+            rect m2 35.5 [expr {$y - 0.6}] 68.6 [expr {$y + 0.6}]
+            rect via2 67.4 [expr {$y - 0.4}] 68.4 [expr {$y + 0.4}]
+        } else {
+            rect m2 32.9 [expr {$y - 0.6}] 66.5 [expr {$y + 0.6}]
+            rect via2 33.05 [expr {$y - 0.4}] 33.45 [expr {$y + 0.4}]
+        }
+    }
+}
+
+# bleed pmos: VDD from the C11 plate above, GMD to the trunk, PGATE from C11
+set even {}
+set odd {}
+for {set i 0} {$i <= 41} {incr i} {if {$i % 2} {lappend odd $i} else {lappend even $i}}
+strap M5 72.3 73.5 $even 77 97.7
+strap M5 78.5 79.7 $odd 77 103.5
+rect m2 97.5 72.3 100.2 73.5
+rect via2 99.5 72.6 99.78 73.2
+ring M5 r
+rect via1 97.28 72.77 97.54 73.03
+gatebar M5 b 75.64
+gatebar M5 t 75.64
+rect m1 75.64 71.565 75.94 89.25
+rect via1 75.66 88.87 75.92 89.13
+rect m4 67.33 95.6 69.7 97.7
+rect via3 67.47 95.8 67.79 96.12
+rect m3 67.33 88.6 67.93 97.7
+rect via2 67.49 88.86 67.77 89.14
+rect via2 67.49 96.96 67.77 97.24
+rect m2 67.33 88.75 76.0 89.25
+rect m2 67.33 96.85 70.5 97.35
+
+# R13 folded in four, PGATE at column 0, GMD at column 3
+foreach {a b side} {0 1 b 1 2 t 2 3 b} {
+    set y [lindex [head R13 $a $side] 1]
+    rect m1 [expr {[sx R13 $a] - 0.125}] [expr {$y - 0.5}] [expr {[sx R13 $b] + 0.125}] [expr {$y + 0.5}]
+}
+foreach {i net} {0 pgate 3 gmd} {
+    lassign [head R13 $i t] x y
+    v1 $x $y
+}
+rect m2 72.4 96.85 103.5 97.35
+
+# GMD trunk, with C12's plates brought down between the rows
+rect m2 102 43.0 103.5 100.8
+rect m4 80 99.6 84 102.6
+rect m4 80 99.6 102.3 100.6
+rect m3 101.6 99.4 104.0 100.8
+rect via3 101.75 99.95 102.07 100.27
+rect via2 103.1 99.96 103.38 100.24
+
+# COM from the C12 plates to the sinks and the quad
+rect m3 100.5 103.2 119.8 104.6
+rect m3 119.0 88.0 119.8 104.6
+rect via2 119.26 88.06 119.54 88.34
+
+# gm device: SRC between R1 and R12, VSS under it and down to the rail
+foreach i {0 2 4} {v1 [sx M1 $i] 40.6}
+foreach i {1 3} {v1 [sx M1 $i] 44.25}
+rect m2 105.6 39.8 127.0 41.4
+rect m2 102 43.0 117.2 45.5
+rect m2 105.6 36.6 129.0 38.2
+foreach name {R1 R12} {
+    set x [v $name cx]
+    rect via1 [expr {$x - 2.6}] 39.95 [expr {$x + 2.6}] 41.25
+    rect via1 [expr {$x - 2.6}] 36.75 [expr {$x + 2.6}] 38.05
+}
+ring M1 r
+rect via1 [expr {[v M1 cx] + [v M1 hw] - 0.13}] 37.27 [expr {[v M1 cx] + [v M1 hw] + 0.13}] 37.53
+rect m3 128.35 22 129.5 38.2
+rect via2 128.45 37.0 128.73 38.0
+
+# gate: C1's plate up to the bars, R2 from GREF over the top
+gatebar M1 b 113.05
+gatebar M1 t 113.05
+rect m1 113.05 30.3 113.35 50.0
+rect m1 113.05 49.6 128.625 50.0
+lassign [head R2 0 b] x y
+v1 $x 29.2
+rect m3 112.9 25.0 113.5 30.3
+rect m2 112.9 29.95 113.5 30.85
+rect via2 113.06 29.96 113.34 30.24
+rect via1 113.07 30.47 113.33 30.73
+
+# LNAOUT on m4 into C1's top plate
+rect m4 114 0 118 4.5
+box 114um 0um 118um 2um
+label LNAOUT c m4
+
+# reference caps: plates to the rail, top plates onto the bias bus
+foreach {x xi y} {140 137.75 29.2 164 165.75 27.2} {
+    rect m3 [expr {$x - 5}] 0 [expr {$x + 5}] 3.6
+    rect via2 [expr {$x - 4.8}] 0.3 [expr {$x + 4.8}] 1.7
+    rect m4 [expr {$xi - 0.75}] 23.0 [expr {$xi + 0.75}] 25.8
+    rect m3 [expr {$xi - 0.75}] 24.9 [expr {$xi + 0.75}] [expr {$y + 0.3}]
+    rect via3 [expr {$xi - 0.16}] 25.2 [expr {$xi + 0.16}] 25.52
+    rect via2 [expr {$xi - 0.14}] [expr {$y - 0.14}] [expr {$xi + 0.14}] [expr {$y + 0.14}]
+}
+
+# C3: PREF top plate onto the bus, VDD tab to the trunk
+rect m4 158 26.4 159.5 30
+rect m4 158 26.4 163.4 27.4
+rect m3 162.4 26.4 163.4 28.9
+rect via3 162.74 26.74 163.06 27.06
+rect via2 162.76 28.06 163.04 28.34
+rect m4 161.43 44 182 46
+
+# gm replica M2 and R3
+strap M2 32.55 32.85 {0} 165.6 172.3
+strap M2 33.15 33.45 {1} 164.2 166.4
+gatebar M2 b 164.25
+gatebar M2 t 165.6 166.4
+rect m1 164.25 29.0 164.55 33.6
+rect via1 164.27 33.17 164.53 33.43
+rect via1 164.27 29.07 164.53 29.33
+rect m2 171.7 29.75 172.3 32.85
+lassign [head R3 0 b] x y
+rect via1 [expr {$x - 0.13}] 29.97 [expr {$x + 0.13}] 30.23
+lassign [head R3 0 t] x y
+v1 $x $y
+rect m2 171.5 [expr {$y - 0.25}] 185 [expr {$y + 0.25}]
+rect via2 183.3 [expr {$y - 0.14}] 184.7 [expr {$y + 0.14}]
+
+# sinks M12: COM strap shared with the quad, VSS down to its own line, IREF from the bias bus
+set odd {}
+set even {}
+for {set i 0} {$i <= 20} {incr i} {if {$i % 2} {lappend odd $i} else {lappend even $i}}
+strap M12 87.8 88.6 $odd 112 137
+strap M12 91.4 92.2 $even 109.7 124.7
+ring M12 r
+rect via1 124.34 91.67 124.6 91.93
+rect m1 109.7 83.4 110.1 92.2
+rect via1 109.77 91.67 110.03 91.93
+rect via1 109.77 83.47 110.03 83.73
+rect m2 109.6 83.3 185 83.9
+rect via2 183.3 83.46 184.7 83.74
+gatebar M12 b 110.55
+gatebar M12 t [expr {[sx M12 0.5] - 0.145}]
+rect m1 110.55 85.75 110.85 87.34
+rect via1 110.57 85.87 110.83 86.13
+rect m2 104.0 85.8 110.85 86.2
+rect m3 104.0 27.0 104.8 86.2
+rect via2 104.26 27.06 104.54 27.34
+rect via2 104.26 85.86 104.54 86.14
+
+# switch quad: dummy, then pairs A B B A A B B A, then dummy, all on one COM diffusion
+# A is M8 (GATEP, OUTP), B is M9 (GATEN, OUTN); each pair shares its drain strip
+# each dummy's gate is tied to the COM strips on both its sides, so that LVS drops it as shorted
+set com {0 1 3 5 7 9 11 13 15 17 18}
+strap Mq 87.8 88.6 $com 112 137
+strap Mq 89.6 90.4 {2 8 10 16} 127.5 136.5
+strap Mq 91.4 92.2 {4 6 12 14} 127.5 136.5
+ring Mq l
+ring Mq r
+rect m1 124.4 92.3 127.2 92.7
+set gate {}
+foreach p {A B B A A B B A} {lappend gate $p $p}
+set gate [concat D $gate D]
+set ytop [expr {90 + [v Mq pad]}]
+set ybot [expr {90 - [v Mq pad]}]
+for {set k 0} {$k < 18} {incr k} {
+    set x [sx Mq [expr {$k + 0.5}]]
+    set g [lindex $gate $k]
+    if {$k % 2} {
+        set y $ytop
+        set bus [expr {$g eq "A" ? 94.3 : 95.2}]
+    } else {
+        set y $ybot
+        set bus [expr {$g eq "A" ? 86.1 : 85.2}]
+    }
+    if {$g eq "D"} {
+        set x1 [expr {[sx Mq $k] - 0.115}]
+        set x2 [expr {[sx Mq [expr {$k + 1}]] + 0.115}]
+        if {$k % 2} {rect m1 $x1 [expr {$y - 0.4}] $x2 [expr {$y + 0.115}]} else {rect m1 $x1 [expr {$y - 0.115}] $x2 [expr {$y + 0.4}]}
+        continue
+    }
+    if {$k % 2} {
+        rect m1 [expr {$x - 0.145}] [expr {$y - 0.115}] [expr {$x + 0.145}] [expr {$bus + 0.2}]
+    } else {
+        rect m1 [expr {$x - 0.145}] [expr {$bus - 0.2}] [expr {$x + 0.145}] [expr {$y + 0.115}]
+    }
+    rect via1 [expr {$x - 0.13}] [expr {$bus - 0.13}] [expr {$x + 0.13}] [expr {$bus + 0.13}]
+}
+foreach y {94.3 95.2 86.1 85.2} {rect m2 127.2 [expr {$y - 0.2}] 136.8 [expr {$y + 0.2}]}
+
+# gates up to C5 and C6, drains down to the loads, mirrored about the switch axis
+rect m3 127.3 85.9 127.9 110.5
+rect via2 127.46 85.96 127.74 86.24
+rect via2 127.46 94.16 127.74 94.44
+rect m3 136.1 85.0 136.7 110.5
+rect via2 136.26 85.06 136.54 85.34
+rect via2 136.26 95.06 136.54 95.34
+rect m3 128.7 59.3 129.3 90.4
+rect via2 128.86 89.86 129.14 90.14
+rect m3 134.7 59.3 135.3 92.2
+rect via2 134.86 91.66 135.14 91.94
+
+# replica: M6 from PREF, M7 diode, R5 to VSS
+gatebar M6 b 145.52
+gatebar M6 t 145.52
+rect m1 145.52 86.2 145.82 91.935
+rect via1 145.54 86.27 145.8 86.53
+rect m2 145.4 86.2 177.3 86.6
+rect m3 176.5 28.0 177.3 86.6
+rect via2 176.76 28.06 177.04 28.34
+rect via2 176.76 86.26 177.04 86.54
+strap M6 88.8 89.4 {0 2 4} 146.0 149.2
+strap M6 90.6 91.2 {1 3} 147.3 154.3
+rect m2 146.0 88.8 146.4 97.6
+ring M6 t
+rect m2 146.0 92.2 147.4 92.46
+rect via1 147.07 92.2 147.33 92.46
+rect m2 146.0 97.0 182 97.6
+rect m3 180.2 96.8 181.8 97.8
+rect via2 180.86 97.16 181.14 97.44
+rect via3 180.84 97.14 181.16 97.46
+strap M7 91.1 91.7 {0} 152.2 154.3
+strap M7 88.3 88.9 {1} 154.0 156.5
+gatebar M7 b 152.26
+gatebar M7 t 153.6 154.4
+rect m1 152.26 87.61 152.56 91.7
+rect via1 152.28 91.27 152.54 91.53
+rect m2 155.9 88.3 156.5 94.9
+lassign [head R5 0 t] x y
+rect m2 155.9 [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+v1 $x $y
+lassign [head R5 0 b] x y
+v1 $x $y
+rect m2 [expr {$x - 0.3}] 83.3 [expr {$x + 0.3}] [expr {$y + 0.3}]
+
+# SWBIAS up to R6, R7 and C4
+rect m3 152.7 90.6 153.3 129.8
+rect via2 152.86 90.76 153.14 91.04
+rect m2 107.7 129.2 161 129.8
+rect via2 152.86 129.36 153.14 129.64
+foreach name {R6 R7} {
+    lassign [head $name 0 t] x y
+    v1 $x $y
+    rect m2 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] 129.8
+}
+rect m4 160 126 161 130.2
+rect m3 159.8 128.7 161.2 130.2
+rect via3 160.34 129.7 160.66 130.02
+rect via2 160.36 129.36 160.64 129.64
+
+# R6 and R7 onto the C5 and C6 plates
+foreach {name xp} {R6 113.9 R7 150.3} {
+    lassign [head $name 0 b] x y
+    v1 $x $y
+    rect m2 [expr {min($x, $xp) - 0.3}] [expr {$y - 0.3}] [expr {max($x, $xp) + 0.3}] [expr {$y + 0.3}]
+    rect m3 [expr {$xp - 0.5}] [expr {$y - 0.3}] [expr {$xp + 0.5}] 110.5
+    rect via2 [expr {$xp - 0.14}] [expr {$y - 0.14}] [expr {$xp + 0.14}] [expr {$y + 0.14}]
+}
+
+# C4 plate to the VSS trunk
+rect m3 177.5 110 185 112
+
+# LO pair on m4 from the top edge into C5 and C6
+rect m4 120.5 125 123.5 136
+rect m4 140.5 125 143.5 136
+box 120.5um 134um 123.5um 136um
+label LOP c m4
+box 140.5um 134um 143.5um 136um
+label LON c m4
+
+# loads: tops DVDD, OUTP, VDD, OUTN, VDD, DVDD, halves joined at the bottom
+foreach {name net} {Rl_0 vdd R8_0 outp R9_0 vdd R9_1 outn R8_1 vdd Rl_1 vdd} {
+    lassign [head $name 0 t] x y
+    if {$net eq "vdd"} {
+        rect m1 [expr {$x - 0.3}] $y [expr {$x + 0.3}] 61.2
+        rect via1 [expr {$x - 0.13}] 60.77 [expr {$x + 0.13}] 61.03
+    } else {
+        set xo [expr {$net eq "outp" ? 129.0 : 135.0}]
+        rect via1 [expr {$x - 0.13}] 59.52 [expr {$x + 0.13}] 59.78
+        rect m2 [expr {min($x, $xo) - 0.3}] 59.4 [expr {max($x, $xo) + 0.3}] 59.9
+        rect via2 [expr {$xo - 0.14}] 59.51 [expr {$xo + 0.14}] 59.79
+    }
+}
+foreach name {Rl_0 Rl_1} {
+    set x [v $name cx]
+    rect m1 [expr {$x - 0.3}] [lindex [head $name 0 b] 1] [expr {$x + 0.3}] [lindex [head $name 0 t] 1]
+}
+set yb [lindex [head R9_0 0 b] 1]
+rect m1 [v R9_0 cx] [expr {$yb - 0.3}] [v R9_1 cx] [expr {$yb + 0.3}]
+foreach name {R8_0 R8_1} {
+    set x [v $name cx]
+    rect via1 [expr {$x - 0.13}] [expr {$yb - 0.13}] [expr {$x + 0.13}] [expr {$yb + 0.13}]
+}
+rect m2 [expr {[v R8_0 cx] - 0.3}] [expr {$yb - 0.3}] [expr {[v R8_1 cx] + 0.3}] [expr {$yb + 0.3}]
+rect m2 110 60.6 182 61.2
+rect m3 180.2 60.4 181.8 61.4
+rect via2 180.86 60.76 181.14 61.04
+rect via3 180.84 60.74 181.16 61.06
+
+# second pole: C7 and C8 on OUTP and OUTN, R10 and R11 out to IFMP and IFMN, C9 across
+foreach {xo xa xr xs} {129.0 121.0 124 111 135.0 143.0 140 153} {
+    rect m3 [expr {min($xo, $xa) - 0.3}] 73.0 [expr {max($xo, $xa) + 0.3}] 74.0
+    rect via1 [expr {$xr - 0.13}] 72.17 [expr {$xr + 0.13}] 72.43
+    rect m2 [expr {$xr - 0.3}] 72.0 [expr {$xr + 0.3}] 73.9
+    rect via2 [expr {$xr - 0.14}] 73.46 [expr {$xr + 0.14}] 73.74
+    rect m4 [expr {$xs - 1}] 60.3 [expr {$xs + 1}] 64.5
+    rect m3 [expr {$xs - 0.7}] 60.3 [expr {$xs + 0.7}] 62.0
+    rect via3 [expr {$xs - 0.16}] 61.5 [expr {$xs + 0.16}] 61.82
+    rect via2 [expr {$xs - 0.14}] 60.76 [expr {$xs + 0.14}] 61.04
+}
+rect via1 123.87 67.47 124.13 67.73
+rect m2 123.7 67.3 161.9 67.9
+rect m3 161.2 66.5 161.9 68.2
+rect via2 161.41 67.46 161.69 67.74
+rect via3 161.39 66.7 161.71 67.02
+rect m4 161.2 66.5 163.8 67.2
+box 123.7um 67.3um 125um 67.9um
+label IFMP c m2
+rect via1 139.87 66.47 140.13 66.73
+rect m2 139.7 64.4 140.3 66.8
+rect m2 139.7 64.4 186 65.0
+rect m3 165 64.2 170 66.0
+rect via2 167.36 64.56 167.64 64.84
+box 184um 64.4um 186um 65um
+label IFMN c m2
+
+# labelled rails
+box -4um 0um 0um 2um
+label VSS c m2
+box -4um 134um 0um 136um
+label VDD c m2
+
+select top cell
+writeall force
+gds write ../mixer.gds
+quit -noprompt
