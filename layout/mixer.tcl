@@ -522,7 +522,7 @@ label LOP c m4
 box 140.5um 134um 143.5um 136um
 label LON c m4
 
-# loads: tops DVDD, OUTP, VDD, OUTN, VDD, DVDD, halves joined at the bottom
+# loads: tops of dummy, R8, R9, R9, R8, dummy on VDD, OUTP, VDD, OUTN, VDD, VDD; halves joined at the bottom
 foreach {name net} {Rl_0 vdd R8_0 outp R9_0 vdd R9_1 outn R8_1 vdd Rl_1 vdd} {
     lassign [head $name 0 t] x y
     if {$net eq "vdd"} {

@@ -18,7 +18,7 @@ IF_HZ = 340e6
 LOW_TONE_HZ = 2.450e9
 HIGH_TONE_HZ = 2.470e9
 BAND_HZ = (2.40e9, 2.48e9)
-DRIVEN = ("chain", "powerup", "twotone", "noise")
+DRIVEN = ("chain", "powerup", "twotone", "noise", "mixer_gain")
 SUPPLIES = ("lna", "mix", "lo", "if", "bias")
 CONDUCTING_A = 50e-6
 
@@ -58,6 +58,23 @@ def chain(plots, options):
 
     low = find_plot(plots, "transient", 1)
     yield "conv_gain_low_gain_db", conversion_gain(low, options)
+
+
+def mixer_gain(plots, options):
+    """Mixer alone: the budget's gain from LNAOUT to the follower gates."""
+    plot = find_plot(plots, "transient")
+    time = plot["time"]
+    start, stop = window(plot, options)
+    emf = tone_at(options.tones, RF_HZ)
+    measure.check_source(time, differential(plot, "v(rf_emf)", "v(die_vss)"), emf, RF_HZ,
+                         start, stop)
+    gates = differential(plot, "v(ifmp)", "v(ifmn)")
+    lnaout = Spectrum(time, differential(plot, "v(lnaout)", "v(die_vss)"), start, stop)
+    output = Spectrum(time, gates, start, stop).amplitude(IF_HZ)
+    yield "conv_gain_db", measure.db20(output / lnaout.amplitude(RF_HZ))
+    yield "available_gain_db", measure.conversion_gain_db(emf, time, gates, IF_HZ, start, stop)
+    lo = Spectrum(time, differential(plot, "v(lop)", "v(lon)"), start, stop)
+    yield "lo_swing_v", lo.amplitude(LO_HZ)
 
 
 def ramp_from_zero(plot, ramp_end):
@@ -281,7 +298,7 @@ def supply(plots, options):
 BENCHES = {
     "chain": chain, "powerup": powerup, "twotone": twotone, "sparam": sparam,
     "stability": stability, "noise": noise, "loleak": loleak, "power": power,
-    "startup": startup, "headroom": headroom, "supply": supply,
+    "startup": startup, "headroom": headroom, "supply": supply, "mixer_gain": mixer_gain,
 }
 
 
