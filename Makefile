@@ -2,7 +2,7 @@ CELLS = lna mixer lo_buffer if_buffer bias_gm
 NETLISTS = $(CELLS:%=build/netlist/%.spice)
 PYTHON ?= python3
 
-.PHONY: netlist layout budget test chain crossings clean
+.PHONY: netlist layout pictures budget test chain crossings clean
 
 netlist: $(NETLISTS)
 
@@ -21,11 +21,19 @@ build/layout/%.gds: layout/%.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/$*.log 2>&1
 	test -s $@
 
+# README pictures of the drawn cells, written by rxfe/layout_png.py with KLayout
+pictures: $(LAYOUTS:%=doc/layout_%.png)
+
+doc/layout_%.png: build/layout/%.gds rxfe/layout_png.py
+	$(PYTHON_EXE) -m rxfe.layout_png $< $@
+
 budget:
 	$(PYTHON) -m rxfe.budget
 
-test: netlist build/layout/lna.gds
+test: netlist layout
 	$(PYTHON) -m pytest -q tests
+	signoff run signoff/lna.toml
+	signoff run signoff/mixer.toml
 	signoff run signoff/rx_frontend.toml
 
 chain: netlist

@@ -32,17 +32,17 @@ Xbond_vss 0 die_vss bond_pair
 * RF port and the off-core coils, Ls to the board ground
 Vrf rf_emf 0 dc 0 ac 2
 Rrf rf_emf rfin 50
-Xlg rfin rfg coil_q8 l=7n
-Xls src 0 coil_q8 l=0.2n
+Xlg rfin rfg coil_q8 l=6n
+Xls src 0 coil_q8 l=0.3n
 
 * signal pads, the RFG one swept by the top level's S11 rows
 .param pad_rfg=100f
 Cpad_rfg rfg die_vss {pad_rfg}
 Cpad_src src die_vss 100f
 
-* gate resistance and SRC route, the top level's layout estimates
-Rgate rfg rfg_gate 9
-Lroute src_m1 src 50p
+* gate resistance, SRC strap and route to the pad, as the top level has them
+Rgate rfg rfg_gate 8.05
+Lroute src_m1 src 12.75p
 
 Xlna rfg_gate src_m1 lnaout die_gain_hi iref_lna die_vdd_lna die_vss lna
 

@@ -70,8 +70,9 @@ write noise.raw switch_gm_p switch_gm_n
 save v(rf_emf) v(ifp) v(ifn) `$probe switch_p id list` `$probe switch_n id list`
 save `$probe switch_p gm list` `$probe switch_n gm list`
 tran 5p 200n 0 5p
-let switch_id_p = `$probe switch_p id current`
-let switch_id_n = `$probe switch_n id current`
+let switch_id_p = `$probe switch_p id sum`
+let switch_id_n = `$probe switch_n id sum`
+settype current switch_id_p switch_id_n
 let switch_gm_p = `$probe switch_p gm sum`
 let switch_gm_n = `$probe switch_n gm sum`
 write noise.raw v(rf_emf) v(ifp) v(ifn) switch_id_p switch_id_n switch_gm_p switch_gm_n

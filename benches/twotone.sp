@@ -24,7 +24,8 @@ foreach bias 0 1
   reset
   save v(rf_emf) v(ifp) v(ifn) v(lnaout) `$probe mixer_gm id list`
   tran 20p 500n 0 20p
-  let gm_drain = `$probe mixer_gm id current`
+  let gm_drain = `$probe mixer_gm id sum`
+  settype current gm_drain
   write twotone.raw v(rf_emf) v(ifp) v(ifn) v(lnaout) gm_drain
 end
 .endc

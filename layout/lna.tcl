@@ -125,11 +125,13 @@ rect m2 [expr {$cx + 0.6}] [expr {$by + 10.8}] [expr {$cx + 10.9}] [expr {$cy + 
 # loads, three 5.73 um strips in parallel
 set lx 84.0
 set ly 27.5
-place $lx $ly sky130::sky130_fd_pr__res_high_po_5p73 xrload w 5.73 l 0.9 nx 3
+set load_length 1.66
+set lt [expr {$ly + $load_length - 0.9}]
+place $lx $ly sky130::sky130_fd_pr__res_high_po_5p73 xrload w 5.73 l $load_length nx 3
 foreach offset {0.85 7.06 13.27} {
     set x0 [expr {$lx + $offset}]
     rect via1 [expr {$x0 + 0.1}] [expr {$ly + 0.99}] [expr {$x0 + 5.59}] [expr {$ly + 2.835}]
-    rect via1 [expr {$x0 + 0.1}] [expr {$ly + 3.885}] [expr {$x0 + 5.59}] [expr {$ly + 5.73}]
+    rect via1 [expr {$x0 + 0.1}] [expr {$lt + 3.885}] [expr {$x0 + 5.59}] [expr {$lt + 5.73}]
 }
 
 # GAIN_HI shunt in its own n-well
@@ -164,10 +166,10 @@ rect m2 [expr {$cx + 0.6}] [expr {$py + 1.2}] [expr {$px + 10.9}] [expr {$py + 5
 tag LNAOUT m2 [expr {$px + 1}] [expr {$py + 2}] [expr {$px + 10}] [expr {$py + 5}]
 
 # VDD: load tops, shunt sources and well, up to the supply bus
-rect m2 [expr {$lx + 0.7}] [expr {$ly + 3.7}] [expr {$px + 10.9}] [expr {$ly + 5.9}]
-rect m2 [expr {$px + 0.6}] [expr {$py + 6.2}] [expr {$px + 10.9}] [expr {$py + 12.3}]
-stack 90.0 [expr {$ly + 3.7}] 98.0 [expr {$ly + 5.9}] 2 4
-rect m4 90.0 [expr {$ly + 3.7}] 98.0 76.0
+rect m2 [expr {$lx + 0.7}] [expr {$lt + 3.7}] [expr {$px + 10.9}] [expr {$lt + 5.9}]
+rect m2 [expr {$px + 0.6}] [expr {$py + 6.2}] [expr {$px + 10.9}] [expr {$lt + 5.9}]
+stack 90.0 [expr {$lt + 3.7}] 98.0 [expr {$lt + 5.9}] 2 4
+rect m4 90.0 [expr {$lt + 3.7}] 98.0 76.0
 
 # feedback resistor from LNAOUT to the feedback capacitor
 set rfx 72.5
@@ -196,9 +198,11 @@ stack [expr {$bx - 2.0}] 4.6 [expr {$bx - 1.1}] 6.1 1 3
 # bias mirror, its resistor and filter capacitor beside M1
 set rbx 105.0
 set rby 2.0
-place $rbx $rby sky130::sky130_fd_pr__res_high_po_0p35 xrbias w 0.35 l 10 nx 2
+set rbias_length 5
+place $rbx $rby sky130::sky130_fd_pr__res_high_po_0p35 xrbias w 0.35 l $rbias_length nx 2
 rect m1 $gate_right $gate_bottom [expr {$rbx + 1.13}] [expr {$by - 0.03}]
-rect m1 [expr {$rbx + 0.88}] [expr {$rby + 13.5}] [expr {$rbx + 1.96}] [expr {$rby + 14.5}]
+rect m1 [expr {$rbx + 0.88}] [expr {$rby + $rbias_length + 3.5}] [expr {$rbx + 1.96}] \
+    [expr {$rby + $rbias_length + 4.5}]
 set mx 110.0
 set my 4.0
 place $mx $my sky130::sky130_fd_pr__nfet_01v8 xmref w 2.45 l 0.15 nf 1 guard 1

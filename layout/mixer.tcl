@@ -140,7 +140,7 @@ res R3 172 39 1.41 16.81
 
 # loads, halves interdigitated as dummy, R8, R9, R9, R8, dummy
 set ax 132
-foreach {name i l} {Rl_0 0 3.18 R8_0 1 3.17 R9_0 2 3.18 R9_1 3 3.17 R8_1 4 3.18 Rl_1 5 3.17} {
+foreach {name i l} {Rl_0 0 2.535 R8_0 1 2.535 R9_0 2 2.535 R9_1 3 2.535 R8_1 4 2.535 Rl_1 5 2.535} {
     res $name [expr {$ax + ($i - 2.5) * 4.8}] 57 2.85 $l
 }
 mim C7 114 70 13 13

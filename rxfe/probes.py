@@ -8,7 +8,7 @@ find the schematic's devices.
 Run from a bench's control section, in its run folder:
 
     python3 $ROOT/rxfe/probes.py run.sp cells.spice headroom
-    python3 $ROOT/rxfe/probes.py run.sp cells.spice switch_p id current
+    python3 $ROOT/rxfe/probes.py run.sp cells.spice switch_p id sum
 """
 import re
 import sys
@@ -172,12 +172,11 @@ def saturated_vectors(cells):
 
 
 def role_devices(cells, role):
-    """Fingers of a role as (vector, sign): -1 where the extraction named the drain as source."""
+    """Device vectors of a role's fingers."""
     if role not in ROLES:
         raise ProbeError(f"unknown role {role}")
     block, gate, ends = ROLES[role]
-    return [(vector(block, element), 1 if element.nets[0] == ends[0] else -1)
-            for element in transistors(cells, block, gate, ends)]
+    return [vector(block, element) for element in transistors(cells, block, gate, ends)]
 
 
 def resistor_ends(elements):
@@ -246,27 +245,24 @@ def read(paths):
 
 
 def role_text(cells, role, quantity, how):
-    """What a bench line takes: the role's vectors to save, or their sum.
+    """What a bench line takes: the role's vectors to save (list), or their sum.
 
-    how is "list", "sum" or "current"; a current counts a finger extracted
-    with drain and source exchanged negated.
+    ngspice gives a BSIM4 device's [id] and [gm] in the direction in which it
+    conducts, so a finger extracted with drain and source exchanged adds in
+    with the same sign.
     """
     if not re.fullmatch(r"[a-z]+", quantity):
         raise ProbeError(f"bad quantity {quantity}")
-    fingers = role_devices(cells, role)
+    names = [f"{name}[{quantity}]" for name in role_devices(cells, role)]
     if how == "list":
-        return " ".join(f"{name}[{quantity}]" for name, _ in fingers)
-    if how not in ("sum", "current"):
-        raise ProbeError(f"unknown form {how}")
-    terms = []
-    for name, sign in fingers:
-        negated = how == "current" and sign < 0
-        terms.append(("- " if negated else "+ ") + f"{name}[{quantity}]")
-    return " ".join(terms).lstrip("+ ")
+        return " ".join(names)
+    if how == "sum":
+        return " + ".join(names)
+    raise ProbeError(f"unknown form {how}")
 
 
 def main(argv):
-    """probes.py NETLIST... headroom, or NETLIST... ROLE QUANTITY list|sum|current"""
+    """probes.py NETLIST... headroom, or NETLIST... ROLE QUANTITY list|sum"""
     try:
         if len(argv) >= 2 and argv[-1] == "headroom":
             cells, _ = read(argv[:-1])
@@ -276,7 +272,7 @@ def main(argv):
             cells, _ = read(paths)
             text = role_text(cells, role, quantity, how)
         else:
-            print("usage: probes.py NETLIST... headroom | ROLE QUANTITY list|sum|current",
+            print("usage: probes.py NETLIST... headroom | ROLE QUANTITY list|sum",
                   file=sys.stderr)
             return 2
     except (OSError, ProbeError) as error:

@@ -37,7 +37,10 @@ def read_raw(path):
     data = path.read_bytes()
     if not data:
         raise RawFileError(f"raw file {path} is empty")
-    expected = _count_whole_plots(data, path)
+    spans = _plot_spans(data, path)
+    if all(span["binary"] for span in spans):
+        return [_binary_plot(data, span) for span in spans]
+    expected = len(spans)
 
     try:
         raw = RawRead(path, traces_to_read="*", dialect="ngspice", verbose=False)
@@ -63,12 +66,36 @@ def read_raw(path):
     return plots
 
 
-def _count_whole_plots(data, path):
-    """Walk the plots' byte spans and return how many there are.
+def _binary_plot(data, span):
+    """A binary plot read straight from its span.
+
+    spicelib reads a plot once per vector, which for the thousands of vectors
+    of a noise run on an extracted cell takes gigabytes.
+    """
+    header, names = span["header"], span["names"]
+    complex_plot = "complex" in header.get("flags", "").lower()
+    dtype = np.dtype("<c16" if complex_plot else "<f8")
+    count = span["points"] * len(names)
+    values = np.frombuffer(data, dtype=dtype, count=count, offset=span["start"])
+    values = values.reshape(span["points"], len(names))
+    plot = Plot(header.get("plotname", ""), complex_plot)
+    for index, name in enumerate(names):
+        column = values[:, index].copy()
+        if complex_plot and index == 0:
+            column = column.real.copy()
+        if not np.all(np.isfinite(column)):
+            raise RawFileError(f"raw file {span['path']} holds values of {name} that are not finite")
+        plot.vectors[name] = column
+    return plot
+
+
+def _plot_spans(data, path):
+    """Walk the plots' byte spans and describe each.
 
     spicelib drops a plot cut inside its header, a tail of garbage and an
     ASCII value cut short without a word, so each span is checked here first.
     """
+    spans = []
     position = 0
     count = 0
     while position < len(data):
@@ -88,9 +115,14 @@ def _count_whole_plots(data, path):
                                f"{count + 1}: leave the scale out of the deck's write")
         points = _header_int(header, "no. points", path)
         variables = _header_int(header, "no. variables", path)
-        width = 16 if "complex" in header.get("flags", "") else 8
+        width = 16 if "complex" in header.get("flags", "").lower() else 8
 
+        if len(names) != variables:
+            raise RawFileError(f"raw file {path} names {len(names)} of its {variables} "
+                               f"variables in plot {count + 1}")
         start = marker + len(b"\nBinary:\n")
+        spans.append({"header": header, "names": names, "points": points, "start": start,
+                      "binary": marker == binary, "path": path})
         if marker == binary:
             position = start + points * variables * width
             if position > len(data):
@@ -106,7 +138,7 @@ def _count_whole_plots(data, path):
         count += 1
     if count == 0:
         raise RawFileError(f"raw file {path} holds no plot")
-    return count
+    return spans
 
 
 def _header_fields(block, path):
@@ -120,7 +152,7 @@ def _header_fields(block, path):
             continue
         key, separator, value = line.partition(":")
         if separator:
-            header[key.strip().lower()] = value.strip().lower()
+            header[key.strip().lower()] = value.strip()
     return header, names
 
 

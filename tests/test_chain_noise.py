@@ -15,7 +15,7 @@ SOURCE = math.sqrt(4 * BOLTZMANN * 290.0 * 50)
 GM = "onoise.m.xdut.xmix.xm1.msky130_fd_pr__nfet_01v8"
 SWITCH = "onoise.m.xdut.xmix.xm8.msky130_fd_pr__nfet_01v8"
 BUFFER = "onoise.m.xdut.xlo.xm1.msky130_fd_pr__nfet_01v8"
-LOAD = "onoise_r.xdut.xmix.xr8.rbody"
+LOAD = "onoise_r.xdut.xmix.xr8a.rbody"
 
 # the mixer's groups from its schematic netlist, written by make netlist
 MIXER = probes.mixer_groups(probes.read(["build/netlist/mixer.spice"])[0])

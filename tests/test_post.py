@@ -8,7 +8,7 @@ import pytest
 
 from rxfe import measure, post
 from rxfe.deck import DeckError, source_tones
-from rxfe.raw import Plot
+from rxfe.raw import Plot, RawFileError
 
 STEP = 10e-12
 TIME = np.arange(0, 200e-9 + STEP / 2, STEP)
@@ -308,3 +308,29 @@ def test_headroom_takes_the_smaller_of_op_and_transient(op_vds, tran_vds, worst)
     assert figures["headroom_op_mv"] == pytest.approx((op_vds - 0.2) * 1e3)
     assert figures["headroom_tran_mv"] == pytest.approx((tran_vds - 0.2) * 1e3)
     assert figures["headroom_mv"] == pytest.approx(worst)
+
+
+def mixer_plot(lnaout=0.1, gates=0.05, lo=0.4):
+    # the emf is 6.325 mV at 2.45 GHz as in the deck's tone; LNAOUT and the gates are set apart
+    ground = 0.01 * np.cos(2 * np.pi * 2.11e9 * TIME)
+    return transient(**{
+        "v(rf_emf)": tone(6.325e-3, 2.45e9) + ground, "v(die_vss)": ground,
+        "v(lnaout)": tone(lnaout, 2.45e9) + ground,
+        "v(ifmp)": 0.9 + tone(gates / 2, 340e6), "v(ifmn)": 0.9 - tone(gates / 2, 340e6),
+        "v(lop)": 1.2 + tone(lo / 2, 2.11e9), "v(lon)": 1.2 - tone(lo / 2, 2.11e9)})
+
+
+@pytest.mark.parametrize("lnaout, gates, gain_db", [(0.1, 0.2, 6.0206), (0.2, 0.1, -6.0206)])
+def test_mixer_gain_is_gates_over_lnaout(lnaout, gates, gain_db):
+    figures = dict(post.mixer_gain([mixer_plot(lnaout, gates)], options("mixer_gain")))
+    assert figures["conv_gain_db"] == pytest.approx(gain_db, abs=1e-3)
+    # available gain: from half the 6.325 mV emf
+    assert figures["available_gain_db"] == pytest.approx(20 * np.log10(gates / 3.1625e-3), abs=1e-3)
+    assert figures["lo_swing_v"] == pytest.approx(0.4, rel=1e-4)
+
+
+def test_mixer_gain_needs_its_lo_record():
+    plot = mixer_plot()
+    del plot.vectors["v(lon)"]
+    with pytest.raises(RawFileError):
+        dict(post.mixer_gain([plot], options("mixer_gain")))

@@ -12,15 +12,15 @@ def cells():
     return probes.read([SLICE])[0]
 
 
-def test_switch_fingers_with_their_orientation():
-    found = dict(probes.role_devices(cells(), "switch_p"))
-    assert found == {"@m.xdut.xmix.x0.msky130_fd_pr__nfet_01v8": 1,
-                     "@m.xdut.xmix.x1.msky130_fd_pr__nfet_01v8": -1}
-    assert [sign for _, sign in probes.role_devices(cells(), "switch_n")] == [1]
+def test_switch_fingers_in_either_orientation():
+    found = probes.role_devices(cells(), "switch_p")
+    assert found == ["@m.xdut.xmix.x0.msky130_fd_pr__nfet_01v8",
+                     "@m.xdut.xmix.x1.msky130_fd_pr__nfet_01v8"]
+    assert len(probes.role_devices(cells(), "switch_n")) == 1
 
 
 def test_gm_device_is_not_a_switch():
-    found = [name for name, _ in probes.role_devices(cells(), "mixer_gm")]
+    found = probes.role_devices(cells(), "mixer_gm")
     assert found == ["@m.xdut.xmix.x3.msky130_fd_pr__nfet_01v8"]
 
 
@@ -57,12 +57,10 @@ def test_garbled_instance_is_an_error():
         probes.parse([".subckt mixer A B\nX9\n.ends\n"])
 
 
-def test_current_sum_negates_a_reversed_finger():
-    text = probes.role_text(cells(), "switch_p", "id", "current")
-    assert text == ("@m.xdut.xmix.x0.msky130_fd_pr__nfet_01v8[id] - "
+def test_sum_adds_every_finger():
+    text = probes.role_text(cells(), "switch_p", "id", "sum")
+    assert text == ("@m.xdut.xmix.x0.msky130_fd_pr__nfet_01v8[id] + "
                     "@m.xdut.xmix.x1.msky130_fd_pr__nfet_01v8[id]")
-    text = probes.role_text(cells(), "switch_p", "gm", "sum")
-    assert text.count(" + ") == 1 and " - " not in text
 
 
 def test_command_line_fails_on_a_missing_file_or_form(capsys, tmp_path):

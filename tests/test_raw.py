@@ -160,3 +160,27 @@ def test_truncated_raw_exits_non_zero(tmp_path):
     assert result.returncode != 0
     assert "error" in result.stderr
     assert "=" not in result.stdout
+
+
+def test_binary_plot_with_a_short_variable_list_fails(tmp_path):
+    header = ("Title: t\nDate: x\nPlotname: Transient Analysis\nFlags: real\n"
+              "No. Variables: 3\nNo. Points: 2\nVariables:\n"
+              "\t0\ttime\ttime\n\t1\tv(a)\tvoltage\nBinary:\n")
+    path = tmp_path / "short.raw"
+    path.write_bytes(header.encode() + np.zeros(6).tobytes())
+    with pytest.raises(RawFileError, match="names 2 of its 3"):
+        read_raw(path)
+
+
+def test_binary_plot_of_many_vectors_keeps_each_column(tmp_path):
+    names = ["time"] + [f"v(n{index})" for index in range(3000)]
+    lines = "".join(f"\t{index}\t{name}\tvoltage\n" for index, name in enumerate(names))
+    header = (f"Title: t\nDate: x\nPlotname: Noise Spectral Density Curves\nFlags: real\n"
+              f"No. Variables: {len(names)}\nNo. Points: 2\nVariables:\n{lines}Binary:\n")
+    values = np.arange(2 * len(names), dtype=float).reshape(2, len(names))
+    path = tmp_path / "wide.raw"
+    path.write_bytes(header.encode() + values.tobytes())
+    plot = read_raw(path)[0]
+    assert plot.name == "Noise Spectral Density Curves"
+    assert plot["v(n2999)"].tolist() == [3000.0, 6001.0]
+    assert plot["time"].tolist() == [0.0, 3001.0]

@@ -18,19 +18,19 @@ N 820 -400 980 -400 {lab=VDD}
 N 980 -400 1080 -400 {lab=VDD}
 N 1080 -400 1220 -400 {lab=VDD}
 N 1220 -400 1500 -400 {lab=VDD}
-C {sky130_fd_pr/res_high_po.sym} 620 -320 0 0 {name=Rload1 W=5.73 L=0.9 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 620 -320 0 0 {name=Rload1 W=5.73 L=1.66 model=res_high_po spiceprefix=X mult=1}
 N 620 -350 620 -400 {lab=VDD}
 N 620 -290 620 -240 {lab=LNAOUT}
 C {devices/lab_pin.sym} 600 -320 0 1 {name=l8 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 720 -320 0 0 {name=Rload2 W=5.73 L=0.9 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 720 -320 0 0 {name=Rload2 W=5.73 L=1.66 model=res_high_po spiceprefix=X mult=1}
 N 720 -350 720 -400 {lab=VDD}
 N 720 -290 720 -240 {lab=LNAOUT}
 C {devices/lab_pin.sym} 700 -320 0 1 {name=l9 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 820 -320 0 0 {name=Rload3 W=5.73 L=0.9 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 820 -320 0 0 {name=Rload3 W=5.73 L=1.66 model=res_high_po spiceprefix=X mult=1}
 N 820 -350 820 -400 {lab=VDD}
 N 820 -290 820 -240 {lab=LNAOUT}
 C {devices/lab_pin.sym} 800 -320 0 1 {name=l10 lab=VSS}
-T {three in parallel, 41 ohm} 560 -480 0 0 0.2 0.2 {}
+T {three in parallel, 55 ohm for chain gain on the extracted mixer} 560 -480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 960 -320 0 0 {name=Mlow W=200 L=0.15 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8}
 N 980 -350 980 -400 {lab=VDD}
 N 980 -290 980 -240 {lab=LNAOUT}
@@ -78,12 +78,12 @@ N 480 -10 480 100 {lab=gate}
 C {devices/lab_pin.sym} 460 -160 0 1 {name=l27 lab=VSS}
 T {3k sets the real part with Ls} 300 -200 0 0 0.2 0.2 {}
 T {1.8p, Rf Cf 5.4 ns keeps mu above 1 at 0.1 GHz} 300 -140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 340 160 0 0 {name=Rbias W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 340 160 0 0 {name=Rbias W=0.35 L=10 model=res_high_po spiceprefix=X mult=1}
 N 340 130 340 100 {lab=gate}
 N 340 190 340 250 {lab=IREF}
 N 340 250 280 250 {lab=IREF}
 C {devices/lab_pin.sym} 320 160 0 1 {name=l28 lab=VSS}
-T {20k keeps its noise off the gate} 360 200 0 0 0.2 0.2 {}
+T {10k, with the Miller-multiplied Cf it settles the gate in 0.2 us} 360 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 260 280 0 0 {name=Mref W=2.45 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8}
 N 140 250 180 250 {lab=IREF}
 N 180 250 240 250 {lab=IREF}

@@ -188,16 +188,25 @@ C {devices/lab_pin.sym} 1320 1330 0 0 {name=l_M9_S lab=COM}
 C {devices/lab_pin.sym} 1320 1300 0 0 {name=l_M9_B lab=VSS}
 T {same as M8} 1240 1370 0 0 0.2 0.2 {}
 T {loads and second pole} -60 1440 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 0 1560 0 0 {name=R8 W=2.85 L=6.35 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 0 1530 0 0 {name=l_R8_P lab=VDD}
-C {devices/lab_pin.sym} 0 1590 0 0 {name=l_R8_M lab=OUTP}
-C {devices/lab_pin.sym} -20 1560 0 1 {name=l_R8_B lab=VSS}
-T {850 for 4 dB at IFM} -60 1630 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 260 1560 0 0 {name=R9 W=2.85 L=6.35 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 260 1530 0 0 {name=l_R9_P lab=VDD}
-C {devices/lab_pin.sym} 260 1590 0 0 {name=l_R9_M lab=OUTN}
-C {devices/lab_pin.sym} 240 1560 0 1 {name=l_R9_B lab=VSS}
-T {same as R8} 200 1630 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 1560 0 0 {name=R8a W=2.85 L=2.535 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 0 1530 0 0 {name=l_R8a_P lab=VDD}
+C {devices/lab_pin.sym} 0 1590 0 0 {name=l_R8a_M lab=LOADP}
+C {sky130_fd_pr/res_high_po.sym} 0 1680 0 0 {name=R8b W=2.85 L=2.535 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 0 1650 0 0 {name=l_R8b_P lab=LOADP}
+C {devices/lab_pin.sym} 0 1710 0 0 {name=l_R8b_M lab=OUTP}
+C {devices/lab_pin.sym} -20 1680 0 1 {name=l_R8b_B lab=VSS}
+C {devices/lab_pin.sym} -20 1560 0 1 {name=l_R8a_B lab=VSS}
+T {850 for 4 dB at IFM, drawn as two interdigitated halves;} -60 1740 0 0 0.2 0.2 {}
+T {2.535 each, since every half adds a 115 ohm head} -60 1760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 260 1560 0 0 {name=R9a W=2.85 L=2.535 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 260 1530 0 0 {name=l_R9a_P lab=VDD}
+C {devices/lab_pin.sym} 260 1590 0 0 {name=l_R9a_M lab=LOADN}
+C {sky130_fd_pr/res_high_po.sym} 260 1680 0 0 {name=R9b W=2.85 L=2.535 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 260 1650 0 0 {name=l_R9b_P lab=LOADN}
+C {devices/lab_pin.sym} 260 1710 0 0 {name=l_R9b_M lab=OUTN}
+C {devices/lab_pin.sym} 240 1680 0 1 {name=l_R9b_B lab=VSS}
+C {devices/lab_pin.sym} 240 1560 0 1 {name=l_R9a_B lab=VSS}
+T {same as R8} 200 1780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 520 1560 0 0 {name=C7 model=cap_mim_m3_1 W=13 L=13 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 520 1530 0 0 {name=l_C7_c0 lab=VDD}
 C {devices/lab_pin.sym} 520 1590 0 0 {name=l_C7_c1 lab=OUTP}
