@@ -2,7 +2,7 @@ CELLS = lna mixer lo_buffer if_buffer bias_gm
 NETLISTS = $(CELLS:%=build/netlist/%.spice)
 PYTHON ?= python3
 
-.PHONY: netlist layout pictures budget test chain crossings clean
+.PHONY: netlist layout pictures budget test chain crossings schematic-figures clean
 
 netlist: $(NETLISTS)
 
@@ -49,6 +49,16 @@ crossings: netlist
 		signoff sim crossings/crossings.toml $$bench --corner $$corner \
 			--out build/crossings/$$bench.$$corner | head -1; \
 	done; done | tee build/crossings/figures.log
+
+# once outside CI: every bench at every corner on the schematics, beside the
+# extracted figures of the sign-off
+SCHEMATIC_BENCHES = chain powerup twotone sparam noise loleak power startup stability headroom supply
+
+schematic-figures: netlist
+	mkdir -p build/schematic
+	for bench in $(SCHEMATIC_BENCHES); do \
+		signoff sim signoff/rx_frontend.toml $$bench --schematic --out build/schematic/$$bench; \
+	done | tee build/schematic/figures.log
 
 clean:
 	rm -rf build

@@ -1,4 +1,4 @@
-mixer_gain: conversion gain of the mixer alone, 2.45 GHz from 41 ohm to 340 MHz at the IF buffer's gates
+mixer_gain: conversion gain of the mixer alone, 2.45 GHz from 55 ohm to 340 MHz at the IF buffer's gates
 
 * the bond-wire model of the chain's fixture, one wire on each pin and two in parallel on VSS
 .subckt bond_wire board die
@@ -26,9 +26,9 @@ Xbond_vss 0 die_vss bond_pair
 * references from the bias cell, BIAS_HI tied low as in the application
 Xbias die_vss iref_lna iref_mix iref_lo iref_if die_vdd_bias die_vss bias_gm
 
-* LNA output: 41 ohm, its load resistor, returned to the die's ground like the LNA's decoupled load
+* LNA output: 55 ohm, its load resistor, returned to the die's ground like the LNA's decoupled load
 Vrf rf_emf die_vss dc 0 sin(0 10m 2.45G)
-Rrf rf_emf lnaout 41
+Rrf rf_emf lnaout 55
 
 * LO buffer output: its 330 ohm loads (W 2.85, L 1.65), 326 ohm in the tt model, driven so that
 * LOP minus LON carries 0.80 V peak at 2.11 GHz, as the chain bench gives at tt with a 0 dBm LO

@@ -6,7 +6,9 @@ the specification's ranges that the five sign-off corners do not reach. The
 configuration is ``crossings/crossings.toml`` and the runs are made by
 ``make crossings``, on the schematic netlists with the bonded fixture,
 GAIN_HI = 1 and BIAS_HI = 0. Resistors and capacitors are typical unless
-named.
+named. The runs were made before the LNA and the mixer were drawn, with Lg
+7 nH, Ls 0.2 nH, a 41 ohm LNA load and a 20 kohm LNA gate-bias resistor, and
+have not been repeated on the extracted cells.
 
 .. list-table::
    :header-rows: 1

@@ -345,3 +345,115 @@ undamped half set a resonance with the bond wires at 1.7 GHz, and the supply
 bench at tt found 24 ohm peaks there and 16 ohm at 2.11 GHz on VDD_MIX. Four
 units on each side and 13 ohm of damping moved the peaks to 1.4 GHz at
 20 to 22 ohm, with 8 ohm at 2.11 GHz (supply, tt).
+
+Stale cells in the layout scripts
+---------------------------------
+
+The first runs of ``layout/lna.tcl`` and ``layout/mixer.tcl`` loaded the
+``.mag`` files that the previous run had written with ``writeall force``,
+and painted over them, so a moved wire stayed where it had been and a fixed
+DRC error came back. Each script now works in ``build/layout`` and deletes
+the cell files of the earlier run before it loads the cell.
+
+Via enclosure on the generators' stripes
+----------------------------------------
+
+Vias placed on the 0.23 um source and drain stripes of the generated
+transistors and on the 0.25 um resistor heads broke via.4a and via.5a (664
+errors in Magic's full rules on the first LNA). Widening the stripes to
+0.26 um was not enough, because the via ends also need 0.03 um of metal 1
+beyond them. Each such via now gets a metal 1 collar that extends past both
+ends.
+
+Vias and metal 3 next to the MIM units
+--------------------------------------
+
+A via2 under a MIM unit's capacitor layer and metal 3 within 1.34 um of it
+broke capm.8 and capm.11, near Cref and Ccas in the LNA and across the
+mixer's capacitor grid. The vias to the bottom plates moved to the plate
+margins or to metal 3 stubs in the gaps, and the other metal 3 moved away.
+
+Switch-pair dummies kept by LVS
+-------------------------------
+
+The end dummies of the mixer's switch pair were drawn with their gates on
+VSS and their source and drain on COM, and netgen kept them as an extra
+device. With the gates on COM too they are shorted and dropped, as the
+sign-off's LVS expects of a dummy.
+
+Guard rings of the interdigitated loads
+---------------------------------------
+
+At a pitch of 3.98 um the guard rings of the mixer's load resistors
+overlapped between the generated cells, and at 4.4 um the diffusion of
+neighbouring rings was too close. A pitch of 4.8 um passes.
+
+Split load resistors raised the mixer load
+------------------------------------------
+
+Each half of an interdigitated res_high_po brings its own head of about
+115 ohm at 2.85 um width, so the mixer loads drawn as two halves of 3.175 um
+came out 17 % above the single 6.35 um resistor that the schematic held.
+The mixer's outputs dropped, and the IF sinks read -1 mV of headroom at
+ss_hot_lowrc (headroom, extracted). The halves are now 2.535 um each, which
+gives the single resistor's value at tt, and the schematic holds the same
+two halves, so that LVS compares like with like.
+
+Input match detuned by the extraction
+-------------------------------------
+
+On the extracted LNA, S11 with 150 fF at RFG rose to -7.26 dB at tt and
+-7.15 dB at ss_cold in the low-gain setting (sparam). About 66 fF from the
+gate to VSS, mostly the bottom plates of Cin and Cf, adds to the input, and
+the drawn SRC strap is 1.75 pH where the estimate had been 50 pH, so the
+real part fell. Lg 6 nH and Ls 0.3 nH re-centre the match, found by a sweep
+of sparam at tt (Lg 5.5 to 7 nH, Ls 0.2 to 0.3 nH, 50 to 150 fF at RFG).
+
+Chain gain below the limit on the extracted mixer
+-------------------------------------------------
+
+With both cells extracted, the conversion gain at ss_hot was 9.38 dB
+(chain). The mixer alone loses 1.2 to 1.6 dB to its wiring (its own gain
+bench), mostly about 92 fF at the Gm drain and 66 fF at COM. The LNA load
+went from 41 to 55 ohm, which gives 11.28 dB at ss_hot. The intercept at
+ss_cold is -12.25 dBm on the extracted cells with this load, against
+-10.99 dBm with the 41 ohm load and the schematic mixer (twotone).
+
+Bias settling near its limit after the load change
+--------------------------------------------------
+
+With the 55 ohm load the LNA supply current settled in 1.94 us at ss_hot
+(startup, extracted; 1.76 us on the schematics). The gate is biased through
+Rbias, and Cf reaches it Miller-multiplied by the LNA's gain from LNAOUT, so
+the gate's time constant grew with the load to about 0.4 us. Rbias went from
+20 to 10 kohm, which gives 1.06 us at ss_hot and at ss_cold and costs 0.04 dB
+of LNA noise figure at ss_hot_lowrc.
+
+Probes of extracted devices
+---------------------------
+
+The extraction numbers every finger as a device of its own (X0, X1, ...), so
+the benches' probes by schematic name found nothing. The benches now ask
+``rxfe/probes.py`` for the fingers by their gate and channel nets. Its first
+cut negated the drain current of fingers extracted with drain and source
+exchanged, but ngspice gives a BSIM4 device's current in the direction in
+which it conducts, so the sums cancelled and the noise bench found a switch
+pair with no current. Every finger is now added with the same sign.
+
+Raw files of the extracted noise runs
+-------------------------------------
+
+A noise run on the extracted cells writes 3446 vectors in one plot, and
+spicelib read the plot once for each vector: the noise post grew to 12 GB and
+was killed. ``rxfe.raw`` now decodes binary plots itself from the byte spans
+it already checks, and keeps spicelib for ASCII files.
+
+Layout fault too small to catch
+-------------------------------
+
+The planted layout fault was first a 325 um2 metal 2 plate of LNAOUT under
+Cf, 29 fF to the gate by the extraction. It passed every row that was tried
+(sparam at ss_cold, S11 even improved, and stability at tt and ff_cold),
+because the match is built to take 150 fF at RFG. The plate under the whole
+of Cf, about 850 um2 and 73 fF, takes the conversion gain at ss_hot from
+11.31 to 7.87 dB (chain, extracted), and that is the fault now planted.

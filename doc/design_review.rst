@@ -4,10 +4,13 @@ Design review
 The plan was reviewed before design work, the first landing was read as a
 design review, and the revised plan was reviewed again. Each finding below
 states the failing case, its severity, the fix and the bench or test that
-covers it. Unless a row says otherwise, figures are from the schematic
-netlists on the bonded fixture, from ``signoff run signoff/rx_frontend.toml``
-at the five corners of the limits file as run by ``.ci/run`` on a clean
-clone, with 10 mismatch samples per corner for LO leakage.
+covers it. Unless a row says otherwise, figures are from
+``signoff run signoff/rx_frontend.toml`` on the bonded fixture at the five
+corners of the limits file, with 10 mismatch samples per corner for LO
+leakage. Rows 1 to 23 and 27 were taken on the schematic netlists
+before the LNA and the mixer were drawn. Rows 24 and 25 are from the run with
+both cells extracted (capacitance only) and the other blocks on their
+schematics.
 
 Review of the plan
 ------------------
@@ -263,14 +266,28 @@ Review of the revised plan
        pair's mean conductance, LO drive noise by its mean square.
      - noise at every corner; known-answer tests (square and sine
        steering).
+   * - 24
+     - A gate bus over the source strap adds 7 to 55 fF by the kit's
+       coefficients, and S11 is built to tolerate 50 fF at RFG, so a small
+       overlap in the planted layout fault would go uncaught.
+     - serious
+     - The fault is sized from the coefficients (metal 3 over metal 2,
+       0.086 fF/um2): LNAOUT drawn as a plate of about 850 um2 under Cf's
+       bottom plate, 73 fF to the gate in the extraction. A 325 um2 plate
+       (29 fF) passed every row tried.
+     - the fault lnaout_under_cf, caught by conversion_gain on the
+       extracted chain (7.87 dB at ss_hot against 11.31 dB).
    * - 25
      - A capacitance extraction cannot show M1's gate resistance or the SRC
        route's inductance.
      - serious
-     - Both are stated estimates in the top level (9 ohm, 50 pH) until the
-       layout prints them.
-     - noise and sparam carry them at every corner. The layout's own values
-       are not drawn yet.
+     - ``layout/lna.tcl`` prints both from what it draws (8.05 ohm with M1
+       contacted at both ends of its 40 fingers, 1.75 pH for the 7.9 um
+       strap), and the top level takes them, with 11 pH estimated for the
+       undrawn route from the cell edge to the SRC pad.
+     - pytest (test_layout_estimates: the printed values against a hand
+       calculation, and the top level's values against the printed ones);
+       noise and sparam on the extracted chain at every corner.
    * - 27
      - Bond wires and decoupling resonate near 0.8 and 1.3 GHz with a Q of
        about 50.

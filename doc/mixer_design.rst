@@ -4,6 +4,9 @@ Mixer, LO buffer and IF buffer
 Mixer
 -----
 
+The figures of this note are from the schematic netlists, before the mixer
+was drawn.
+
 The Gm device M1 no longer shares a DC path with the switch pair. Its drain
 (GMD) is fed by four 82 um pfet_01v8 loads that carry all of its current, and
 GMD reaches the switches' common node COM through 5.4 pF. The load gates are

@@ -38,6 +38,10 @@ apart. Labels are kept for the ports, for vcas (which crosses the drawing)
 and for the gate, cascode and feedback nets, so that those nodes keep their
 names.
 
+When the LNA was drawn in layout, M1a to M1d became one 40-finger M1, and
+M2a and M2b, Mlowa and Mlowb each became one 20-finger device, as the layout
+script places them.
+
 Cin, a single 40 x 40 um MIM before the redraw, became two 30 x 30 um units
 in the same change, because one unit of cap_mim_m3_1 is at most 30 um on a
 side. The netlist written by ``make netlist`` before the redraw, with that

@@ -62,16 +62,16 @@ MEASURED_GM_TT = 85.3e-3
 @dataclass
 class LnaPoint:
     gate_farads: float = 0.31e-12
-    gate_henries: float = 7.0e-9
-    source_henries: float = 0.2e-9
+    gate_henries: float = 6.0e-9
+    source_henries: float = 0.3e-9
     gm: float = MEASURED_GM_TT
-    load_ohms: float = 41.0
+    load_ohms: float = 55.0
     feedback_ohms: float = 3000.0
     feedback_farads: float = 1.8e-12
     output_farads: float = 0.25e-12
     pad_farads: float = 100e-15
-    gate_ohms: float = 9.0
-    route_henries: float = 50e-12
+    gate_ohms: float = 8.05
+    route_henries: float = 12.75e-12
     gamma: float = 1.0
 
 

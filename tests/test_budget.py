@@ -85,6 +85,6 @@ def test_feedback_branch_by_hand():
 
 def test_built_point_is_printed():
     text = budget.report(budget.LnaPoint())
-    for line in ("0.31 pF", "7.00 nH, 0.20 nH", "9.0 ohm", "50 pH", "100 fF", "41 ohm",
+    for line in ("0.31 pF", "6.00 nH, 0.30 nH", "8.1 ohm", "13 pH", "100 fF", "55 ohm",
                  "3000 ohm, 1.80 pF", "85 mS"):
         assert line in text

@@ -12,7 +12,7 @@ headline figure, so the gain is split to keep the mixer and the IF buffer
 well below their intercepts.
 
 ```
-            Lg 7 nH (Q=8)
+            Lg 6 nH (Q=8)
   RFIN ---ooo---+                          +-- LOP/LON (AC-coupled, replica-biased)
                 |        LNAOUT            |
           +-----+------+   [C]   +---------+-+  IFMP  +-----------+   IFP
@@ -20,7 +20,7 @@ well below their intercepts.
           |  cascode,  |         | Gm, bleed,|    =C  | followers |      1k || 1p
           |  Rf to gate|         | pair, RC  |--R-+---|           |------+
           +-----+------+         +-----------+  IFMN  +-----------+   IFN
-                |  Ls 0.2 nH (Q=8)   ^ LOP/LON
+                |  Ls 0.3 nH (Q=8)   ^ LOP/LON
                ooo             +-----+-----+
                 |      LOIN ---| lo_buffer |  own ground VSS_LO
                VSS             +-----------+
@@ -35,65 +35,91 @@ the stack fits in 1.62 V at the hot corner with low resistors.
 
 ## Results
 
-All figures are from the schematic netlists on the bonded fixture (no layout
-is extracted yet and the behavioural model is not built), from `signoff run
-signoff/rx_frontend.toml` as run by `.ci/run` on a clean clone, with
-GAIN_HI = 1 and BIAS_HI = 0 unless stated. The corners are tt (1.8 V, 27 C),
+The sign-off simulates the LNA and the mixer from the capacitance-only
+extraction of their layouts and the LO buffer, IF buffer and bias cell from
+their schematics, on the bonded fixture, with GAIN_HI = 1 and BIAS_HI = 0
+unless stated. The extracted column is from `signoff run
+signoff/rx_frontend.toml` as run by `make test` (the README's test command),
+and the schematic column from `make schematic-figures`, which runs the same
+benches with every block on its schematic. The corners are tt (1.8 V, 27 C),
 ss_hot (1.62 V, 105 C, res and cap high), ss_hot_lowrc (1.62 V, 105 C, res
 and cap low), ss_cold (1.62 V, -40 C, res and cap high) and ff_cold (1.98 V,
 -40 C, res and cap low).
 
-| figure | limit | tt | worst corner | bench |
-|---|---|---|---|---|
-| conversion gain | at least 10 dB | 13.71 dB | 11.68 dB at ss_hot | chain |
-| whole chain from a cold start | at least 10 dB | 13.71 dB | 11.68 dB at ss_hot | powerup |
-| IIP3, worse IM3 side | at least -15 dBm | -9.03 dBm | -12.08 dBm at ss_cold | twotone |
-| S11, 2.40 to 2.48 GHz, both gain settings | at most -8 dB | -14.51 dB | -13.99 dB at ss_cold | sparam |
-| S11 with 50 and 150 fF at RFG, both gain settings | at most -8 dB | -10.81 dB | -10.54 dB at ss_cold, 150 fF | sparam |
-| LNA NF at 2.45 GHz | at most 5 dB | 2.73 dB | 3.39 dB at ss_hot_lowrc | noise |
-| LO leakage at RFIN, 10 mismatch samples | at most -50 dBm | | -63.36 dBm at ff_cold | loleak |
-| supply power | at most 36 mW | 32.71 mW | (tt only) | power |
-| bias settling after a 1 us ramp | at most 2 us | 0.99 us | 1.53 us at ss_hot | startup |
-| LNA stability mu, 0.1 to 10 GHz, both gain settings | at least 1 | 1.19 | 1.18 at ff_cold | stability |
-| smallest Vds less Vdsat of the saturated devices | at least 50 mV | 261 mV | 100 mV at ss_hot_lowrc | headroom |
-| LO residue at the follower gates | at most 0.1 V peak | 0.048 V | 0.083 V at ss_hot_lowrc | chain |
-| follower current, minimum over mean | at least 0.4 | 0.73 | 0.49 at ff_cold | chain |
-| die supply impedance against the package | at most 30 ohm | 22.0 ohm | 25.7 ohm at ff_cold | supply |
-| model against transistors | within 1 dB | not built | | model |
+| figure | limit | extracted, tt | extracted, worst corner | schematic, tt | schematic, worst corner | bench |
+|---|---|---|---|---|---|---|
+| conversion gain | at least 10 dB | 13.67 dB | 11.28 dB at ss_hot | 15.59 dB | 13.74 dB at ss_hot | chain |
+| whole chain from a cold start | at least 10 dB | 13.67 dB | 11.28 dB at ss_hot | 15.59 dB | 13.74 dB at ss_hot | powerup |
+| IIP3, worse IM3 side | at least -15 dBm | -11.45 dBm | -11.97 dBm at ss_cold | -10.49 dBm | -13.31 dBm at ss_cold | twotone |
+| S11, 2.40 to 2.48 GHz, both gain settings | at most -8 dB | -12.97 dB | -12.56 dB at ss_cold | -12.82 dB | -12.38 dB at ss_hot | sparam |
+| S11 with 50 and 150 fF at RFG, both gain settings | at most -8 dB | -10.59 dB | -10.31 dB at ss_cold, 150 fF | -11.57 dB | -11.03 dB at ss_hot_lowrc, 50 fF | sparam |
+| LNA NF at 2.45 GHz | at most 5 dB | 2.68 dB | 3.34 dB at ss_hot_lowrc | 2.61 dB | 3.27 dB at ss_hot_lowrc | noise |
+| LO leakage at RFIN, 10 mismatch samples | at most -50 dBm | | -62.27 dBm at ff_cold | | -63.88 dBm at ff_cold | loleak |
+| supply power | at most 36 mW | 32.67 mW | (tt only) | 32.41 mW | (tt only) | power |
+| bias settling after a 1 us ramp | at most 2 us | 0.63 us | 1.06 us at ss_hot | 0.50 us | 0.92 us at ss_cold | startup |
+| LNA stability mu, 0.1 to 10 GHz, both gain settings | at least 1 | 1.14 | 1.09 at ss_hot_lowrc | 1.18 | 1.17 at ss_hot_lowrc | stability |
+| smallest Vds less Vdsat of the saturated devices | at least 50 mV | 253 mV | 56 mV at ss_hot_lowrc | 261 mV | 102 mV at ss_hot_lowrc | headroom |
+| LO residue at the follower gates | at most 0.1 V peak | 0.047 V | 0.079 V at ss_hot_lowrc | 0.047 V | 0.081 V at ss_hot_lowrc | chain |
+| follower current, minimum over mean | at least 0.4 | 0.73 | 0.51 at ff_cold | 0.72 | 0.48 at ff_cold | chain |
+| die supply impedance against the package | at most 30 ohm | 22.1 ohm | 25.8 ohm at ff_cold | 22.0 ohm | 25.7 ohm at ff_cold | supply |
+| model against transistors | within 1 dB | not built | | | | model |
 
-The LO leakage of the 50 samples lies between -64.36 and -63.36 dBm.
+The extraction costs about 1.9 dB of conversion gain at tt and 2.5 dB at
+ss_hot, most of it in the mixer's wiring (about 92 fF at the Gm drain and
+66 fF at COM). The smallest headroom on the extracted cells is the IF sink
+in the transient at ss_hot_lowrc. The LO leakage of the 50 extracted samples
+lies between -63.35 and -62.27 dBm.
 
-The stretch rows and the printed estimate stand beside the binding ones:
+The stretch rows, the printed estimate and the areas stand beside the
+binding ones:
 
-| figure | stretch | tt | worst corner | bench |
-|---|---|---|---|---|
-| IIP3 | at least -10 dBm | -9.03 dBm | -12.08 dBm at ss_cold (met at tt and ss_hot_lowrc only) | twotone |
-| LNA NF | at most 3.5 dB | 2.73 dB | 3.39 dB at ss_hot_lowrc | noise |
-| chain NF estimate | none | 11.19 dB | 13.49 dB at ss_hot_lowrc | noise |
+| figure | stretch | extracted, tt | extracted, worst corner | schematic, tt | schematic, worst corner | bench |
+|---|---|---|---|---|---|---|
+| IIP3 | at least -10 dBm | -11.45 dBm | -11.97 dBm at ss_cold (met at ss_hot, ss_hot_lowrc and ff_cold) | -10.49 dBm | -13.31 dBm at ss_cold (missed everywhere) | twotone |
+| LNA NF | at most 3.5 dB | 2.68 dB | 3.34 dB at ss_hot_lowrc | 2.61 dB | 3.27 dB at ss_hot_lowrc | noise |
+| chain NF estimate | none | 10.76 dB | 13.09 dB at ss_hot_lowrc | 10.07 dB | 12.36 dB at ss_hot_lowrc | noise |
+| LNA area | none | 29,725 um2 (197.9 x 150.2 um) | | | | layout |
+| mixer area | none | 25,840 um2 (190 x 136 um) | | | | layout |
 
 The chain noise figure is an estimate, because ngspice has no periodic noise
 analysis. It combines .noise at the balanced operating point, broken down by
 device, with the switching waveform of a transient at the same corner. The
 largest contributor at tt is the Gm stage's PMOS load. The twotone bench also
-prints the intercept at LNAOUT (-6.06 dBm at tt) and in the Gm drain current
-(-6.69 dBm at tt), which shows that the chain's intercept is set after the
-Gm stage at every corner.
+prints the intercept at LNAOUT (-8.67 dBm at tt, extracted) and in the Gm
+drain current (-8.99 dBm at tt, extracted).
 
-The static pins change these figures:
+The static pins change these figures (extracted):
 
 | setting | figure | tt | worst corner | bench |
 |---|---|---|---|---|
-| GAIN_HI = 0 | conversion gain | 6.57 dB | 4.69 dB at ss_hot | chain |
-| GAIN_HI = 0 | S11 | -14.51 dB | -13.99 dB at ss_cold | sparam |
-| GAIN_HI = 0 | mu | 1.19 | 1.18 at ff_cold | stability |
-| BIAS_HI = 1 | IIP3 | -10.35 dBm | -10.59 dBm at ss_cold | twotone |
+| GAIN_HI = 0 | conversion gain | 4.57 dB | 2.73 dB at ss_hot | chain |
+| GAIN_HI = 0 | S11 | -12.97 dB | -12.56 dB at ss_cold | sparam |
+| GAIN_HI = 0 | mu | 1.14 | 1.09 at ss_hot_lowrc | stability |
+| BIAS_HI = 1 | IIP3 | -10.92 dBm | -11.57 dBm at ss_cold | twotone |
 
-With the AC-coupled mixer, BIAS_HI = 1 no longer raises the intercept at tt
-(-10.35 against -9.03 dBm) and raises it by 1.5 dB only at ss_cold. The
-setting gates nothing and is printed as measured.
+The settings gate nothing and are printed as measured.
 
-Every row that is not met, and every part of the specification that is not
-built yet, stands in `signoff/pending` with its reason.
+## Layout
+
+The LNA and the mixer are drawn by `layout/lna.tcl` and `layout/mixer.tcl`,
+each a Magic script that places the kit's device generators and draws every
+wire as paint. Both pass the kit's KLayout DRC deck and Magic's full rules
+and match their schematics in netgen (`signoff run signoff/lna.toml` and
+`signoff/mixer.toml`, SIGNOFF PASS in the `make test` run).
+
+| cell | placement and matching | own row, worst of tt, ss_cold and ff_cold (LNA) or tt, ss_hot and ff_cold (mixer) |
+|---|---|---|
+| lna | M1 as one 40-finger device contacted at both ends of every finger, with a 19.5 um source strap to the SRC edge; M2 beside it; loads, GAIN_HI shunt in its own n-well, Rf and Cf at LNAOUT; Cin at RFG; bias mirror beside M1; decoupling rows along the top | S11 of the LNA with its coils and the mixer's input as load: -12.42 dB at ss_cold (limit -8 dB, lna_s11 bench) |
+| mixer | switch pair as one 18-finger device on one COM diffusion, dummy ABBAABBA dummy; loads as interdigitated halves with dummies; bleed PMOS in its own n-well; LOP and LON enter as a mirrored pair on metal 4 and never cross LNAOUT | conversion gain from 55 ohm into the IF buffer's input, LO from 326 ohm at 0.8 V peak differential: -2.38 dB at ss_hot (limit -2.5 dB, mixer_gain bench) |
+
+The mixer's own limit is what it may lose and still let the chain keep
+10 dB with the LNA at 15 dB and the IF buffer at -2.5 dB. The budget's 4 dB
+for the mixer is not met on the schematic either (1.4 dB at tt in the
+mixer_gain bench before the loads were split).
+
+![LNA layout](doc/layout_lna.png)
+
+![mixer layout](doc/layout_mixer.png)
 
 ## Use
 
@@ -106,11 +132,16 @@ It needs `spice/coil_q8.spice`, the five leaf netlists that `make netlist`
 writes into `build/netlist` (lna, mixer, lo_buffer, if_buffer, bias_gm), and
 the SKY130 models under `PDK_ROOT` (the project's benches get them from
 `signoff`, which runs ngspice with `ngbehavior=hsa`). The subcircuit holds the
-gate and source coils as lumped models with a Q of 8 (Lg 7 nH, Ls 0.2 nH), the
-100 fF pad estimates of RFG, SRC, LOIN, IFP and IFN, two layout estimates that
-a capacitance extraction cannot show (9 ohm of M1 gate resistance and 50 pH of
-SRC route), and the estimated wire loads. `rx_frontend_core` is the same chain
-with LNAOUT brought out for the stability bench.
+gate and source coils as lumped models with a Q of 8 (Lg 6 nH, Ls 0.3 nH), the
+100 fF pad estimates of RFG, SRC, LOIN, IFP and IFN, what a capacitance
+extraction cannot show (8.05 ohm of M1 gate resistance and 1.75 pH of SRC
+strap, both printed by `layout/lna.tcl` from its geometry), an estimate of
+11 pH for the undrawn route from the LNA's edge to the SRC pad, and the
+estimated loads of the routes between the cells and to the pads.
+`rx_frontend_core` is the same chain with LNAOUT brought out for the
+stability bench. The sign-off simulates the LNA and the mixer from their
+capacitance-only extraction and the other three blocks from their
+schematics.
 
 The figures assume the die as bonded, as in `benches/fixture.spice`: one bond
 wire of 1 nH and 0.1 ohm on each supply pin, on VSS_LO, on LOIN, IFP and IFN
@@ -127,21 +158,21 @@ returned through VSS_LO, has no peak below 10 GHz and rises to 21 ohm there.
 | RFIN | input | board end of the gate coil, 50 ohm |
 | RFGND | ground | board end of the source coil, on the board ground |
 | LOIN | input | 2.11 GHz LO, 0 dBm from 50 ohm, terminated on chip to VSS_LO |
-| IFP, IFN | output | differential 340 MHz IF into 1 kohm in parallel with 1 pF; common mode 0.63 V at tt, 0.35 V at ss_hot_lowrc, 0.85 V at ff_cold |
-| GAIN_HI | static input | tied to VDD_LNA for full gain, to VSS to shunt the LNA load for about 7 dB less conversion gain |
+| IFP, IFN | output | differential 340 MHz IF into 1 kohm in parallel with 1 pF; common mode 0.59 V at tt, 0.31 V at ss_hot_lowrc, 0.82 V at ff_cold (chain, extracted) |
+| GAIN_HI | static input | tied to VDD_LNA for full gain, to VSS to shunt the LNA load for about 9 dB less conversion gain |
 | BIAS_HI | static input | tied to VSS for nominal bias, to VDD_BIAS to raise the mixer and IF buffer currents by 30 % |
 | VDD_LNA, VDD_MIX, VDD_LO, VDD_IF, VDD_BIAS | supply | 1.62 to 1.98 V, one for each block |
 | VSS | supply | ground and substrate of every block but the LO buffer |
 | VSS_LO | supply | ground of the LO buffer, the LO termination and the LOIN pad |
 
-Supply current at tt with the LO running (power bench, 1.8 V):
+Supply current at tt with the LO running (power bench, 1.8 V, extracted):
 
 | pin | current |
 |---|---|
-| VDD_LNA | 8.07 mA |
-| VDD_MIX | 3.99 mA |
+| VDD_LNA | 7.96 mA |
+| VDD_MIX | 4.10 mA |
 | VDD_LO | 3.52 mA |
-| VDD_IF | 2.30 mA |
+| VDD_IF | 2.28 mA |
 | VDD_BIAS | 0.30 mA |
 
 ## Commands
@@ -150,11 +181,16 @@ The main job, the chain at tt with its figures printed:
 
     make chain
 
-The tests, as CI runs them (netlists from the schematics, pytest, then the
-whole sign-off):
+The tests, as CI runs them (netlists from the schematics, layouts of the LNA
+and the mixer, pytest, then the sign-off of the two drawn cells and of the
+whole chain):
 
     make test
 
+`make layout` draws the LNA and the mixer into `build/layout` with Magic,
+`make pictures` writes the layout pictures in `doc/` with KLayout's Python
+module, and `make schematic-figures` runs every bench at every corner on the
+schematics alone, outside CI.
 `make budget` prints the Friis budget and the LNA's design point as built.
 `make crossings` runs the block benches at the crossings of the operating
 ranges, outside CI, and its record is in `doc/crossings.rst`.
@@ -164,15 +200,19 @@ ranges, outside CI, and its record is in `doc/crossings.rst`.
 - `signoff`, the project's sign-off command. Its last line is the verdict,
   and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
   that failed is listed in `signoff/pending`.
-- ngspice, xschem and the SKY130 PDK under `PDK_ROOT`, with `PDK=sky130A`.
+- ngspice, xschem, Magic, netgen, KLayout and the SKY130 PDK under
+  `PDK_ROOT`, with `PDK=sky130A`. `PYTHON_EXE` is a Python with the klayout
+  module, for the layout pictures.
 - Python 3 with numpy, pytest, spicelib and scikit-rf, installed from pip by
   `.ci/run`.
 
-Raw files are read with spicelib, which takes the binary and ASCII formats
-that ngspice writes, real and complex, and every plot of a file written with
-`set appendwrite`. spicelib drops a plot that is cut inside its header and
-ignores a tail it cannot parse, so `rxfe.raw` first walks the plots' byte
-spans and refuses a file that is cut short or garbled. The S-matrix of the
+`rxfe.raw` first walks the plots' byte spans of a raw file and refuses one
+that is cut short or garbled, then decodes binary plots itself and hands
+ASCII files to spicelib. spicelib reads a plot once for each of its vectors,
+which for the 3446 vectors of a noise run on the extracted cells took
+gigabytes. Benches find the transistors they probe with `rxfe/probes.py`,
+by their gate and channel nets, because the extraction numbers every finger
+as a device of its own. The S-matrix of the
 stability bench is converted from the impedance matrix of the two driven runs
 with scikit-rf. scikit-rf has no Edwards-Sinsky mu, so mu, the FFT on the
 coherent grid, the noise figures and the budget are the project's own code
@@ -192,7 +232,8 @@ each included.
 | spice | top level `rx_frontend.spice` and the coil model |
 | benches | ngspice decks and their common fixture |
 | rxfe | raw-file reader, measurements, chain noise estimate, budget and the benches' post scripts |
-| tests | pytest, fault patches in tests/faults |
-| signoff | configuration, copy of the locked limits, pending list |
+| tests | pytest, cases in tests/cases, fault patches in tests/faults |
+| layout | Magic Tcl scripts of the LNA and the mixer |
+| signoff | configurations of the chain and of the two drawn cells, copy of the locked limits, pending list |
 | crossings | configuration of the crossings runs |
-| doc | design review table, design failure notes, mixer design, schematic redraw, crossings |
+| doc | design review table, design failure notes, mixer design, schematic redraw, crossings, layout pictures |
