@@ -12,6 +12,13 @@ Run from a bench's control section, in its run folder:
 """
 import re
 import sys
+from pathlib import Path
+
+# run as a script from a bench, so the package is found from here
+if not __package__:
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from rxfe.deck import netlist_lines  # noqa: E402
 
 TOKEN = re.compile(r"(?:[^\s'{]+|'[^']*'|\{[^}]*\})+")
 TRANSISTOR = re.compile(r"sky130_fd_pr__([np])fet_01v8$")
@@ -79,35 +86,14 @@ class Element:
         return bool(RESISTOR.match(self.model))
 
 
-def logical_lines(text):
-    lines = []
-    for raw in text.splitlines():
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    return lines
-
-
 def parse(texts):
     """Subcircuits as {name: [Element]}, and the top level's instances."""
     cells = {}
     top = []
     current = None
     for text in texts:
-        in_control = False
-        for line in logical_lines(text):
-            lower = line.lower()
-            if lower.startswith(".control"):
-                in_control = True
-            elif lower.startswith(".endc"):
-                in_control = False
-            if in_control:
-                continue
-            tokens = TOKEN.findall(lower)
+        for line in netlist_lines(text):
+            tokens = TOKEN.findall(line.lower())
             if tokens[0] == ".subckt":
                 current = cells.setdefault(tokens[1], [])
             elif tokens[0] == ".ends":

@@ -220,9 +220,10 @@ on numpy.
 
 ## Run time
 
-`.ci/run` on a clean clone with an empty HOME took 4 min of wall time on 8
-cores (27 min of CPU time), the five corners and 10 LO leakage samples at
-each included.
+`.ci/run` on a clean clone with an empty HOME took 21 min of wall time on 8
+cores (136 min of CPU time), with both layouts, their DRC, LVS and
+extraction, the five corners on the extracted cells, 10 LO leakage samples at
+each and the two planted faults included.
 
 ## Layout of the project
 
