@@ -76,3 +76,9 @@ def test_plot_without_devices_fails():
 def test_window_after_the_record_fails():
     with pytest.raises(MeasureError):
         headroom.margins(transient(0.21, 150e-9), start=300e-9)
+
+
+def test_finger_with_drain_and_source_exchanged():
+    # an extracted finger reads Vds negative, with Vdsat in its conducting frame
+    margins = headroom.margins(operating(-0.26, 1.2))
+    assert margins["xdut.xmix.xm1"] == pytest.approx(0.06)

@@ -2,6 +2,7 @@ import math
 import struct
 import subprocess
 import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -334,3 +335,9 @@ def test_mixer_gain_needs_its_lo_record():
     del plot.vectors["v(lon)"]
     with pytest.raises(RawFileError):
         dict(post.mixer_gain([plot], options("mixer_gain")))
+
+
+def test_headroom_refuses_a_run_without_every_saturated_finger():
+    netlists = [str(path) for path in sorted(Path("build/netlist").glob("*.spice"))]
+    with pytest.raises(measure.MeasureError, match="saturated fingers"):
+        dict(post.headroom(headroom_plots(0.4, 0.4), options("headroom", "--netlist", *netlists)))
