@@ -276,7 +276,8 @@ Review of the revised plan
        bottom plate, 73 fF to the gate in the extraction. A 325 um2 plate
        (29 fF) passed every row tried.
      - the fault lnaout_under_cf, caught by conversion_gain on the
-       extracted chain (7.87 dB at ss_hot against 11.31 dB).
+       extracted chain in the sign-off's fault run (7.85 dB at ss_hot
+       against 11.28 dB, three of the five corners below 10 dB).
    * - 25
      - A capacitance extraction cannot show M1's gate resistance or the SRC
        route's inductance.
