@@ -37,6 +37,19 @@ proc place {x y args} {
     select clear
 }
 
+# via1 on the 21 source and drain stripes of a 20-finger device at (x, y):
+# even stripes over the span `even` above y, odd ones over `odd`
+proc stripes {x y even odd} {
+    for {set k 0} {$k <= 20} {incr k} {
+        set xc [expr {$x + 0.835 + 0.48 * $k}]
+        lassign [expr {$k % 2 ? $odd : $even}] low high
+        set low [expr {$y + $low}]
+        set high [expr {$y + $high}]
+        rect m1 [expr {$xc - 0.13}] [expr {$low - 0.03}] [expr {$xc + 0.13}] [expr {$high + 0.03}]
+        rect via1 [expr {$xc - 0.13}] $low [expr {$xc + 0.13}] $high
+    }
+}
+
 proc tag {name layer x0 y0 x1 y1} {
     box [grid $x0]um [grid $y0]um [grid $x1]um [grid $y1]um
     label $name c $layer
@@ -105,18 +118,7 @@ place $cx $cy sky130::sky130_fd_pr__nfet_01v8 xm2 w 10 l 0.15 nf 20 guard 1
 rect m1 [expr {$cx + 0.93}] [expr {$cy + 0.66}] [expr {$cx + 12.5}] [expr {$cy + 0.89}]
 rect m1 [expr {$cx + 0.93}] [expr {$cy + 11.21}] [expr {$cx + 12.5}] [expr {$cy + 11.44}]
 rect m1 [expr {$cx + 11.8}] [expr {$cy + 0.66}] [expr {$cx + 12.5}] [expr {$cy + 11.44}]
-for {set k 0} {$k <= 20} {incr k} {
-    set xc [expr {$cx + 0.835 + 0.48 * $k}]
-    if {$k % 2 == 0} {
-        set low [expr {$cy + 1.3}]
-        set high [expr {$cy + 5.8}]
-    } else {
-        set low [expr {$cy + 6.25}]
-        set high [expr {$cy + 10.8}]
-    }
-    rect m1 [expr {$xc - 0.13}] [expr {$low - 0.03}] [expr {$xc + 0.13}] [expr {$high + 0.03}]
-    rect via1 [expr {$xc - 0.13}] $low [expr {$xc + 0.13}] $high
-}
+stripes $cx $cy {1.3 5.8} {6.25 10.8}
 
 # cascode node between the two
 rect m2 $bx $drain_bottom [expr {$bx + $strap_width}] [expr {$by + 10.8}]
@@ -142,18 +144,7 @@ rect m1 [expr {$px + 0.93}] [expr {$py + 0.66}] [expr {$px + 12.5}] [expr {$py +
 rect m1 [expr {$px + 0.93}] [expr {$py + 11.3}] [expr {$px + 12.5}] [expr {$py + 11.53}]
 rect m1 [expr {$px + 11.8}] [expr {$py + 0.66}] [expr {$px + 12.5}] [expr {$py + 11.53}]
 tag GAIN_HI m1 [expr {$px + 11.8}] [expr {$py + 5}] [expr {$px + 12.5}] [expr {$py + 6}]
-for {set k 0} {$k <= 20} {incr k} {
-    set xc [expr {$px + 0.835 + 0.48 * $k}]
-    if {$k % 2 == 0} {
-        set low [expr {$py + 1.35}]
-        set high [expr {$py + 5.8}]
-    } else {
-        set low [expr {$py + 6.3}]
-        set high [expr {$py + 10.85}]
-    }
-    rect m1 [expr {$xc - 0.13}] [expr {$low - 0.03}] [expr {$xc + 0.13}] [expr {$high + 0.03}]
-    rect via1 [expr {$xc - 0.13}] $low [expr {$xc + 0.13}] $high
-}
+stripes $px $py {1.35 5.8} {6.3 10.85}
 # well tie on the top side of the ring
 rect mcon [expr {$px + 2.0}] [expr {$py + 11.84}] [expr {$px + 9.0}] [expr {$py + 12.01}]
 rect m1 [expr {$px + 1.9}] [expr {$py + 11.78}] [expr {$px + 9.1}] [expr {$py + 12.1}]
