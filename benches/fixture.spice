@@ -9,16 +9,7 @@
 * RFG pad capacitance, swept by the S11 rows
 .param pad_rfg=100f
 
-* bond wires: one on each pin, two in parallel on VSS
-.subckt bond_wire board die
-L1 board mid 1n
-R1 mid die 0.1
-.ends bond_wire
-
-.subckt bond_pair board die
-L1 board mid 0.5n
-R1 mid die 0.05
-.ends bond_pair
+.include $ROOT/spice/bond_wire.spice
 
 * board supplies, one per block
 Vdd_lna vdd_lna 0 dc {vdd} pwl(0 {supply_start} {supply_ramp} {vdd})

@@ -4,16 +4,8 @@ lna_s11: S11 of the LNA alone at the RF pin, 2.40 to 2.48 GHz, the mixer's input
 .include $ROOT/build/netlist/bias_gm.spice
 .include $ROOT/build/netlist/mixer.spice
 
-* package, the same bond wires as the chain's fixture
-.subckt bond_wire board die
-L1 board mid 1n
-R1 mid die 0.1
-.ends bond_wire
-
-.subckt bond_pair board die
-L1 board mid 0.5n
-R1 mid die 0.05
-.ends bond_pair
+* package, the chain's bond wires
+.include $ROOT/spice/bond_wire.spice
 
 * board supplies and static pins
 Vdd_lna vdd_lna 0 dc {vdd}

@@ -1,15 +1,7 @@
 mixer_gain: conversion gain of the mixer alone, 2.45 GHz from 55 ohm to 340 MHz at the IF buffer's gates
 
-* the bond-wire model of the chain's fixture, one wire on each pin and two in parallel on VSS
-.subckt bond_wire board die
-L1 board mid 1n
-R1 mid die 0.1
-.ends bond_wire
-
-.subckt bond_pair board die
-L1 board mid 0.5n
-R1 mid die 0.05
-.ends bond_pair
+* package, the chain's bond wires
+.include $ROOT/spice/bond_wire.spice
 
 .include $ROOT/build/netlist/if_buffer.spice
 .include $ROOT/build/netlist/bias_gm.spice

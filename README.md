@@ -230,7 +230,7 @@ each and the two planted faults included.
 | folder | contents |
 |---|---|
 | xschem | leaf schematics and symbols, xschemrc |
-| spice | top level `rx_frontend.spice` and the coil model |
+| spice | top level `rx_frontend.spice`, the coil model and the bond-wire model |
 | benches | ngspice decks and their common fixture |
 | rxfe | raw-file reader, measurements, chain noise estimate, budget and the benches' post scripts |
 | tests | pytest, cases in tests/cases, fault patches in tests/faults |
