@@ -220,8 +220,8 @@ on numpy.
 
 ## Run time
 
-`.ci/run` on a clean clone with an empty HOME took 22 min of wall time on 8
-cores (139 min of CPU time), with both layouts, their DRC, LVS and
+`.ci/run` on a clean clone with an empty HOME took 23 min of wall time on 8
+cores (147 min of CPU time), with both layouts, their DRC, LVS and
 extraction, the five corners on the extracted cells, 10 LO leakage samples at
 each and the two planted faults included.
 
