@@ -2,7 +2,7 @@ CELLS = lna mixer lo_buffer if_buffer bias_gm
 NETLISTS = $(CELLS:%=build/netlist/%.spice)
 PYTHON ?= python3
 
-.PHONY: netlist layout pictures budget test chain crossings schematic-figures clean
+.PHONY: netlist layout model pictures budget test chain crossings schematic-figures clean
 
 netlist: $(NETLISTS)
 
@@ -21,6 +21,14 @@ build/layout/%.gds: layout/%.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/$*.log 2>&1
 	test -s $@
 
+# behavioural model, compiled for ngspice's OSDI loader
+model: build/model/rx_frontend.osdi
+
+build/model/rx_frontend.osdi: model/rx_frontend.va
+	mkdir -p build/model
+	openvaf $< -o $@
+	test -s $@
+
 # README pictures of the drawn cells, written by rxfe/layout_png.py with KLayout
 pictures: $(LAYOUTS:%=doc/layout_%.png)
 
@@ -30,7 +38,7 @@ doc/layout_%.png: build/layout/%.gds rxfe/layout_png.py
 budget:
 	$(PYTHON) -m rxfe.budget
 
-test: netlist layout
+test: netlist layout model
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/lna.toml
 	signoff run signoff/mixer.toml
