@@ -10,7 +10,7 @@ module rx_frontend_model(rfin, loin, ifp, ifn, noise_lna, noise_mix, noise_if);
     inout rfin, loin, ifp, ifn;
     input noise_lna, noise_mix, noise_if;
     electrical rfin, loin, ifp, ifn, noise_lna, noise_mix, noise_if;
-    electrical tuned, tuned_state, gates;
+    electrical tuned, tuned_state, load, gates;
 
     // ports
     parameter real rin = 50 from (0:inf);
@@ -50,8 +50,9 @@ module rx_frontend_model(rfin, loin, ifp, ifn, noise_lna, noise_mix, noise_if);
         steering = tanh(V(loin) / lo_vk);
         mixed = mix_gain * mix_vsat * tanh(lna / mix_vsat) * steering + V(noise_mix);
 
-        // mixer load pole, which keeps the sum frequency from the follower gates
-        I(gates) <+ ddt(V(gates)) / (2 * `M_PI * if_pole) + V(gates) - mixed;
+        // two poles of the mixer load, which keep the sum frequency from the follower gates
+        I(load) <+ ddt(V(load)) / (2 * `M_PI * if_pole) + V(load) - mixed;
+        I(gates) <+ ddt(V(gates)) / (2 * `M_PI * if_pole) + V(gates) - V(load);
 
         out = if_gain * if_vsat * tanh(V(gates) / if_vsat) + V(noise_if);
         V(ifp) <+ out / 2;

@@ -33,6 +33,9 @@ NOISE_STEP = 20e-12
 NOISE_SETTLE = 100e-9
 PWL_TOLERANCE_DB = 0.5
 
+# wide bands, so that a 2 us record checks each source's density to about 0.1 dB
+CHECK_BANDS = {2.45e9: (1.5e9, 3.5e9), 340e6: (100e6, 1e9)}
+
 # fixed seeds of the noise inputs
 SEEDS = {"rf": 101, "lna": 102, "mix": 103, "if": 104}
 
@@ -138,6 +141,7 @@ def chain_figures(raw, deck):
         figures["lna_gain"] = levels[0] / (low_emf / 2)
         figures["lna_intercept"] = worst_intercept((low_emf / 2, high_emf / 2), levels)
         figures["lnaout_amplitude"] = math.sqrt(levels[0] * levels[1])
+        figures["rf_available"] = math.sqrt(low_emf * high_emf) / 2
     return figures
 
 
@@ -159,6 +163,7 @@ def mixer_figures(raw):
     inputs = lnaout[:2]
     gates_spectrum = Spectrum(time, plot["v(ifmp)"] - plot["v(ifmn)"], start, stop)
     return {
+        "drive": math.sqrt(lnaout[0] * lnaout[1]),
         "mix_gain": gates[0] / lnaout[0],
         "sum_ratio": gates_spectrum.amplitude(RF_HZ + LO_HZ) / gates[0],
         "if_gain": output[0] / gates[0],
@@ -203,8 +208,8 @@ def write_noise(folder, files, checks):
     for path_name, values in files.items():
         name = path_name[len("noise_"):-len(".spice")]
         node, _, _ = checks[name]
-        noise_source.write_source(Path(folder) / path_name, f"noise_{name}", node, "0",
-                                  NOISE_STEP, values)
+        noise_source.write_table_source(Path(folder) / path_name, f"noise_{name}", node, "0",
+                                        NOISE_STEP, values)
 
 
 def pwl_errors(files, checks):
@@ -217,8 +222,7 @@ def pwl_errors(files, checks):
             errors[name] = 0.0
             continue
         time = np.arange(len(values)) * NOISE_STEP
-        width = 40e6
-        realised = noise_source.density(time, values, band - width, band + width)
+        realised = noise_source.density(time, values, *CHECK_BANDS[band])
         errors[name] = 10 * math.log10(realised / density)
     return errors
 
@@ -246,26 +250,38 @@ def settings_from_environment():
     return settings
 
 
-def run(folder, header, netlist, temperature, settings):
+def transistor_benches(folder, header, netlist, temperature, settings):
+    """The chain for reference, and the LNA, mixer and noise benches for the fit."""
+    benches = ROOT / "benches"
+    chain_raw = simulate(folder / "chain", benches / "model_chain.sp", header, netlist, settings)
+    lna_raw = simulate(folder / "lna", benches / "model_lna.sp", header, netlist, settings)
+    chain = chain_figures(chain_raw, chain_raw.parent / "run.sp")
+    mixer_settings = dict(settings, tone=f"{chain['lnaout_amplitude']:.6g}")
+    mixer_raw = simulate(folder / "mixer", benches / "model_mixer.sp", header, netlist,
+                         mixer_settings)
+    noise_raw = simulate(folder / "noise", benches / "noise.sp", header, netlist, settings)
+    return chain_raw, lna_raw, mixer_raw, noise_raw
+
+
+def run(folder, header, netlist, temperature, settings, rerun=True):
     folder = Path(folder)
     if not OSDI.is_file():
         raise BenchError(f"{OSDI} is missing: run make model")
     benches = ROOT / "benches"
 
     # transistors
-    chain_raw = simulate(folder / "chain", benches / "model_chain.sp", header, netlist, settings)
+    if rerun:
+        transistor_benches(folder, header, netlist, temperature, settings)
+    chain_raw = folder / "chain" / "model_chain.raw"
     chain = chain_figures(chain_raw, chain_raw.parent / "run.sp")
-    frequency, response = lna_response(
-        simulate(folder / "lna", benches / "model_lna.sp", header, netlist, settings))
-    mixer_settings = dict(settings, tone=f"{chain['lnaout_amplitude']:.6g}")
-    mixer = mixer_figures(
-        simulate(folder / "mixer", benches / "model_mixer.sp", header, netlist, mixer_settings))
-    noise = noise_figures(
-        simulate(folder / "noise", benches / "noise.sp", header, netlist, settings), temperature)
+    frequency, response = lna_response(folder / "lna" / "model_lna.raw")
+    mixer = mixer_figures(folder / "mixer" / "model_mixer.raw")
+    noise = noise_figures(folder / "noise" / "noise.raw", temperature)
 
     lo_emf = tone_at(read_tones(benches / "model_twotone.sp", prefix="vlo"), LO_HZ)
     blocks = model_fit.Blocks(
-        signal_hz=RF_HZ, lna_gain=chain["lna_gain"], lna_frequency=list(frequency),
+        signal_hz=RF_HZ, lna_drive=chain["rf_available"], mix_drive=mixer["drive"],
+        lna_gain=chain["lna_gain"], lna_frequency=list(frequency),
         lna_response=list(response), lna_intercept=chain["lna_intercept"],
         mix_gain=mixer["mix_gain"], sum_ratio=mixer["sum_ratio"], sum_hz=RF_HZ + LO_HZ,
         if_hz=IF_HZ, mix_intercept=mixer["mix_intercept"],

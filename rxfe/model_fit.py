@@ -12,6 +12,9 @@ LO_VK = 0.05
 LINEAR_VSAT = 100.0
 OPEN_POLE_HZ = 100e9
 
+# the mixer load falls faster than one pole above the IF
+LOAD_ORDER = 2
+
 
 def _positive(**values):
     for name, value in values.items():
@@ -36,6 +39,20 @@ def vsat_for_intercept(gain, intercept):
     return gain * intercept / 2
 
 
+def small_signal_gain(gain, drive, intercept):
+    """Gain at a vanishing input, from the gain of each of two tones of amplitude drive.
+
+    a1 x + a3 x^3 gives each tone a1 (1 + 9/4 a3/a1 A^2), which is
+    a1 (1 - 3 A^2 / A_ip3^2) for a compressive stage.
+    """
+    _positive(gain=gain, drive=drive, intercept=intercept)
+    factor = 1 - 3 * (drive / intercept) ** 2
+    if factor < 0.5:
+        raise MeasureError(f"a drive of {drive:g} V against an intercept of {intercept:g} V "
+                           "is too far into compression for a third-order correction")
+    return gain / factor
+
+
 def later_intercept(total, first, first_gain):
     """Intercept of a second stage at its own input, from the pair's and the first's.
 
@@ -58,8 +75,8 @@ def steering_fundamental(lo_amplitude, vk=LO_VK, points=4096):
     return float(2 * np.mean(np.tanh(lo_amplitude * np.sin(phase) / vk) * np.sin(phase)))
 
 
-def pole_from_ratio(ratio, if_hz, sum_hz):
-    """Corner of the one-pole low-pass that passes the sum frequency at ratio to the IF.
+def pole_from_ratio(ratio, if_hz, sum_hz, order=LOAD_ORDER):
+    """Corner of the low-pass of order identical poles that passes the sum frequency at ratio.
 
     An ideal multiplier puts equal amplitudes at the sum and the difference,
     so the ratio of the two at the follower gates is the load's own. None
@@ -70,14 +87,15 @@ def pole_from_ratio(ratio, if_hz, sum_hz):
         raise MeasureError("the sum frequency must lie above the IF")
     if ratio >= 0.98:
         return None
-    squared = (sum_hz ** 2 * ratio ** 2 - if_hz ** 2) / (1 - ratio ** 2)
+    single = ratio ** (2 / order)
+    squared = (sum_hz ** 2 * single - if_hz ** 2) / (1 - single)
     if squared <= 0:
-        raise MeasureError(f"a sum-to-IF ratio of {ratio:g} is steeper than one pole")
+        raise MeasureError(f"a sum-to-IF ratio of {ratio:g} is steeper than {order} poles")
     return math.sqrt(squared)
 
 
-def pole_shape(frequency, pole):
-    return 1 / math.sqrt(1 + (frequency / pole) ** 2)
+def pole_shape(frequency, pole, order=LOAD_ORDER):
+    return (1 + (frequency / pole) ** 2) ** (-order / 2)
 
 
 def bandpass_shape(frequency, f0, q):
@@ -169,6 +187,8 @@ class Blocks:
     """
 
     signal_hz: float
+    lna_drive: float
+    mix_drive: float
     lna_gain: float
     lna_frequency: list
     lna_response: list
@@ -191,24 +211,28 @@ def fit(blocks, vk=LO_VK):
     _positive(lna_gain=blocks.lna_gain, mix_gain=blocks.mix_gain, if_gain=blocks.if_gain)
     f0, q, _, _ = fit_bandpass(blocks.lna_frequency, blocks.lna_response)
     shape = float(bandpass_shape(blocks.signal_hz, f0, q))
-    lna_gain = blocks.lna_gain / shape
-    lna_vsat = vsat_for_intercept(blocks.lna_gain, blocks.lna_intercept)
+    lna_small = small_signal_gain(blocks.lna_gain, blocks.lna_drive, blocks.lna_intercept)
+    lna_gain = lna_small / shape
+    lna_vsat = vsat_for_intercept(lna_small, blocks.lna_intercept)
 
+    mix_small = small_signal_gain(blocks.mix_gain, blocks.mix_drive, blocks.mix_intercept)
     mix_vsat = vsat_for_intercept(1.0, blocks.mix_intercept)
     pole = pole_from_ratio(blocks.sum_ratio, blocks.if_hz, blocks.sum_hz) or OPEN_POLE_HZ
-    mix_gain = (2 * blocks.mix_gain / steering_fundamental(blocks.lo_amplitude, vk)
+    mix_gain = (2 * mix_small / steering_fundamental(blocks.lo_amplitude, vk)
                 / pole_shape(blocks.if_hz, pole))
 
-    if_intercept = later_intercept(blocks.chain_intercept, blocks.mix_intercept,
-                                   blocks.mix_gain)
+    if_intercept = later_intercept(blocks.chain_intercept, blocks.mix_intercept, mix_small)
     if_vsat = LINEAR_VSAT if if_intercept is None else vsat_for_intercept(1.0, if_intercept)
+    if_gain = blocks.if_gain
+    if if_intercept is not None:
+        if_gain = small_signal_gain(if_gain, blocks.mix_drive * mix_small, if_intercept)
 
     parameters = Parameters(lna_gain, f0, q, lna_vsat, mix_gain, mix_vsat, vk, pole,
-                            blocks.if_gain, if_vsat)
+                            if_gain, if_vsat)
 
     # emf to each noise input, at the signal
-    to_gates = blocks.lna_gain * blocks.mix_gain / 2
-    to_output = to_gates * blocks.if_gain
+    to_gates = lna_small * mix_small / 2
+    to_output = to_gates * if_gain
     noise = Noise(lna_noise_density(blocks.lna_nf_db),
                   output_noise_density(blocks.mix_share, to_gates),
                   output_noise_density(blocks.if_share, to_output))

@@ -67,6 +67,40 @@ def write_source(path, name, positive, negative, step, values, start=0.0):
                           f"written by rxfe.noise_source\n" + text)
 
 
+def write_table_source(path, name, positive, negative, step, values, start=0.0):
+    """Write A<name> between two nodes as an XSPICE filesource joining values linearly.
+
+    The table goes beside the include file as <name>.table. ngspice searches a
+    PWL's points from the start at every step, so a record of 100k points
+    takes minutes as a PWL and about a second from a table.
+    """
+    values = np.asarray(values, dtype=float)
+    for label, text in (("name", name), ("positive node", positive),
+                        ("negative node", negative)):
+        if not str(text) or any(character.isspace() for character in str(text)):
+            raise MeasureError(f"source {label} '{text}' is empty or holds spaces")
+    if not math.isfinite(step) or step <= 0:
+        raise MeasureError(f"sample step {step!r} s is not positive")
+    if not math.isfinite(start) or start < 0:
+        raise MeasureError(f"start time {start!r} s is negative or not finite")
+    if values.ndim != 1 or values.size < 2:
+        raise MeasureError("a table source needs a one-dimensional list of two values or more")
+    if not np.all(np.isfinite(values)):
+        raise MeasureError(f"values of source A{name} are not finite")
+
+    path = Path(path)
+    table = path.with_name(f"{name}.table")
+    times = start + np.arange(values.size) * step
+    table.write_text("".join(f"{time:.12g} {value:.9g}\n" for time, value in zip(times, values)))
+    path.write_text(
+        f"* seeded noise source A{name}, {values.size} points at {step:g} s in {table.name}, "
+        f"written by rxfe.noise_source\n"
+        f"A{name} %vd([{positive} {negative}]) {name}_table\n"
+        f".model {name}_table filesource (file=\"{table.name}\" amploffset=[0] amplscale=[1] "
+        f"timeoffset=0 timescale=1 timerelative=false amplstep=false)\n")
+    return table
+
+
 def density(time, values, low, high):
     """One-sided density in V^2/Hz of a record, averaged over the bins from low to high.
 

@@ -39,6 +39,28 @@ def test_intercept_refuses_missing_products():
             model_fit.intercept_amplitude(*arguments)
 
 
+def test_small_signal_gain_of_a_driven_tanh():
+    amplitude = 0.01
+    low, high, _, _ = two_tone_levels(tanh_stage(3.0, 0.2), amplitude)
+    assert low / amplitude < 2.96
+    corrected = model_fit.small_signal_gain(low / amplitude, amplitude, 0.4 / 3)
+    assert corrected == pytest.approx(3.0, rel=3e-3)
+    assert model_fit.small_signal_gain(2.0, 1e-9, 1.0) == pytest.approx(2.0)
+    with pytest.raises(MeasureError):
+        model_fit.small_signal_gain(2.0, 0.5, 1.0)
+    with pytest.raises(MeasureError):
+        model_fit.small_signal_gain(2.0, 0.0, 1.0)
+
+
+def test_fit_undoes_the_compression_of_the_measured_gains():
+    parameters, _ = model_fit.fit(blocks(lna_drive=0.012, mix_drive=0.08))
+    shape = model_fit.bandpass_shape(2.45e9, parameters.lna_f0, parameters.lna_q)
+    assert parameters.lna_gain * shape == pytest.approx(6.0 / (1 - 3 * 0.1 ** 2), rel=1e-9)
+    steering = model_fit.steering_fundamental(0.316, parameters.lo_vk)
+    load = model_fit.pole_shape(340e6, parameters.if_pole)
+    assert parameters.mix_gain * steering / 2 * load == pytest.approx(0.9 / (1 - 3 * 0.01))
+
+
 def test_later_intercept_of_a_known_cascade():
     first, gain, second = 1.0, 2.0, 0.5
     total = 1 / math.sqrt(1 / first ** 2 + gain ** 2 / second ** 2)
@@ -73,9 +95,12 @@ def test_pole_from_a_known_load():
     pole = 1.2e9
     ratio = model_fit.pole_shape(4.56e9, pole) / model_fit.pole_shape(340e6, pole)
     assert model_fit.pole_from_ratio(ratio, 340e6, 4.56e9) == pytest.approx(pole, rel=1e-9)
+    assert model_fit.pole_shape(4.56e9, pole) == pytest.approx(1 / (1 + (4.56 / 1.2) ** 2))
+    single = model_fit.pole_shape(4.56e9, pole, 1) / model_fit.pole_shape(340e6, pole, 1)
+    assert model_fit.pole_from_ratio(single, 340e6, 4.56e9, 1) == pytest.approx(pole, rel=1e-9)
     assert model_fit.pole_from_ratio(0.99, 340e6, 4.56e9) is None
     with pytest.raises(MeasureError):
-        model_fit.pole_from_ratio(0.01, 340e6, 4.56e9)
+        model_fit.pole_from_ratio(0.001, 340e6, 4.56e9)
     with pytest.raises(MeasureError):
         model_fit.pole_from_ratio(0.4, 4.56e9, 340e6)
     with pytest.raises(MeasureError):
@@ -127,7 +152,7 @@ def test_output_noise_density():
 
 def blocks(**changes):
     frequency = np.linspace(1.7e9, 2.7e9, 21)
-    values = dict(signal_hz=2.45e9, lna_gain=6.0, lna_frequency=list(frequency),
+    values = dict(signal_hz=2.45e9, lna_drive=1e-5, mix_drive=1e-5, lna_gain=6.0, lna_frequency=list(frequency),
                   lna_response=list(7.0 * model_fit.bandpass_shape(frequency, 1.8e9, 1.0)),
                   lna_intercept=0.12, mix_gain=0.9, sum_ratio=0.4, sum_hz=4.56e9,
                   if_hz=340e6, mix_intercept=0.8, if_gain=0.75,
@@ -141,12 +166,12 @@ def test_fit_keeps_each_block_gain_and_intercept():
     measured = blocks()
     parameters, noise = model_fit.fit(measured)
     shape = model_fit.bandpass_shape(2.45e9, parameters.lna_f0, parameters.lna_q)
-    assert parameters.lna_gain * shape == pytest.approx(6.0, rel=1e-9)
+    assert parameters.lna_gain * shape == pytest.approx(6.0, rel=1e-6)
     assert 2 * parameters.lna_vsat / (parameters.lna_gain * shape) == pytest.approx(0.12)
     steering = model_fit.steering_fundamental(0.316, parameters.lo_vk)
     load = model_fit.pole_shape(340e6, parameters.if_pole)
     assert model_fit.pole_shape(4.56e9, parameters.if_pole) / load == pytest.approx(0.4)
-    assert parameters.mix_gain * steering / 2 * load == pytest.approx(0.9)
+    assert parameters.mix_gain * steering / 2 * load == pytest.approx(0.9, rel=1e-6)
     assert 2 * parameters.mix_vsat == pytest.approx(0.8)
     if_intercept = 0.9 / math.sqrt(1 / 0.7 ** 2 - 1 / 0.8 ** 2)
     assert 2 * parameters.if_vsat == pytest.approx(if_intercept)

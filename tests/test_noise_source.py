@@ -227,3 +227,41 @@ def test_ngspice_source_has_the_requested_density(tmp_path):
     assert time[-1] == pytest.approx(count * step)
     measured = noise_source.density(time, plot["v(out)"], 100e6, 580e6)
     assert measured == pytest.approx(density, rel=0.10)
+
+
+def test_ngspice_table_source_has_the_requested_density(tmp_path):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is needed for the table source run")
+    step = 20e-12
+    count = 100000
+    density = 2.5e-17
+    values = noise_source.samples(density, step, count + 1, 19, 2.45e9)
+    table = noise_source.write_table_source(tmp_path / "noise.inc", "noise", "out", "0", step,
+                                            values)
+    assert table.name == "noise.table"
+    (tmp_path / "deck.sp").write_text(
+        DECK.format(step=step, stop=count * step, maximum=step / 3.7))
+    (tmp_path / ".spiceinit").write_text(SPICEINIT)
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(tmp_path))
+    run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, env=environment,
+                         capture_output=True, text=True)
+    assert run.returncode == 0, run.stdout + run.stderr
+
+    plot = find_plot(read_raw(tmp_path / "noise.raw"), "transient")
+    time = plot["time"]
+    assert time[-1] == pytest.approx(count * step)
+    for low, high in ((300e6, 380e6), (2.35e9, 2.55e9)):
+        measured = noise_source.density(time, plot["v(out)"], low, high)
+        assert measured == pytest.approx(density, rel=0.10), (low, high)
+
+
+def test_table_source_refuses_bad_input(tmp_path):
+    with pytest.raises(MeasureError):
+        noise_source.write_table_source(tmp_path / "a.inc", "a b", "out", "0", 1e-11, [1, 2])
+    with pytest.raises(MeasureError):
+        noise_source.write_table_source(tmp_path / "a.inc", "a", "out", "0", 1e-11, [1])
+    with pytest.raises(MeasureError):
+        noise_source.write_table_source(tmp_path / "a.inc", "a", "out", "0", 1e-11,
+                                        [1, float("nan")])
+    with pytest.raises(MeasureError):
+        noise_source.write_table_source(tmp_path / "a.inc", "a", "out", "0", 0, [1, 2])
