@@ -2,7 +2,7 @@ CELLS = lna mixer lo_buffer if_buffer bias_gm
 NETLISTS = $(CELLS:%=build/netlist/%.spice)
 PYTHON ?= python3
 
-.PHONY: netlist layout pictures budget test chain crossings schematic-figures clean
+.PHONY: netlist layout pictures budget test chain crossings schematic-figures curves clean
 
 netlist: $(NETLISTS)
 
@@ -59,6 +59,14 @@ schematic-figures: netlist
 	for bench in $(SCHEMATIC_BENCHES); do \
 		signoff sim signoff/rx_frontend.toml $$bench --schematic --out build/schematic/$$bench; \
 	done | tee build/schematic/figures.log
+
+# once outside CI: the datasheet's S11 curve on the extracted LNA and mixer
+CURVE_CORNERS = tt,ss_cold,ff_cold
+
+curves: netlist layout
+	signoff sim records/records.toml s11_curve --corner $(CURVE_CORNERS) -j 3 \
+		--out build/curves/s11_curve
+	$(PYTHON) -m rxfe.s11_plot build/curves/s11_curve/spec/s11_curve doc/s11.png
 
 clean:
 	rm -rf build

@@ -322,7 +322,7 @@ def expected_saturated(options):
 
 BENCHES = {
     "chain": chain, "powerup": powerup, "twotone": twotone, "sparam": sparam, "lna_s11": sparam,
-    "stability": stability, "noise": noise, "loleak": loleak, "power": power,
+    "s11_curve": sparam, "stability": stability, "noise": noise, "loleak": loleak, "power": power,
     "startup": startup, "headroom": headroom, "supply": supply, "mixer_gain": mixer_gain,
 }
 

@@ -136,6 +136,36 @@ def test_sparam_worst_of_both_settings(full, low):
     assert figures["s11_max_db"] == pytest.approx(20 * math.log10(0.4), abs=1e-6)
 
 
+
+def wide_s11_plot(low_edge, high_edge, stop=4e9):
+    """A 1 GHz to `stop` sweep in 5 MHz steps, |S11| 0.9 outside the band and linear across it."""
+    frequency = np.linspace(1e9, stop, int(round((stop - 1e9) / 5e6)) + 1)
+    inside = (frequency >= 2.40e9 - 1) & (frequency <= 2.48e9 + 1)
+    slope = (frequency - 2.40e9) / 0.08e9
+    s11 = np.where(inside, low_edge + (high_edge - low_edge) * slope, 0.9)
+    emf = np.full(frequency.size, 2.0)
+    return ac_plot(frequency, **{"v(rfin)": emf * (1 + s11) / 2, "v(rf_emf)": emf})
+
+
+@pytest.mark.parametrize("full, low", [((0.1, 0.3), (0.2, 0.05)), ((0.2, 0.05), (0.1, 0.3))])
+def test_s11_curve_reads_the_band_of_its_wide_sweep(full, low):
+    plots = [wide_s11_plot(*full), wide_s11_plot(*low)]
+    figures = dict(post.BENCHES["s11_curve"](plots, options("s11_curve")))
+    assert figures["s11_full_gain_db"] == pytest.approx(20 * math.log10(max(full)), abs=1e-6)
+    assert figures["s11_low_gain_db"] == pytest.approx(20 * math.log10(max(low)), abs=1e-6)
+    assert figures["s11_max_db"] == pytest.approx(20 * math.log10(0.3), abs=1e-6)
+
+
+def test_s11_curve_without_its_low_gain_run_is_an_error():
+    with pytest.raises(RawFileError):
+        dict(post.BENCHES["s11_curve"]([wide_s11_plot(0.1, 0.3)], options("s11_curve")))
+
+
+def test_s11_curve_that_stops_short_of_the_band_is_an_error():
+    plots = [wide_s11_plot(0.1, 0.3, stop=2.3e9), wide_s11_plot(0.1, 0.3, stop=2.3e9)]
+    with pytest.raises(measure.MeasureError):
+        dict(post.BENCHES["s11_curve"](plots, options("s11_curve")))
+
 def stability_plots(s22_output):
     """Forward and reverse runs of a unilateral two-port with S11 = 1/3, S21 = -10/3.
 
