@@ -1,0 +1,713 @@
+RegionRadioFront datasheet
+==========================
+
+RegionRadioFront is a 2.45 GHz receive front end on SKY130. It takes the
+antenna signal at a 50 ohm pin and converts it to a differential 340 MHz IF
+with a 2.11 GHz LO. A cascode LNA with inductive source degeneration and
+resistive shunt feedback from its output to its gate sets the input match
+and the noise figure together. A single-balanced mixer with a degenerated,
+AC-coupled Gm stage follows, driven by a differential-pair LO buffer, and
+source followers drive the IF load. A constant-gm cell with a start-up leg
+gives each block its own reference current.
+
+::
+
+                  Lg 6 nH, Q 8
+     RFIN o-----------ooo-----------+ RFG
+                                    |
+                             +------+------+  LNAOUT  +------------+  IFMP/IFMN  +------------+
+                GAIN_HI o----|     lna     |----||----|   mixer    |=====R=C=====| if_buffer  |====o IFP, IFN
+                             |  cascode,   |          | Gm stage,  |             | source     |    1 kohm || 1 pF
+                             |  Rf to gate |          | switch pair|             | followers  |    on the board
+                             +------+------+          +-----+------+             +------------+
+                                    | SRC                   | LOP/LON
+                                   ooo Ls 0.3 nH, Q 8 +-----+------+
+                                    |                 | lo_buffer  |----o LOIN
+     RFGND o------------------------+                 +------------+
+                                                        own ground VSS_LO
+
+               BIAS_HI o----[ bias_gm: constant-gm core, start-up leg, one current to each block ]
+
+Features
+--------
+
+The chain converts 2.45 GHz to 340 MHz with 13.67 dB of conversion gain at
+typical and at least 11.28 dB over the sign-off corners, with the LNA and
+the mixer simulated from their extracted layouts. The two-tone IIP3 is
+-11.45 dBm at typical and at least -11.97 dBm at every corner. S11 stays
+below -12.5 dB across 2.40 to 2.48 GHz in both gain settings, and the LNA's
+noise figure is 2.68 dB at typical. The chain draws 32.67 mW at 1.8 V with
+the LO running. Each block has its own supply pin and the LO buffer has its
+own ground, so that the LO termination current returns through its own
+bond wire and not through the LNA's ground. GAIN_HI lowers the conversion gain by about 9 dB for strong signals
+with S11 still within its limit, and BIAS_HI raises the mixer and IF buffer
+currents for a higher intercept. Every device is nfet_01v8, pfet_01v8,
+res_high_po or cap_mim_m3_1. The figures of this section are extracted and
+are detailed, with their runs, under Electrical characteristics.
+
+Pins
+----
+
+The chain is the subcircuit ``rx_frontend``. Its RFIN and RFGND pins are the
+board ends of the gate and source coils, which the subcircuit holds as
+lumped models (see Application information).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 10 22 28 28
+
+   * - pin
+     - direction
+     - function
+     - level or impedance
+     - application
+   * - RFIN
+     - input
+     - RF input, board end of the gate coil Lg
+     - 50 ohm, S11 at most -12.56 dB from 2.40 to 2.48 GHz (sparam,
+       extracted, ss_cold). No DC path on chip, because the M1 gate is
+       AC-coupled behind the RFG pad.
+     - antenna or band filter through a 50 ohm line
+   * - RFGND
+     - ground
+     - board end of the source coil Ls
+     - carries M1's current, most of the 7.96 mA that VDD_LNA draws at tt
+     - board ground, as is the RF source's return
+   * - LOIN
+     - input
+     - LO input
+     - 50 ohm res_high_po termination to VSS_LO, AC-coupled to the LO
+       buffer
+     - 2.11 GHz, 0 dBm available from 50 ohm, returned to the board ground
+   * - IFP, IFN
+     - output
+     - differential 340 MHz IF
+     - source-follower outputs, DC common mode 0.59 V at tt, 0.31 V at
+       ss_hot_lowrc and 0.82 V at ff_cold (chain, extracted)
+     - 1 kohm in parallel with 1 pF across IFP and IFN
+   * - GAIN_HI
+     - static input
+     - gain setting
+     - gate of the LNA's pfet_01v8 shunt, referred to VDD_LNA, no DC
+       current
+     - VDD_LNA for full gain, VSS for low gain
+   * - BIAS_HI
+     - static input
+     - bias setting
+     - gate of an inverter in the bias cell, referred to VDD_BIAS, no DC
+       current
+     - VSS for nominal bias, VDD_BIAS for raised bias
+   * - VDD_LNA
+     - supply
+     - LNA
+     - 1.62 to 1.98 V, 7.96 mA at tt
+     - board supply
+   * - VDD_MIX
+     - supply
+     - mixer
+     - 1.62 to 1.98 V, 4.10 mA at tt
+     - board supply
+   * - VDD_LO
+     - supply
+     - LO buffer
+     - 1.62 to 1.98 V, 3.52 mA at tt
+     - board supply
+   * - VDD_IF
+     - supply
+     - IF buffer
+     - 1.62 to 1.98 V, 2.28 mA at tt
+     - board supply
+   * - VDD_BIAS
+     - supply
+     - bias cell
+     - 1.62 to 1.98 V, 0.30 mA at tt
+     - board supply
+   * - VSS
+     - ground
+     - ground and substrate of every block but the LO buffer
+     - 0 V
+     - board ground through two bond wires
+   * - VSS_LO
+     - ground
+     - ground of the LO buffer, the LO termination and the LOIN pad
+     - 0 V, joined to VSS on chip only through the substrate (about
+       50 ohm, an estimate)
+     - board ground through its own bond wire
+
+The supply currents are from the power bench at tt with the LO running
+(``signoff run signoff/rx_frontend.toml``, extracted). Only the two levels
+listed are characterised for GAIN_HI and BIAS_HI, and each is tied on the
+board through one bond wire like the supplies.
+
+Operating conditions
+--------------------
+
+Every supply pin takes 1.62 to 1.98 V, and the temperature range is -40 to
+105 C. The figures of this datasheet are taken at the five sign-off corners
+below. Resistors and capacitors are the kit's res_high_po and cap_mim_m3_1
+corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - process
+     - supply
+     - temperature
+     - resistors and capacitors
+   * - tt
+     - tt
+     - 1.80 V
+     - 27 C
+     - typical
+   * - ss_hot
+     - ss
+     - 1.62 V
+     - 105 C
+     - high
+   * - ss_hot_lowrc
+     - ss
+     - 1.62 V
+     - 105 C
+     - low
+   * - ss_cold
+     - ss
+     - 1.62 V
+     - -40 C
+     - high
+   * - ff_cold
+     - ff
+     - 1.98 V
+     - -40 C
+     - low
+
+The constant-gm reference makes every block current rise at high temperature
+with low resistors, so ss_hot_lowrc is the headroom corner, and ss_cold at
+1.62 V is the threshold-voltage corner. Four further crossings of the ranges
+(slow and cold, fast and hot at 1.62 V, and the resistor and capacitor
+corners set against the transistors) are recorded in the document "Crossings
+of the operating ranges". Those runs were made on the schematics before the
+LNA and the mixer were drawn and have not been repeated on the extracted
+cells.
+
+Electrical characteristics
+--------------------------
+
+GAIN_HI = 1 and BIAS_HI = 0 unless a row says otherwise. Every figure is
+taken on the bonded fixture of Application information, with the LNA and the
+mixer driven and loaded by their neighbours in the chain.
+
+Extracted figures are from ``signoff run signoff/rx_frontend.toml`` on the
+circuit as committed at 24d529f. That run simulates the LNA and the mixer
+from the capacitance-only extraction of their layouts and the LO buffer, IF
+buffer and bias cell from their schematics. Schematic figures are from
+``make schematic-figures``, which runs the same configuration and benches
+with every block on its schematic, and its record keeps tt and the worst
+corner only. The typical column is tt. The minimum and maximum name their
+corner, and LO leakage also its mismatch sample (10 at each corner). A limit
+marked "own" is a row of the project and not of the specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 9 9 16 9 16 11 8
+
+   * - figure
+     - netlist
+     - bench
+     - minimum
+     - typical
+     - maximum
+     - limit
+     - unit
+   * - conversion gain, 2.45 GHz to 340 MHz
+     - extracted
+     - chain
+     - 11.28 at ss_hot
+     - 13.67
+     - 17.62 at ff_cold
+     - at least 10
+     - dB
+   * - conversion gain, 2.45 GHz to 340 MHz
+     - schematic
+     - chain
+     - 13.74 at ss_hot
+     - 15.59
+     -
+     - at least 10
+     - dB
+   * - conversion gain from a cold start
+     - extracted
+     - powerup
+     - 11.28 at ss_hot
+     - 13.67
+     - 17.61 at ff_cold
+     - at least 10
+     - dB
+   * - conversion gain from a cold start
+     - schematic
+     - powerup
+     - 13.74 at ss_hot
+     - 15.59
+     -
+     - at least 10
+     - dB
+   * - IIP3, worse IM3 side
+     - extracted
+     - twotone
+     - -11.97 at ss_cold
+     - -11.45
+     - -9.65 at ss_hot_lowrc
+     - at least -15
+     - dBm
+   * - IIP3, worse IM3 side
+     - schematic
+     - twotone
+     - -13.31 at ss_cold
+     - -10.49
+     -
+     - at least -15
+     - dBm
+   * - S11, 2.40 to 2.48 GHz, worse gain setting
+     - extracted
+     - sparam
+     - -14.78 at ff_cold
+     - -12.97
+     - -12.56 at ss_cold
+     - at most -8
+     - dB
+   * - S11, 2.40 to 2.48 GHz, worse gain setting
+     - schematic
+     - sparam
+     -
+     - -12.82
+     - -12.38 at ss_hot
+     - at most -8
+     - dB
+   * - S11 with 50 or 150 fF at RFG, worse gain setting
+     - extracted
+     - sparam
+     - -14.87 at ff_cold, 50 fF
+     - -10.59 (150 fF)
+     - -10.31 at ss_cold, 150 fF
+     - at most -8 (own)
+     - dB
+   * - S11 with 50 or 150 fF at RFG, worse gain setting
+     - schematic
+     - sparam
+     -
+     - -11.57 (50 fF)
+     - -11.03 at ss_hot_lowrc, 50 fF
+     - at most -8 (own)
+     - dB
+   * - LNA noise figure at 2.45 GHz
+     - extracted
+     - noise
+     - 1.94 at ff_cold
+     - 2.68
+     - 3.34 at ss_hot_lowrc
+     - at most 5
+     - dB
+   * - LNA noise figure at 2.45 GHz
+     - schematic
+     - noise
+     -
+     - 2.61
+     - 3.27 at ss_hot_lowrc
+     - at most 5
+     - dB
+   * - chain noise figure, estimate
+     - extracted
+     - noise
+     - 8.27 at ff_cold
+     - 10.76
+     - 13.09 at ss_hot_lowrc
+     - none
+     - dB
+   * - chain noise figure, estimate
+     - schematic
+     - noise
+     -
+     - 10.07
+     - 12.36 at ss_hot_lowrc
+     - none
+     - dB
+   * - LO leakage at RFIN, 0 dBm LO
+     - extracted
+     - loleak
+     - -63.35 at ss_cold, sample 3
+     - -62.50 (worst of 10)
+     - -62.27 at ff_cold, sample 9
+     - at most -50
+     - dBm
+   * - LO leakage at RFIN, 0 dBm LO
+     - schematic
+     - loleak
+     -
+     -
+     - -63.88 at ff_cold
+     - at most -50
+     - dBm
+   * - supply power, LO running
+     - extracted
+     - power
+     -
+     - 32.67
+     -
+     - at most 36 (tt)
+     - mW
+   * - supply power, LO running
+     - schematic
+     - power
+     -
+     - 32.41
+     -
+     - at most 36 (tt)
+     - mW
+   * - bias settling after a 1 us ramp
+     - extracted
+     - startup
+     - 0.26 at ff_cold
+     - 0.63
+     - 1.06 at ss_hot
+     - at most 2
+     - us
+   * - bias settling after a 1 us ramp
+     - schematic
+     - startup
+     -
+     - 0.50
+     - 0.92 at ss_cold
+     - at most 2
+     - us
+   * - LNA stability factor mu, 0.1 to 10 GHz, worse gain setting
+     - extracted
+     - stability
+     - 1.09 at ss_hot_lowrc
+     - 1.14
+     - 1.15 at ff_cold
+     - at least 1
+     -
+   * - LNA stability factor mu, 0.1 to 10 GHz, worse gain setting
+     - schematic
+     - stability
+     - 1.17 at ss_hot_lowrc
+     - 1.18
+     -
+     - at least 1
+     -
+   * - smallest Vds less Vdsat of the saturated devices
+     - extracted
+     - headroom
+     - 56 at ss_hot_lowrc
+     - 253
+     - 326 at ff_cold
+     - at least 50 (own)
+     - mV
+   * - smallest Vds less Vdsat of the saturated devices
+     - schematic
+     - headroom
+     - 102 at ss_hot_lowrc
+     - 261
+     -
+     - at least 50 (own)
+     - mV
+   * - LO residue at the follower gates, peak differential
+     - extracted
+     - chain
+     - 0.025 at ss_cold
+     - 0.047
+     - 0.079 at ss_hot_lowrc
+     - at most 0.1 (own)
+     - V
+   * - LO residue at the follower gates, peak differential
+     - schematic
+     - chain
+     -
+     - 0.047
+     - 0.081 at ss_hot_lowrc
+     - at most 0.1 (own)
+     - V
+   * - follower current, minimum over mean
+     - extracted
+     - chain
+     - 0.51 at ff_cold
+     - 0.73
+     - 0.82 at ss_hot
+     - at least 0.4 (own)
+     -
+   * - follower current, minimum over mean
+     - schematic
+     - chain
+     - 0.48 at ff_cold
+     - 0.72
+     -
+     - at least 0.4 (own)
+     -
+   * - die supply impedance against the package, 0.1 to 10 GHz
+     - extracted
+     - supply
+     - 20.8 at ss_cold
+     - 22.1
+     - 25.8 at ff_cold
+     - at most 30 (own)
+     - ohm
+   * - die supply impedance against the package, 0.1 to 10 GHz
+     - schematic
+     - supply
+     -
+     - 22.0
+     - 25.7 at ff_cold
+     - at most 30 (own)
+     - ohm
+
+The conditions of each bench are:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 88
+
+   * - bench
+     - conditions
+   * - chain
+     - transient, -40 dBm at 2.45 GHz from 50 ohm, 0 dBm LO at 2.11 GHz,
+       IF over whole 100 ns periods across the 1 kohm, 1 pF load. The gain is
+       from the available voltage of the source to the differential IF.
+   * - powerup
+     - as chain, from a 1 us ramp of every supply from 0 V with LO and RF
+       applied from 0 s, IF measured from 3.0 to 3.1 us
+   * - twotone
+     - transient, two -35 dBm tones at 2.450 and 2.470 GHz, 0 dBm LO,
+       intercept referred to the available power at RFIN
+   * - sparam
+     - AC at the operating point, LO idle, 81 points from 2.40 to 2.48 GHz,
+       both gain settings, 100 fF at RFG unless stated
+   * - noise
+     - .noise of the LNA loaded by the mixer at 2.45 GHz with a 290 K
+       source. The chain figure combines .noise at the balanced operating
+       point with the switching of a chain transient, because ngspice has
+       no periodic noise analysis, and is an estimate.
+   * - loleak
+     - transient, 0 dBm LO, RFIN into 50 ohm, power at 2.11 GHz delivered
+       into the RF source, untrimmed
+   * - power
+     - transient with the 0 dBm LO running, averaged over whole LO periods,
+       at tt only
+   * - startup
+     - 1 us ramp of every supply from 0 V, LO and RF idle, until every block
+       current stays within 1 % of the conducting operating point
+   * - stability
+     - two-port from RFIN to LNAOUT in the bonded fixture, 0.1 to 10 GHz,
+       both gain settings, Edwards-Sinsky mu
+   * - headroom
+     - operating point, then a transient with the 0 dBm LO and two -35 dBm
+       tones, over the LNA's M1 and M2, the mixer's Gm device and replica,
+       the bias cell's core and outputs, the IF sinks and the LO tail
+   * - supply
+     - AC impedance of each die supply node against its bond wire and the
+       on-chip decoupling
+
+Every row of the specification in this table is met at every corner on the
+extracted netlists. The stretch IIP3 of -10 dBm is missed at tt (-11.45 dBm)
+and ss_cold (-11.97 dBm) and met at ss_hot, ss_hot_lowrc and ff_cold. On the
+schematics it is missed at every corner. The stretch LNA noise figure of 3.5
+dB is met at every corner. The extraction costs about 1.9 dB of conversion
+gain at tt and 2.5 dB at ss_hot, most of it in the mixer's wiring.
+
+Typical curves
+--------------
+
+.. figure:: s11.png
+   :alt: S11 against frequency from 1 to 4 GHz at tt, ss_cold and ff_cold, both gain settings
+
+   S11 at RFIN against frequency, from ``make curves``, which runs
+   ``signoff sim records/records.toml s11_curve`` at tt, ss_cold and
+   ff_cold. LNA and mixer extracted (capacitance only), LO buffer, IF buffer
+   and bias cell schematic, 100 fF at RFG, LO idle, BIAS_HI = 0. The shaded
+   band is 2.40 to 2.48 GHz and the dotted line the -8 dB limit.
+
+The s11_curve bench is the sparam bench swept from 1 to 4 GHz in 5 MHz
+steps. Its 17 points in 2.40 to 2.48 GHz fall on points of the sparam sweep,
+and at tt, ss_cold and ff_cold its largest in-band S11 equals the sign-off's
+sparam figure in both gain settings (for example -16.91 dB with GAIN_HI = 1
+and -12.97 dB with GAIN_HI = 0 at tt). The worst in-band point lies at a
+band edge in every case. Read at the 5 MHz steps, S11 stays below -8 dB from
+2.045 to 2.820 GHz on every curve, and the narrowest curve is ss_cold with
+GAIN_HI = 0.
+
+.. figure:: layout_lna.png
+   :alt: layout of the LNA
+
+   LNA layout, 197.9 x 150.2 um, drawn by ``make layout`` and pictured by
+   ``make pictures``. M1 is one 40-finger device contacted at both ends of
+   every finger, with its source strap toward the SRC edge.
+
+.. figure:: layout_mixer.png
+   :alt: layout of the mixer
+
+   Mixer layout, 190 x 136 um, drawn by ``make layout`` and pictured by
+   ``make pictures``. The switch pair shares one COM diffusion
+   (dummy ABBAABBA dummy), and LOP and LON enter as a mirrored pair on
+   metal 4.
+
+Static settings
+---------------
+
+GAIN_HI = 0 turns on a 200 um pfet_01v8 shunt across the LNA load. The gain
+is lowered at the load and not by a second feedback path to the gate, which
+would detune the input. The match still moves, because the input impedance
+of the shunt feedback depends on the LNA's gain, and S11 and mu come closer
+to their limits. BIAS_HI = 1 raises the reference currents of the mixer and
+the IF buffer by about 30 % and leaves the LNA unchanged. The settings gate
+nothing in the sign-off and are printed as measured. All figures below are
+extracted, from ``signoff run signoff/rx_frontend.toml`` unless stated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 14 14 28
+
+   * - setting
+     - figure
+     - tt
+     - nominal setting at tt
+     - worst corner
+   * - GAIN_HI = 0
+     - conversion gain (chain)
+     - 4.57 dB
+     - 13.67 dB
+     - 2.73 dB at ss_hot
+   * - GAIN_HI = 0
+     - S11, 2.40 to 2.48 GHz (sparam)
+     - -12.97 dB
+     - -16.91 dB
+     - -12.56 dB at ss_cold
+   * - GAIN_HI = 0
+     - mu, 0.1 to 10 GHz (stability)
+     - 1.14 at 9.4 GHz
+     - 1.66 at 0.1 GHz
+     - 1.09 at ss_hot_lowrc
+   * - BIAS_HI = 1
+     - IIP3, worse IM3 side (twotone)
+     - -10.92 dBm
+     - -11.45 dBm
+     - -11.57 dBm at ss_cold
+   * - BIAS_HI = 1
+     - supply power (power, tt only)
+     - 35.45 mW
+     - 32.67 mW
+     - not run
+
+GAIN_HI = 0 costs 6.8 to 9.1 dB of conversion gain over the corners (6.8 dB
+at ss_hot_lowrc, 9.1 dB at tt), so the low-gain setting ends below the 10 dB
+limit at every corner, as intended for strong signals. Its S11 and mu are
+held by the sign-off's own rows and are the worse of the two settings at
+every corner.
+
+BIAS_HI = 1 gains 0.3 to 0.6 dB of IIP3 at tt, ss_hot, ss_hot_lowrc and
+ss_cold and 2.9 dB at ff_cold (-6.92 against -9.77 dBm). It costs 2.78 mW at
+tt, 1.61 mW in the mixer (22 % more) and 1.10 mW in the IF buffer (27 %
+more), which leaves 0.55 mW below the 36 mW limit. The power figure with
+BIAS_HI = 1 is from
+``signoff sim signoff/rx_frontend.toml power --corner tt --at bias_hi=1``
+(extracted). The conversion gain, noise and headroom with either setting
+changed have not been run.
+
+Application information
+-----------------------
+
+Coils
+~~~~~
+
+The gate coil Lg is 6 nH with a Q of 8 at 2.45 GHz (11.5 ohm in series) and
+runs from the board's RFIN to the RFG pad. It is the bond wire and package
+trace of the RF input. The source coil Ls is 0.3 nH with a Q of 8 (0.58 ohm)
+and runs from the SRC pad to the board ground as a down-bond, so no die
+ground impedance is in series with it. Both are lumped series L and R
+models, and the subcircuit also carries what the capacitance extraction
+cannot show: 8.05 ohm of M1 gate resistance and 1.75 pH of SRC strap, both
+computed by the LNA's layout script from its geometry, and 11 pH estimated
+for the undrawn route from the LNA's edge to the SRC pad. The match depends
+on Lg and the RFG pad capacitance together, so a package with another Lg or
+pad must be checked in the sparam bench before use.
+
+Package and pads
+~~~~~~~~~~~~~~~~
+
+Every figure assumes the die as bonded:
+
+- one bond wire of 1 nH and 0.1 ohm on each supply pin, on VSS_LO, on LOIN,
+  IFP and IFN and on GAIN_HI and BIAS_HI
+- two such wires in parallel on VSS (0.5 nH and 0.05 ohm)
+- RFGND (the board end of Ls) on the board ground
+- the RF and LO sources returned to the board ground
+- 100 fF on each signal pad (RFG, SRC, LOIN, IFP, IFN), an estimate for a
+  60 um pad and its wiring
+
+S11 holds its limit with 50 to 150 fF at RFG (own row s11_pad, sparam,
+extracted, -10.31 dB at ss_cold with 150 fF).
+The estimated loads of the routes between the cells and to the pads (20 fF
+behind the gate resistance at RFG, 15 fF at LNAOUT, LOP and LON, 10 fF at
+each follower gate) are part of the subcircuit.
+
+Decoupling
+~~~~~~~~~~
+
+Each block closes its RF current loop on chip with MIM decoupling between
+its supply and its ground, 22 pF in the LNA and about 15 pF in each other
+block. Half of it is in series with a res_high_po damping resistor, about
+9 ohm in the LNA and 13 ohm in the others. The resonances of the bond wires
+with the decoupling then lie between 1.17 and 1.45 GHz and peak at no more
+than 25.8 ohm (supply bench, extracted, IF buffer at ff_cold). The LO buffer's supply, returned
+through VSS_LO, has no peak below 10 GHz and rises to 21 ohm there. The
+testbench drives every bond wire from an ideal board supply, so the figures
+hold for a board whose supply impedance at each wire's far end is small
+against the wire's own 15 ohm at 2.45 GHz. The five supplies must be routed
+apart on the board, because a shared impedance would carry the LO buffer's
+current into the LNA.
+
+LO drive
+~~~~~~~~
+
+LOIN takes a 2.11 GHz sine of 0 dBm available power from a 50 ohm source
+(0.632 V peak open-circuit), returned to the board ground. The pin is
+terminated on chip in 50 ohm to VSS_LO, whose own bond wire carries the
+6.3 mA peak of termination current away from the main ground. The LO buffer
+converts the single-ended drive to the differential LOP and LON at the
+switch gates. The LO leakage back to RFIN is at most -62.27 dBm at every
+corner and mismatch sample (loleak, extracted, ff_cold sample 9). Other LO levels have not been
+characterised.
+
+IF load
+~~~~~~~
+
+IFP and IFN are source-follower outputs, DC-coupled, rated into 1 kohm in
+parallel with 1 pF across the two pins on the board, behind their bond
+wires. The load in the testbench is floating, and the output common mode
+moves from 0.31 to 0.82 V over the corners, so a load that is returned to
+ground or to a fixed voltage must be AC-coupled. The followers stay in
+class A with at least 0.51 of their mean current (ff_cold), and the LO
+residue at their gates is at most 0.079 V peak differential (ss_hot_lowrc),
+both from the chain bench on the extracted netlists.
+
+Area
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - bounding box
+     - area
+     - source
+   * - lna
+     - 197.9 x 150.2 um
+     - 29,725 um2
+     - printed by the LNA's layout script in ``make layout``, and the
+       area_lna row of the sign-off
+   * - mixer
+     - 190 x 136 um
+     - 25,840 um2
+     - area_mixer row of the sign-off
+
+The LO buffer, the IF buffer and the bias cell are not drawn, so they have
+no area yet. The coils, the pads and the routes between the cells lie
+outside these cells.

@@ -194,6 +194,9 @@ schematics alone, outside CI.
 `make budget` prints the Friis budget and the LNA's design point as built.
 `make crossings` runs the block benches at the crossings of the operating
 ranges, outside CI, and its record is in `doc/crossings.rst`.
+`make curves` runs the s11_curve bench of `records/records.toml` at tt,
+ss_cold and ff_cold on the extracted LNA and mixer, outside CI, and draws
+the datasheet's S11 curve `doc/s11.png` with `rxfe/s11_plot.py`.
 
 ## Tools
 
@@ -204,7 +207,7 @@ ranges, outside CI, and its record is in `doc/crossings.rst`.
   `PDK_ROOT`, with `PDK=sky130A`. `PYTHON_EXE` is a Python with the klayout
   module, for the layout pictures.
 - Python 3 with numpy, pytest, spicelib and scikit-rf, installed from pip by
-  `.ci/run`.
+  `.ci/run`. matplotlib is needed only by `make curves`, outside CI.
 
 `rxfe.raw` first walks the plots' byte spans of a raw file and refuses one
 that is cut short or garbled, then decodes binary plots itself and hands
@@ -237,4 +240,4 @@ each and the two planted faults included.
 | layout | Magic Tcl scripts of the LNA and the mixer |
 | signoff | configurations of the chain and of the two drawn cells, copy of the locked limits, pending list |
 | crossings | configuration of the crossings runs |
-| doc | design review table, design failure notes, mixer design, schematic redraw, crossings, layout pictures |
+| doc | datasheet, design review table, design failure notes, mixer design, schematic redraw, crossings, layout pictures, S11 curve |
