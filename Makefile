@@ -2,7 +2,7 @@ CELLS = lna mixer lo_buffer if_buffer bias_gm
 NETLISTS = $(CELLS:%=build/netlist/%.spice)
 PYTHON ?= python3
 
-.PHONY: netlist layout model pictures budget test chain crossings schematic-figures curves clean
+.PHONY: netlist layout model pictures budget test chain crossings schematic-figures curves model-fits model-sweeps clean
 
 netlist: $(NETLISTS)
 
@@ -75,6 +75,18 @@ curves: netlist layout
 	signoff sim records/records.toml s11_curve --corner $(CURVE_CORNERS) -j 3 \
 		--out build/curves/s11_curve
 	$(PYTHON) -m rxfe.s11_plot build/curves/s11_curve/spec/s11_curve doc/s11.png
+
+# once outside CI: the model fitted at every corner in each static setting, then its
+# input-power and blocker records, written to doc/records with their plots; a fit that
+# fails is written into the records as failed
+model-fits: netlist layout model
+	-signoff sim signoff/rx_frontend.toml model -j 5 --out build/records/fits/nominal
+	-signoff sim signoff/rx_frontend.toml model -j 5 --at gain_hi=0 --out build/records/fits/gain_hi_0
+	-signoff sim signoff/rx_frontend.toml model -j 5 --at bias_hi=1 --out build/records/fits/bias_hi_1
+
+model-sweeps: model-fits
+	$(PYTHON) -m rxfe.records build/records/fits doc/records -j 6 | tee build/records/model.log
+	$(PYTHON) -m rxfe.records_plot doc/records
 
 clean:
 	rm -rf build

@@ -19,7 +19,7 @@ Cload ifp ifn 1p
 .control
 pre_osdi $ROOT/build/model/rx_frontend.osdi
 save v(rf_emf) v(ifp) v(ifn)
-tran 20p 500n 0 20p
+tran 5p 500n 0 5p
 write model_twotone.raw v(rf_emf) v(ifp) v(ifn)
 .endc
 .end
