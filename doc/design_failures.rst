@@ -457,3 +457,44 @@ Cf, 29 fF to the gate by the extraction. It passed every row that was tried
 because the match is built to take 150 fF at RFG. The plate under the whole
 of Cf, about 850 um2 and 73 fF, takes the conversion gain at ss_hot from
 11.31 to 7.87 dB (chain, extracted), and that is the fault now planted.
+
+Model noise as a PWL source
+---------------------------
+
+The first model bench drove each noise input with an ngspice PWL source of
+105,000 points. ngspice searches a PWL's points from the start at every time
+step, so the run time grows with the square of their number (0.15 s for 5,000
+points, 8 s for 50,000, one source across a resistor). The noise inputs are
+now XSPICE filesource tables joined linearly, which read 200,000 points in
+about a second.
+
+Mixer load of the model
+-----------------------
+
+The model first filtered the mixer's product with one pole, fitted from the
+ratio of the sum frequency (4.56 GHz) to the IF at the follower gates. The
+extracted mixer gives a ratio of 0.019 at tt, below the 0.075 that any single
+pole can give, and the fit refused it. The load is now two equal poles
+(0.41 to 0.65 GHz over the corners), which keeps the sum frequency out of the
+IF buffer's nonlinearity as the transistors do.
+
+Model gain counted compression twice
+------------------------------------
+
+The block gains were taken under the two -35 dBm tones, so they already held
+each block's compression, and the model's tanh compressed them again. The
+model's conversion gain came out 0.1 dB low at tt against the product of the
+block gains. The fit now removes the third-order compression at the drive of
+each block before it sets the small-signal gain.
+
+Mixer gain in its own bench
+---------------------------
+
+The mixer converts 0.40 dB less from LNAOUT to the follower gates in its own
+bench (0.958) than inside the chain (1.004) at tt, extracted, and the model
+takes its gain from its own bench, so the model reads 0.43 to 0.50 dB below
+the transistors at every corner. The source resistance at LNAOUT (20, 55 and
+200 ohm), the LNA's load on the bias cell and the LO swing at the switches
+(0.788 V in both) were each tried and move the gain by less than 0.03 dB.
+The cause is not found, and the error stands within the 1 dB of the
+model_agreement row.

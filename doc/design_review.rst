@@ -8,7 +8,7 @@ covers it. Unless a row says otherwise, figures are from
 ``signoff run signoff/rx_frontend.toml`` on the bonded fixture at the five
 corners of the limits file, with 10 mismatch samples per corner for LO
 leakage. Rows 1 to 23 and 27 were taken on the schematic netlists
-before the LNA and the mixer were drawn. Rows 24 and 25 are from the run with
+before the LNA and the mixer were drawn. Rows 24 to 26 are from runs with
 both cells extracted (capacitance only) and the other blocks on their
 schematics.
 
@@ -289,6 +289,24 @@ Review of the revised plan
      - pytest (test_layout_estimates: the printed values against a hand
        calculation, and the top level's values against the printed ones);
        noise and sparam on the extracted chain at every corner.
+   * - 26
+     - The model's noise reaches no analysis: OpenVAF has no random
+       functions, compiled noise is silent in transient, and in .noise the
+       mixer's gain is zero at a 0 V LO, so blocker desensitisation would
+       collapse to compression.
+     - serious
+     - Three noise inputs in the model (LNA at its input, mixer at the
+       follower gates, IF buffer at the output) and the source's own noise,
+       each driven in transient by a seeded Gaussian table joined linearly
+       (an XSPICE filesource, since a PWL of 100k points takes minutes in
+       ngspice). The densities come from the LNA's .noise figure and the
+       chain estimate's mixer and IF shares at the same corner.
+       Desensitisation is the loss of the wanted tone's C/N0.
+     - model bench at every corner: each table's density against its
+       request (within 0.2 dB), the model's NF beside the transistor
+       estimate; pytest (test_noise_source: the table in ngspice gives the
+       requested density at 340 MHz and 2.45 GHz); the blocker record on
+       the model (make model-sweeps).
    * - 27
      - Bond wires and decoupling resonate near 0.8 and 1.3 GHz with a Q of
        about 50.
