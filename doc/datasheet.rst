@@ -608,8 +608,14 @@ tt, 1.61 mW in the mixer (22 % more) and 1.10 mW in the IF buffer (27 %
 more), which leaves 0.55 mW below the 36 mW limit. The power figure with
 BIAS_HI = 1 is from
 ``signoff sim signoff/rx_frontend.toml power --corner tt --at bias_hi=1``
-(extracted). The conversion gain, noise and headroom with either setting
-changed have not been run.
+(extracted). The transistor chain of the model bench (``make model-fits``,
+two -35 dBm tones, extracted) gives the conversion gain with BIAS_HI = 1 at
+every corner: 13.99 dB at tt, 10.33 dB at ss_hot, 9.75 dB at ss_hot_lowrc,
+12.48 dB at ss_cold and 17.63 dB at ff_cold. BIAS_HI = 1 therefore misses
+10 dB at ss_hot_lowrc, and should not be used at the hot, low-supply corner.
+The cause of the loss has not been analysed. The chain noise estimate with BIAS_HI = 1 is in the model bench's
+table under Behavioural model. Headroom with either setting changed has not
+been run.
 
 Application information
 -----------------------
@@ -687,6 +693,257 @@ ground or to a fixed voltage must be AC-coupled. The followers stay in
 class A with at least 0.51 of their mean current (ff_cold), and the LO
 residue at their gates is at most 0.079 V peak differential (ss_hot_lowrc),
 both from the chain bench on the extracted netlists.
+
+Behavioural model
+-----------------
+
+The Verilog-A model ``model/rx_frontend.va`` (module ``rx_frontend_model``)
+stands for the chain between its board pins for records too long for the
+transistors. It is compiled for ngspice by ``make model`` with OpenVAF and
+instantiated as an OSDI device:
+
+.. code-block:: text
+
+   Nrx RFIN LOIN IFP IFN NOISE_LNA NOISE_MIX NOISE_IF fitted
+   .model fitted rx_frontend_model lna_gain=... (parameters below)
+
+RFIN and LOIN are 50 ohm terminations to ground, and IFP and IFN carry the
+differential IF as ideal voltages, fitted into the 1 kohm, 1 pF load. The
+three NOISE pins are voltage inputs with no current. They must be driven,
+with 0 V where no noise is wanted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 50 34
+
+   * - parameter
+     - meaning
+     - tt, GAIN_HI = 1, BIAS_HI = 0
+   * - lna_gain, lna_f0, lna_q
+     - LNA gain from the available voltage, at the peak of a second-order
+       band-pass of centre lna_f0 and quality lna_q
+     - 7.36, 1.825 GHz, 0.97
+   * - lna_vsat
+     - LNA saturation, 2 lna_vsat / gain is its input intercept
+     - 0.370 V
+   * - mix_gain, lo_vk
+     - multiplier gain and the LO voltage that sets the sharpness of the
+       steering tanh(V(LOIN) / lo_vk)
+     - 2.12, 0.05 V
+   * - mix_vsat
+     - mixer saturation at LNAOUT, 2 mix_vsat is its intercept
+     - 0.434 V
+   * - if_pole
+     - two equal poles of the mixer load ahead of the IF buffer
+     - 0.543 GHz
+   * - if_gain, if_vsat
+     - IF buffer gain and saturation at the follower gates
+     - 0.752, 1.67 V
+
+The model bench fits the parameters at the corner under test from block
+benches on the extracted LNA and mixer (``signoff run
+signoff/rx_frontend.toml``, bench ``model``). The chain under two -35 dBm
+tones gives the LNA's gain and intercept at LNAOUT and the transistors'
+reference, the LNA's AC response from 1.7 to 2.7 GHz gives its band-pass,
+the LO buffer, mixer and IF buffer driven at LNAOUT from 55 ohm give their
+gains, intercepts and the ratio of the sum frequency to the IF at the
+follower gates, and the noise bench gives the LNA's noise figure and the
+mixer's and IF buffer's shares of the chain noise estimate. The gains are
+corrected to small signal for the compression at the drive where they were
+taken. The noise inputs are driven in transient by seeded Gaussian tables
+joined linearly (XSPICE filesource, 20 ps steps), whose densities the bench
+checks against their request, and the source's own noise is a fourth table
+in series with the 50 ohm.
+
+The model's conversion gain, IIP3 and NF beside the transistors', from
+``make model-fits`` (the model bench at every corner in each static
+setting, LNA and mixer extracted, model and transistor figures under the
+same two -35 dBm tones, transistor NF the chain estimate):
+
+.. list-table::
+   :header-rows: 1
+
+In the nominal setting the model reads 0.38 to 0.46 dB below the
+transistors, within the 1 dB of the model_agreement row at every corner,
+because the mixer converts about 0.4 dB less in its own bench than inside
+the chain. With GAIN_HI = 0 the error grows to 1.09 to 1.41 dB, and the
+model's IIP3 lies 2.8 to 5.6 dB above the transistors' at ss_hot,
+ss_hot_lowrc, ss_cold and ff_cold. The chain's IM3 in the low-gain setting
+comes mostly from an interaction of the LNA and the mixer that an odd-order
+block model cannot carry, so the low-gain records below are optimistic in
+linearity by that much. The model has no LO phase noise, so reciprocal
+mixing is not in the desensitisation records, and it is fitted at a 0 dBm LO
+only.
+
+Input-power sweeps and desensitisation
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make model-sweeps`` runs the model, fitted at each corner and setting, from
+-60 to 0 dBm in 2 dB steps with one tone at 2.45 GHz and with two tones at
+2.450 and 2.470 GHz, and writes ``doc/records/model_power_sweep.csv`` and
+``doc/records/model_summary.csv``. The small-signal gain is the mean of the
+three lowest points, the 1 dB compression point is interpolated, and the
+IIP3 is taken where the fundamental rises 1 dB/dB and IM3 3 dB/dB.
+
+   * - setting
+     - corner
+     - model gain
+     - transistors
+     - error
+     - model IIP3
+     - transistors
+     - model NF
+     - transistor estimate
+   * - nominal
+     - tt
+     - 13.14 dB
+     - 13.58 dB
+     - 0.44 dB
+     - -11.06 dBm
+     - -11.45 dBm
+     - 10.44 dB
+     - 10.76 dB
+   * - nominal
+     - ss_hot
+     - 10.77 dB
+     - 11.20 dB
+     - 0.43 dB
+     - -10.21 dBm
+     - -9.79 dBm
+     - 11.73 dB
+     - 12.38 dB
+   * - nominal
+     - ss_hot_lowrc
+     - 12.13 dB
+     - 12.59 dB
+     - 0.46 dB
+     - -9.34 dBm
+     - -9.65 dBm
+     - 12.54 dB
+     - 13.09 dB
+   * - nominal
+     - ss_cold
+     - 11.25 dB
+     - 11.70 dB
+     - 0.45 dB
+     - -11.47 dBm
+     - -11.97 dBm
+     - 9.88 dB
+     - 10.34 dB
+   * - nominal
+     - ff_cold
+     - 17.15 dB
+     - 17.53 dB
+     - 0.38 dB
+     - -10.47 dBm
+     - -9.77 dBm
+     - 8.43 dB
+     - 8.27 dB
+   * - gain_hi_0
+     - tt
+     - 3.35 dB
+     - 4.65 dB
+     - 1.31 dB
+     - -8.13 dBm
+     - -6.98 dBm
+     - 17.14 dB
+     - 17.79 dB
+   * - gain_hi_0
+     - ss_hot
+     - 1.44 dB
+     - 2.63 dB
+     - 1.19 dB
+     - -7.42 dBm
+     - -12.00 dBm
+     - 18.63 dB
+     - 19.53 dB
+   * - gain_hi_0
+     - ss_hot_lowrc
+     - 4.67 dB
+     - 5.76 dB
+     - 1.09 dB
+     - -7.84 dBm
+     - -10.95 dBm
+     - 18.00 dB
+     - 18.81 dB
+   * - gain_hi_0
+     - ss_cold
+     - 1.95 dB
+     - 3.36 dB
+     - 1.41 dB
+     - -6.12 dBm
+     - -11.77 dBm
+     - 16.36 dB
+     - 17.11 dB
+   * - gain_hi_0
+     - ff_cold
+     - 7.75 dB
+     - 9.08 dB
+     - 1.33 dB
+     - -6.81 dBm
+     - -9.58 dBm
+     - 13.67 dB
+     - 13.91 dB
+   * - bias_hi_1
+     - tt
+     - 13.58 dB
+     - 13.99 dB
+     - 0.41 dB
+     - -10.36 dBm
+     - -10.92 dBm
+     - 10.35 dB
+     - 10.84 dB
+   * - bias_hi_1
+     - ss_hot
+     - 9.95 dB
+     - 10.33 dB
+     - 0.37 dB
+     - -9.59 dBm
+     - -9.47 dBm
+     - 12.11 dB
+     - 12.95 dB
+   * - bias_hi_1
+     - ss_hot_lowrc
+     - 9.32 dB
+     - 9.75 dB
+     - 0.43 dB
+     - -9.80 dBm
+     - -9.06 dBm
+     - 14.14 dB
+     - 15.04 dB
+   * - bias_hi_1
+     - ss_cold
+     - 12.07 dB
+     - 12.48 dB
+     - 0.41 dB
+     - -10.87 dBm
+     - -11.57 dBm
+     - 9.63 dB
+     - 10.21 dB
+   * - bias_hi_1
+     - ff_cold
+     - 17.30 dB
+     - 17.63 dB
+     - 0.33 dB
+     - -7.80 dBm
+     - -6.92 dBm
+     - 8.49 dB
+     - 8.43 dB
+
+The desensitisation record puts a -70 dBm wanted tone at 2.45 GHz with a CW
+blocker at 2.40, 2.50 or 2.60 GHz from -60 to 0 dBm in 3 dB steps, with every
+noise input driven, and takes the loss of the wanted tone's C/N0 at the IF
+(noise from 300 to 380 MHz, 2 us records) against the same run without the
+blocker (``doc/records/model_blocker.csv``). The blocker powers for 1 dB and
+3 dB of loss, interpolated:
+
+.. list-table::
+   :header-rows: 1
+
+In the nominal setting 1 dB of desensitisation takes a blocker of -23.5 to
+-19.8 dBm and 3 dB one of -18.9 to -15.0 dBm over the corners and blocker
+frequencies, 1.1 to 3.4 dB below the single-tone compression point of the
+same corner.
 
 Area
 ----

@@ -46,6 +46,26 @@ def fitted(fits):
     return found
 
 
+FIT_FIGURES = ("conv_gain_db", "transistor_conv_gain_db", "gain_error_db", "iip3_dbm",
+               "transistor_iip3_dbm", "iip3_error_db", "nf_db", "transistor_nf_db",
+               "nf_error_db")
+
+
+def fit_figures(fit):
+    """The model bench's printed comparison, from its command log."""
+    figures = {}
+    log = fit / "command.log"
+    if not log.is_file():
+        return {"failed": f"{log} is missing"}
+    for line in log.read_text(errors="replace").splitlines():
+        name, _, value = line.partition(" = ")
+        if name in FIT_FIGURES:
+            figures[name] = float(value)
+    if (fit / "params.json").is_file() and len(figures) == len(FIT_FIGURES):
+        return figures
+    return {"failed": f"the model bench failed, see {log}"}
+
+
 def model_file(fit):
     parameters = json.loads((fit / "params.json").read_text())["parameters"]
     return Parameters(**parameters).model_line(model_bench.MODEL_NAME) + "\n"
@@ -177,6 +197,13 @@ def main(argv=None):
     out.mkdir(parents=True, exist_ok=True)
     note = (f"written by {GENERATOR} from the model bench of signoff/rx_frontend.toml "
             "(LNA and mixer extracted) at each corner and setting; model figures")
+    comparison = [{"setting": setting, "corner": corner, **fit_figures(fit)}
+                  for (setting, corner), fit in fits.items()]
+    fields = list(dict.fromkeys(name for row in comparison for name in row))
+    write_csv(out / "model_fit.csv", note.replace("; model figures",
+                                                  "; model beside transistor figures"),
+              fields, comparison)
+
     sweep_rows, blocker_rows, summaries = [], [], []
     for (setting, corner), rows, blockers, summary in results:
         sweep_rows += [{"setting": setting, "corner": corner, **row} for row in rows]

@@ -121,6 +121,47 @@ mixer_gain bench before the loads were split).
 
 ![mixer layout](doc/layout_mixer.png)
 
+## Model
+
+`model/rx_frontend.va` is a Verilog-A model of the chain from its board pins
+(RFIN, LOIN, differential IF), compiled for ngspice by `make model` with
+OpenVAF into `build/model/rx_frontend.osdi`. The LNA is a second-order
+band-pass and a gain, the mixer multiplies by a tanh of the LO pin's voltage
+and drives two equal poles (the mixer load), and the IF buffer is a gain.
+Each of the three blocks saturates as vsat tanh(x / vsat), with vsat set by
+its third-order intercept. Three noise inputs carry the LNA's, the mixer's and
+the IF buffer's noise as voltages, because OpenVAF has no random functions
+and compiled noise is silent in transient. The benches drive them, and the
+source's own noise, from seeded Gaussian tables joined linearly.
+
+The model bench (`model` in `signoff/rx_frontend.toml`, `rxfe/model_bench.py`)
+fits the model at the corner under test from block benches on the extracted
+netlists: the chain under two -35 dBm tones for the LNA's gain and intercept
+at LNAOUT and for the reference, the LNA's AC response for its band-pass, the
+LO buffer, mixer and IF buffer from LNAOUT (`benches/model_mixer.sp`) for
+their gains, intercepts and load, and the noise bench for the LNA's noise
+figure and the mixer's and IF buffer's shares of the chain estimate. It then
+runs the model under the same two tones and with its noise inputs driven, and
+prints its conversion gain, IIP3 and NF beside the transistors'.
+
+| corner | model gain | transistors | error | model IIP3 | transistors | model NF | transistor estimate |
+|---|---|---|---|---|---|---|---|
+| tt | 13.14 dB | 13.58 dB | 0.44 dB | -11.06 dBm | -11.45 dBm | 10.44 dB | 10.76 dB |
+| ss_hot | 10.77 dB | 11.20 dB | 0.43 dB | -10.21 dBm | -9.79 dBm | 11.73 dB | 12.38 dB |
+| ss_hot_lowrc | 12.13 dB | 12.59 dB | 0.46 dB | -9.34 dBm | -9.65 dBm | 12.54 dB | 13.09 dB |
+| ss_cold | 11.25 dB | 11.70 dB | 0.45 dB | -11.47 dBm | -11.97 dBm | 9.88 dB | 10.34 dB |
+| ff_cold | 17.15 dB | 17.53 dB | 0.38 dB | -10.47 dBm | -9.77 dBm | 8.43 dB | 8.27 dB |
+
+The table is from `make model-fits` (`signoff sim signoff/rx_frontend.toml
+model`, GAIN_HI = 1, BIAS_HI = 0, LNA and mixer extracted). The model reads
+about 0.45 dB low everywhere because the mixer converts 0.4 dB less in its
+own bench than inside the chain (Design failures, "Mixer gain in its
+own bench"). With GAIN_HI = 0 the error is 1.09 to 1.41 dB, and the model's
+IIP3 lies 2.8 to 5.6 dB above the transistors' at every corner but tt,
+because at low gain the chain's IM3 comes mostly from an interaction between
+the LNA and the mixer that an odd-order block model cannot carry. Records
+taken on the model at GAIN_HI = 0 are optimistic in linearity by that much.
+
 ## Use
 
 The chain is the subcircuit `rx_frontend` in `spice/rx_frontend.spice`:
