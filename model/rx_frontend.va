@@ -1,11 +1,8 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-// RegionRadioFront as seen from its board pins: RF in, LO in, differential IF out.
-// Each block is a gain and a bounded odd nonlinearity vsat*tanh(x/vsat), whose
-// third-order intercept is 2*vsat at the block's input. The noise inputs carry
-// each block's noise as a voltage, since OpenVAF has no random functions and
-// compiled noise is silent in transient; the bench drives them with seeded PWL.
+// OpenVAF has no random functions and compiled noise is silent in transient, so
+// each block's noise comes in as a voltage on a noise pin, driven by the bench.
 module rx_frontend_model(rfin, loin, ifp, ifn, noise_lna, noise_mix, noise_if);
     inout rfin, loin, ifp, ifn;
     input noise_lna, noise_mix, noise_if;
@@ -26,6 +23,8 @@ module rx_frontend_model(rfin, loin, ifp, ifn, noise_lna, noise_mix, noise_if);
     parameter real mix_gain = 1 from (0:inf);
     parameter real mix_vsat = 0.1 from (0:inf);
     parameter real lo_vk = 0.05 from (0:inf);
+
+    // mixer load
     parameter real if_pole = 1e9 from (0:inf);
 
     // if buffer
@@ -45,6 +44,7 @@ module rx_frontend_model(rfin, loin, ifp, ifn, noise_lna, noise_mix, noise_if);
         I(tuned) <+ ddt(V(tuned)) / w0 - ((V(rfin) + V(noise_lna) - V(tuned)) / lna_q - V(tuned_state));
         I(tuned_state) <+ ddt(V(tuned_state)) / w0 - V(tuned);
 
+        // vsat tanh(x / vsat) meets its third-order intercept at 2 vsat
         lna = lna_vsat * tanh(lna_gain * V(tuned) / lna_vsat);
 
         steering = tanh(V(loin) / lo_vk);

@@ -62,7 +62,8 @@ and cap low), ss_cold (1.62 V, -40 C, res and cap high) and ff_cold (1.98 V,
 | LO residue at the follower gates | at most 0.1 V peak | 0.047 V | 0.079 V at ss_hot_lowrc | 0.047 V | 0.081 V at ss_hot_lowrc | chain |
 | follower current, minimum over mean | at least 0.4 | 0.73 | 0.51 at ff_cold | 0.72 | 0.48 at ff_cold | chain |
 | die supply impedance against the package | at most 30 ohm | 22.1 ohm | 25.8 ohm at ff_cold | 22.0 ohm | 25.7 ohm at ff_cold | supply |
-| model against transistors | within 1 dB | not built | | | | model |
+| model's conversion gain against the transistors' | within 1 dB | 0.44 dB | 0.46 dB at ss_hot_lowrc | | | model |
+| model's conversion gain | at least 10 dB | 13.14 dB | 10.77 dB at ss_hot | | | model |
 
 The extraction costs about 1.9 dB of conversion gain at tt and 2.5 dB at
 ss_hot, most of it in the mixer's wiring (about 92 fF at the Gm drain and
@@ -235,6 +236,10 @@ schematics alone, outside CI.
 `make budget` prints the Friis budget and the LNA's design point as built.
 `make crossings` runs the block benches at the crossings of the operating
 ranges, outside CI, and its record is in `doc/crossings.rst`.
+`make model` compiles the behavioural model. `make model-fits` runs the model
+bench at every corner in each static setting, and `make model-sweeps` runs
+the input-power and blocker records on the fitted models into `doc/records`,
+both outside CI.
 `make curves` runs the s11_curve bench of `records/records.toml` at tt,
 ss_cold and ff_cold on the extracted LNA and mixer, outside CI, and draws
 the datasheet's S11 curve `doc/s11.png` with `rxfe/s11_plot.py`.
@@ -244,6 +249,7 @@ the datasheet's S11 curve `doc/s11.png` with `rxfe/s11_plot.py`.
 - `signoff`, the project's sign-off command. Its last line is the verdict,
   and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
   that failed is listed in `signoff/pending`.
+- OpenVAF, which compiles the Verilog-A model for ngspice's OSDI loader.
 - ngspice, xschem, Magic, netgen, KLayout and the SKY130 PDK under
   `PDK_ROOT`, with `PDK=sky130A`. `PYTHON_EXE` is a Python with the klayout
   module, for the layout pictures.
@@ -281,4 +287,6 @@ each and the two planted faults included.
 | layout | Magic Tcl scripts of the LNA and the mixer |
 | signoff | configurations of the chain and of the two drawn cells, copy of the locked limits, pending list |
 | crossings | configuration of the crossings runs |
-| doc | datasheet, design review table, design failure notes, mixer design, schematic redraw, crossings, layout pictures, S11 curve |
+| records | configuration of the records run outside CI (S11 curve, transistor input-power sweep) |
+| model | Verilog-A source of the behavioural model |
+| doc | datasheet, design review table, design failure notes, mixer design, schematic redraw, crossings, layout pictures, S11 curve; doc/records holds the records taken outside CI, each table naming its generator |
