@@ -5,9 +5,6 @@ import numpy as np
 
 from rxfe.measure import MeasureError
 
-POINTS_PER_LINE = 4
-
-
 def interpolation_loss(frequency, step):
     """Power response of linear interpolation between samples spaced by step."""
     return np.sinc(np.asarray(frequency, dtype=float) * step) ** 4
@@ -33,38 +30,6 @@ def samples(density, step, count, seed, band_hz=0.0):
     variance = density / (2 * step * interpolation_loss(band_hz, step))
     generator = np.random.default_rng(seed)
     return generator.standard_normal(int(count)) * math.sqrt(variance)
-
-
-def write_source(path, name, positive, negative, step, values, start=0.0):
-    """Write V<name> between two nodes as a PWL of values at start + k step."""
-    values = np.asarray(values, dtype=float)
-    for label, text in (("name", name), ("positive node", positive),
-                        ("negative node", negative)):
-        if not str(text) or any(character.isspace() for character in str(text)):
-            raise MeasureError(f"source {label} '{text}' is empty or holds spaces")
-    if not math.isfinite(step) or step <= 0:
-        raise MeasureError(f"sample step {step!r} s is not positive")
-    if not math.isfinite(start) or start < 0:
-        raise MeasureError(f"start time {start!r} s is negative or not finite")
-    if values.ndim != 1 or values.size == 0:
-        raise MeasureError("a PWL source needs a one-dimensional list of values")
-    if not np.all(np.isfinite(values)):
-        raise MeasureError(f"values of source V{name} are not finite")
-
-    head = f"V{name} {positive} {negative}"
-    if not np.any(values):
-        text = f"{head} dc 0\n"
-    else:
-        times = start + np.arange(values.size) * step
-        pairs = [f"{time:.12g} {value:.9g}" for time, value in zip(times, values)]
-        lines = [f"{head} pwl("]
-        for first in range(0, len(pairs), POINTS_PER_LINE):
-            lines.append("+ " + " ".join(pairs[first:first + POINTS_PER_LINE]))
-        lines[-1] += ")"
-        text = "\n".join(lines) + "\n"
-
-    Path(path).write_text(f"* seeded noise source V{name}, {values.size} points at {step:g} s, "
-                          f"written by rxfe.noise_source\n" + text)
 
 
 def write_table_source(path, name, positive, negative, step, values, start=0.0):

@@ -159,42 +159,37 @@ def test_garbled_records_are_refused(white):
 
 # source file
 
-def test_source_lines(tmp_path):
+def test_table_lines(tmp_path):
     path = tmp_path / "noise.inc"
-    noise_source.write_source(path, "nlna", "in", "0", 25e-12, [1e-3, -2e-3, 0.0, 4e-3, 5e-3],
-                              start=1e-9)
+    table = noise_source.write_table_source(path, "nlna", "in", "0", 25e-12,
+                                            [1e-3, -2e-3, 0.0, 4e-3, 5e-3], start=1e-9)
     text = path.read_text()
     assert text.startswith("*")
-    (line,) = netlist_lines(text)
-    head, body = line.split("(")
-    assert head.split() == ["Vnlna", "in", "0", "pwl"]
-    numbers = [float(word) for word in body.rstrip(")").split()]
-    assert numbers[0::2] == pytest.approx(1e-9 + 25e-12 * np.arange(5), abs=1e-21)
-    assert numbers[1::2] == pytest.approx([1e-3, -2e-3, 0.0, 4e-3, 5e-3])
-
-
-def test_zero_values_write_a_zero_volt_source(tmp_path):
-    path = tmp_path / "quiet.inc"
-    values = noise_source.samples(0.0, 25e-12, 1000, 3)
-    noise_source.write_source(path, "quiet", "a", "b", 25e-12, values)
-    assert netlist_lines(path.read_text()) == ["Vquiet a b dc 0"]
+    element, model = netlist_lines(text)
+    assert element.split() == ["Anlna", "%vd([in", "0])", "nlna_table"]
+    assert model.startswith(".model nlna_table filesource (file=\"nlna.table\"")
+    assert "amplstep=false" in model
+    numbers = np.loadtxt(table)
+    assert numbers[:, 0] == pytest.approx(1e-9 + 25e-12 * np.arange(5), abs=1e-21)
+    assert numbers[:, 1] == pytest.approx([1e-3, -2e-3, 0.0, 4e-3, 5e-3])
 
 
 @pytest.mark.parametrize("name, values, step", [
     ("", [1.0, 2.0], 1e-12),
     ("two words", [1.0, 2.0], 1e-12),
     ("n", [], 1e-12),
+    ("n", [1.0], 1e-12),
     ("n", [1.0, math.nan], 1e-12),
     ("n", [1.0, 2.0], 0.0),
 ])
 def test_bad_sources_are_refused(tmp_path, name, values, step):
     with pytest.raises(MeasureError):
-        noise_source.write_source(tmp_path / "bad.inc", name, "a", "0", step, values)
+        noise_source.write_table_source(tmp_path / "bad.inc", name, "a", "0", step, values)
 
 
 # ngspice reads the source as written
 
-DECK = """seeded PWL source across a resistor
+DECK = """seeded noise table across a resistor
 .include noise.inc
 R1 out 0 1k
 .control
@@ -203,30 +198,6 @@ write noise.raw v(out)
 .endc
 .end
 """
-
-
-def test_ngspice_source_has_the_requested_density(tmp_path):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is needed for the PWL source run")
-    # the run time of a PWL grows with the square of its points in ngspice
-    step = 100e-12
-    count = 25000
-    density = 2.5e-17
-    values = noise_source.samples(density, step, count + 1, 18, 340e6)
-    noise_source.write_source(tmp_path / "noise.inc", "noise", "out", "0", step, values)
-    (tmp_path / "deck.sp").write_text(
-        DECK.format(step=step, stop=count * step, maximum=step / 4))
-    (tmp_path / ".spiceinit").write_text(SPICEINIT)
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(tmp_path))
-    run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, env=environment,
-                         capture_output=True, text=True)
-    assert run.returncode == 0, run.stdout + run.stderr
-
-    plot = find_plot(read_raw(tmp_path / "noise.raw"), "transient")
-    time = plot["time"]
-    assert time[-1] == pytest.approx(count * step)
-    measured = noise_source.density(time, plot["v(out)"], 100e6, 580e6)
-    assert measured == pytest.approx(density, rel=0.10)
 
 
 def test_ngspice_table_source_has_the_requested_density(tmp_path):
@@ -253,15 +224,3 @@ def test_ngspice_table_source_has_the_requested_density(tmp_path):
     for low, high in ((300e6, 380e6), (2.35e9, 2.55e9)):
         measured = noise_source.density(time, plot["v(out)"], low, high)
         assert measured == pytest.approx(density, rel=0.10), (low, high)
-
-
-def test_table_source_refuses_bad_input(tmp_path):
-    with pytest.raises(MeasureError):
-        noise_source.write_table_source(tmp_path / "a.inc", "a b", "out", "0", 1e-11, [1, 2])
-    with pytest.raises(MeasureError):
-        noise_source.write_table_source(tmp_path / "a.inc", "a", "out", "0", 1e-11, [1])
-    with pytest.raises(MeasureError):
-        noise_source.write_table_source(tmp_path / "a.inc", "a", "out", "0", 1e-11,
-                                        [1, float("nan")])
-    with pytest.raises(MeasureError):
-        noise_source.write_table_source(tmp_path / "a.inc", "a", "out", "0", 0, [1, 2])
