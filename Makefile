@@ -2,7 +2,7 @@ CELLS = lna mixer lo_buffer if_buffer bias_gm
 NETLISTS = $(CELLS:%=build/netlist/%.spice)
 PYTHON ?= python3
 
-.PHONY: netlist layout pictures budget test chain crossings schematic-figures clean
+.PHONY: netlist layout pictures budget test chain crossings schematic-figures transistor-sweep clean
 
 netlist: $(NETLISTS)
 
@@ -59,6 +59,30 @@ schematic-figures: netlist
 	for bench in $(SCHEMATIC_BENCHES); do \
 		signoff sim signoff/rx_frontend.toml $$bench --schematic --out build/schematic/$$bench; \
 	done | tee build/schematic/figures.log
+
+# once outside CI: the chain's input-power sweep at tt on the transistors, from
+# -60 dBm to 10 dB past the 1 dB compression point, each round's powers chosen
+# from the rounds before
+SWEEP_OUT = build/records/transistor_sweep
+SWEEP_TABLE = doc/records/transistor_sweep_tt.csv
+
+transistor-sweep: netlist layout
+	rm -rf $(SWEEP_OUT)
+	mkdir -p $(SWEEP_OUT)
+	set -e; round=0; \
+	while true; do \
+		powers=$$($(PYTHON) -m rxfe.sweep next $$(ls -d $(SWEEP_OUT)/round* 2>/dev/null)); \
+		[ -n "$$powers" ] || break; \
+		round=$$((round + 1)); \
+		echo "round $$round: rf_dbm=$$powers"; \
+		signoff sim records/records.toml power_sweep --corner tt -j 3 --at rf_dbm=$$powers \
+			--out $(SWEEP_OUT)/round$$round >$(SWEEP_OUT)/round$$round.log \
+			|| { tail -3 $(SWEEP_OUT)/round$$round.log; exit 1; }; \
+	done
+	$(PYTHON) -m rxfe.sweep table $(SWEEP_OUT)/round* --output $(SWEEP_TABLE) \
+		>$(SWEEP_OUT)/figures.log
+	cat $(SWEEP_OUT)/figures.log
+	$(PYTHON) -m rxfe.sweep_plot $(SWEEP_TABLE) $(SWEEP_TABLE:.csv=.png)
 
 clean:
 	rm -rf build

@@ -194,6 +194,11 @@ schematics alone, outside CI.
 `make budget` prints the Friis budget and the LNA's design point as built.
 `make crossings` runs the block benches at the crossings of the operating
 ranges, outside CI, and its record is in `doc/crossings.rst`.
+`make transistor-sweep` runs the power_sweep bench of `records/records.toml`
+at tt on the extracted LNA and mixer, from -60 dBm to 10 dB past the 1 dB
+compression point that the sweep finds, outside CI. `python3 -m rxfe.sweep
+table` writes its points to `doc/records/transistor_sweep_tt.csv`, and
+`rxfe/sweep_plot.py` draws `doc/records/transistor_sweep_tt.png`.
 
 ## Tools
 
