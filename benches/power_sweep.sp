@@ -28,8 +28,8 @@ tran 20p 400n 0 20p
 write power_sweep.raw v(rf_emf) v(ifp) v(ifn) v(lnaout)
 
 * two tones
-* IM3 below about -40 dBm lies under the transient's error at the default reltol
-* of 1e-3, so this run tightens it to 1e-4 and takes about three times as long
+* at the default reltol of 1e-3 the transient's own error reads as IM3 about
+* 50 dB below the tones, so this run tightens it to 1e-4 (three times as long).
 alterparam second_tone=1
 reset
 option reltol=1e-4

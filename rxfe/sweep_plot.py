@@ -1,4 +1,5 @@
 import sys
+import textwrap
 
 import matplotlib
 
@@ -51,8 +52,8 @@ def draw(table_path, image_path):
     gains.grid(linewidth=0.3)
 
     run = title.split(": ", 1)[-1].split(";")[0]
-    figure.text(0.01, 0.005, run, fontsize=6, color="grey")
-    figure.tight_layout(rect=(0, 0.02, 1, 1))
+    figure.text(0.01, 0.005, textwrap.fill(run, 100), fontsize=6, color="grey")
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
     figure.savefig(image_path, dpi=110)
     plt.close(figure)
 
