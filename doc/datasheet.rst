@@ -534,6 +534,23 @@ band edge in every case. Read at the 5 MHz steps, S11 stays below -8 dB from
 2.045 to 2.820 GHz on every curve, and the narrowest curve is ss_cold with
 GAIN_HI = 0.
 
+.. figure:: records/model_power_sweep.png
+   :alt: IF output and IM3 against input power at tt, model and transistors, and conversion gain against input power at every corner
+
+   Left: IF output of one tone, of each of two tones and of the lower IM3
+   product against available input power per tone at tt, from the model
+   (lines, ``make model-sweeps``) and from the transistors (points,
+   ``make transistor-sweep``, LNA and mixer extracted). Right: the model's
+   single-tone conversion gain at every corner. GAIN_HI = 1, BIAS_HI = 0.
+
+.. figure:: records/model_desense.png
+   :alt: loss of the wanted signal's C/N0 against blocker power at 2.40, 2.50 and 2.60 GHz, every corner
+
+   Loss of the C/N0 of a -70 dBm wanted tone at 2.45 GHz against the power
+   of a CW blocker at 2.40, 2.50 and 2.60 GHz, from the model fitted at each
+   corner (``make model-sweeps``), GAIN_HI = 1, BIAS_HI = 0. The grey lines
+   mark 1 and 3 dB.
+
 .. figure:: layout_lna.png
    :alt: layout of the LNA
 

@@ -243,6 +243,11 @@ both outside CI.
 `make curves` runs the s11_curve bench of `records/records.toml` at tt,
 ss_cold and ff_cold on the extracted LNA and mixer, outside CI, and draws
 the datasheet's S11 curve `doc/s11.png` with `rxfe/s11_plot.py`.
+`make transistor-sweep` runs the power_sweep bench of `records/records.toml`
+at tt on the extracted LNA and mixer, from -60 dBm to 10 dB past the 1 dB
+compression point that the sweep finds, outside CI. `python3 -m rxfe.sweep
+table` writes its points to `doc/records/transistor_sweep_tt.csv`, and
+`rxfe/sweep_plot.py` draws `doc/records/transistor_sweep_tt.png`.
 
 ## Tools
 
