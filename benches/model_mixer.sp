@@ -51,6 +51,10 @@ Rload ifp ifn 1k
 Cload ifp ifn 1p
 
 .control
+
+* at the default reltol of 1e-3 the transient's own error reads as IM3 about
+* 50 dB below the tones, so the two-tone runs tighten it to 1e-4
+option reltol=1e-4
 save v(lnaout) v(die_vss) v(ifmp) v(ifmn) v(ifp) v(ifn)
 tran 20p 500n 0 20p
 write model_mixer.raw v(lnaout) v(die_vss) v(ifmp) v(ifmn) v(ifp) v(ifn)

@@ -22,6 +22,10 @@ set probe = "python3 $ROOT/rxfe/probes.py run.sp cells.spice"
 foreach bias 0 1
   alterparam bias_hi=$bias
   reset
+
+  * at the default reltol of 1e-3 the transient's own error reads as IM3 about
+  * 50 dB below the tones, so each run tightens it to 1e-4 after its reset
+  option reltol=1e-4
   save v(rf_emf) v(ifp) v(ifn) v(lnaout) `$probe mixer_gm id list`
   tran 20p 500n 0 20p
   let gm_drain = `$probe mixer_gm id sum`

@@ -1,5 +1,3 @@
-import math
-
 import pytest
 
 from rxfe import records
@@ -9,8 +7,8 @@ from rxfe.measure import MeasureError
 def test_output_level_less_input_is_the_gain():
     # -30 dBm available is 10 mV peak across 50 ohm, an emf of 20 mV
     assert records.output_dbm(-30, 0.1) == pytest.approx(-10.0, abs=1e-9)
-    assert records.output_dbm(-40, 0.01) == pytest.approx(-30.0 + 20 * math.log10(10 ** 0.5),
-                                                          abs=1e-9)
+    # -40 dBm available is 3.16 mV peak, so 10 mV out is 10 dB of gain
+    assert records.output_dbm(-40, 0.01) == pytest.approx(-30.0, abs=1e-9)
     with pytest.raises(MeasureError):
         records.output_dbm(-30, 0.0)
 
