@@ -34,7 +34,7 @@ Features
 The chain converts 2.45 GHz to 340 MHz with 13.67 dB of conversion gain at
 typical and at least 11.28 dB over the sign-off corners, with the LNA and
 the mixer simulated from their extracted layouts. The two-tone IIP3 is
--11.45 dBm at typical and at least -11.97 dBm at every corner. S11 stays
+-8.87 dBm at typical and at least -11.88 dBm at every corner. S11 stays
 below -12.5 dB across 2.40 to 2.48 GHz in both gain settings, and the LNA's
 noise figure is 2.68 dB at typical. The chain draws 32.67 mW at 1.8 V with
 the LO running. Each block has its own supply pin and the LO buffer has its
@@ -198,7 +198,11 @@ taken on the bonded fixture of Application information, with the LNA and the
 mixer driven and loaded by their neighbours in the chain.
 
 Extracted figures are from ``signoff run signoff/rx_frontend.toml`` on the
-circuit as committed at 24d529f. That run simulates the LNA and the mixer
+circuit as committed at 24d529f, which is the circuit of this release, except
+the IIP3 rows. Those are from ``signoff sim signoff/rx_frontend.toml
+twotone`` after every two-tone run was set to reltol 1e-4, because the
+default reltol reads the simulator's own error as IM3 and lowers the
+intercept by about 2.5 dB. The schematic IIP3 row predates that change. That run simulates the LNA and the mixer
 from the capacitance-only extraction of their layouts and the LO buffer, IF
 buffer and bias cell from their schematics. Schematic figures are from
 ``make schematic-figures``, which runs the same configuration and benches
@@ -254,13 +258,13 @@ marked "own" is a row of the project and not of the specification.
    * - IIP3, worse IM3 side
      - extracted
      - twotone
-     - -11.97 at ss_cold
-     - -11.45
-     - -9.65 at ss_hot_lowrc
+     - -11.88 at ss_cold
+     - -8.87
+     - -8.64 at ss_hot_lowrc
      - at least -15
      - dBm
    * - IIP3, worse IM3 side
-     - schematic
+     - schematic, reltol 1e-3
      - twotone
      - -13.31 at ss_cold
      - -10.49
@@ -507,9 +511,8 @@ The conditions of each bench are:
        on-chip decoupling
 
 Every row of the specification in this table is met at every corner on the
-extracted netlists. The stretch IIP3 of -10 dBm is missed at tt (-11.45 dBm)
-and ss_cold (-11.97 dBm) and met at ss_hot, ss_hot_lowrc and ff_cold. On the
-schematics it is missed at every corner. The stretch LNA noise figure of 3.5
+extracted netlists. The stretch IIP3 of -10 dBm is met at tt, ss_hot and
+ss_hot_lowrc and missed at ss_cold (-11.88 dBm) and ff_cold (-10.61 dBm). The stretch LNA noise figure of 3.5
 dB is met at every corner. The extraction costs about 1.9 dB of conversion
 gain at tt and 2.5 dB at ss_hot, most of it in the mixer's wiring.
 
@@ -604,9 +607,9 @@ extracted, from ``signoff run signoff/rx_frontend.toml`` unless stated.
      - 1.09 at ss_hot_lowrc
    * - BIAS_HI = 1
      - IIP3, worse IM3 side (twotone)
-     - -10.92 dBm
-     - -11.45 dBm
-     - -11.57 dBm at ss_cold
+     - -7.96 dBm
+     - -8.87 dBm
+     - -10.97 dBm at ss_cold
    * - BIAS_HI = 1
      - supply power (power, tt only)
      - 35.45 mW
@@ -619,8 +622,9 @@ limit at every corner, as intended for strong signals. Its S11 and mu are
 held by the sign-off's own rows and are the worse of the two settings at
 every corner.
 
-BIAS_HI = 1 gains 0.3 to 0.6 dB of IIP3 at tt, ss_hot, ss_hot_lowrc and
-ss_cold and 2.9 dB at ff_cold (-6.92 against -9.77 dBm). It costs 2.78 mW at
+BIAS_HI = 1 gains 0.6 to 0.9 dB of IIP3 at tt, ss_hot and ss_cold and
+3.3 dB at ff_cold (-7.27 against -10.61 dBm), and loses 0.3 dB at
+ss_hot_lowrc (twotone, extracted, reltol 1e-4). It costs 2.78 mW at
 tt, 1.61 mW in the mixer (22 % more) and 1.10 mW in the IF buffer (27 %
 more), which leaves 0.55 mW below the 36 mW limit. The power figure with
 BIAS_HI = 1 is from
@@ -630,8 +634,8 @@ two -35 dBm tones, extracted) gives the conversion gain with BIAS_HI = 1 at
 every corner: 13.99 dB at tt, 10.33 dB at ss_hot, 9.75 dB at ss_hot_lowrc,
 12.48 dB at ss_cold and 17.63 dB at ff_cold. BIAS_HI = 1 therefore misses
 10 dB at ss_hot_lowrc, and should not be used at the hot, low-supply corner.
-The cause of the loss has not been analysed. The chain noise estimate with BIAS_HI = 1 is in the model bench's
-table under Behavioural model. Headroom with either setting changed has not
+The cause of the loss has not been analysed. The chain noise estimate with
+BIAS_HI = 1 is in the model bench's table under Behavioural model. Headroom with either setting changed has not
 been run.
 
 Application information

@@ -498,3 +498,16 @@ the transistors at every corner. The source resistance at LNAOUT (20, 55 and
 (0.788 V in both) were each tried and move the gain by less than 0.03 dB.
 The cause is not found, and the error stands within the 1 dB of the
 model_agreement row.
+
+Two-tone accuracy
+-----------------
+
+The twotone bench and the model bench's two-tone runs used ngspice's default
+reltol of 1e-3, and the transient's own error then reads as IM3 about 50 dB
+below the tones. The transistor input-power sweep at tt showed IM3 rising at
+2.0 to 2.8 dB per dB instead of 3, and at -40 dBm it read -80.5 dBm of IM3
+at the default against -88.4 dBm at reltol 1e-5 and -88.5 dBm at 1e-4. Every
+two-tone run now sets reltol to 1e-4, which takes about three times as long.
+The extracted chain's IIP3 at tt moved from -11.45 to -8.87 dBm (model
+bench), and the LNA's own intercept at LNAOUT from -8.7 to -2.8 dBm, so the
+earlier intercepts were the simulator's error more than the circuit's.
