@@ -631,8 +631,8 @@ BIAS_HI = 1 is from
 ``signoff sim signoff/rx_frontend.toml power --corner tt --at bias_hi=1``
 (extracted). The transistor chain of the model bench (``make model-fits``,
 two -35 dBm tones, extracted) gives the conversion gain with BIAS_HI = 1 at
-every corner: 13.99 dB at tt, 10.33 dB at ss_hot, 9.75 dB at ss_hot_lowrc,
-12.48 dB at ss_cold and 17.63 dB at ff_cold. BIAS_HI = 1 therefore misses
+every corner: 14.02 dB at tt, 10.35 dB at ss_hot, 9.78 dB at ss_hot_lowrc,
+12.52 dB at ss_cold and 17.67 dB at ff_cold. BIAS_HI = 1 therefore misses
 10 dB at ss_hot_lowrc, and should not be used at the hot, low-supply corner.
 The cause of the loss has not been analysed. The chain noise estimate with
 BIAS_HI = 1 is in the model bench's table under Behavioural model. Headroom with either setting changed has not
@@ -743,23 +743,23 @@ with 0 V where no noise is wanted.
    * - lna_gain, lna_f0, lna_q
      - LNA gain from the available voltage, at the peak of a second-order
        band-pass of centre lna_f0 and quality lna_q
-     - 7.36, 1.825 GHz, 0.97
+     - 7.40, 1.825 GHz, 0.97
    * - lna_vsat
      - LNA saturation, 2 lna_vsat / gain is its input intercept
-     - 0.370 V
+     - 0.735 V
    * - mix_gain, lo_vk
      - multiplier gain and the LO voltage that sets the sharpness of the
        steering tanh(V(LOIN) / lo_vk)
-     - 2.12, 0.05 V
+     - 2.11, 0.05 V
    * - mix_vsat
      - mixer saturation at LNAOUT, 2 mix_vsat is its intercept
-     - 0.434 V
+     - 0.421 V
    * - if_pole
      - two equal poles of the mixer load ahead of the IF buffer
-     - 0.543 GHz
+     - 0.552 GHz
    * - if_gain, if_vsat
      - IF buffer gain and saturation at the follower gates
-     - 0.752, 1.67 V
+     - 0.752, 1.58 V
 
 The model bench fits the parameters at the corner under test from block
 benches on the extracted LNA and mixer (``signoff run
@@ -784,17 +784,18 @@ same two -35 dBm tones, transistor NF the chain estimate):
 .. list-table::
    :header-rows: 1
 
-In the nominal setting the model reads 0.38 to 0.46 dB below the
+In the nominal setting the model reads 0.34 to 0.44 dB below the
 transistors, within the 1 dB of the model_agreement row at every corner,
 because the mixer converts about 0.4 dB less in its own bench than inside
-the chain. With GAIN_HI = 0 the error grows to 1.09 to 1.41 dB, and the
-model's IIP3 lies 2.8 to 5.6 dB above the transistors' at ss_hot,
-ss_hot_lowrc, ss_cold and ff_cold. The chain's IM3 in the low-gain setting
-comes mostly from an interaction of the LNA and the mixer that an odd-order
-block model cannot carry, so the low-gain records below are optimistic in
-linearity by that much. The model has no LO phase noise, so reciprocal
-mixing is not in the desensitisation records, and it is fitted at a 0 dBm LO
-only.
+the chain, and its IIP3 lies within 1.5 dB of theirs. With BIAS_HI = 1 the
+gain error is 0.31 to 0.42 dB and the IIP3 error up to 1.9 dB. With
+GAIN_HI = 0 the gain error grows to 1.08 to 1.40 dB and the IIP3 error to
+0.6 to 10.1 dB. At ss_hot in that setting the chain's IIP3 (-0.69 dBm) lies
+above the LNA's own (-3.3 dBm) and the mixer's own (-6.8 dBm, referred to
+the input), which points to IM3 of the two that cancels, while the model
+adds every stage's IM3 in phase. The low-gain records below carry that
+error. The model has no LO phase noise, so reciprocal mixing is not in the
+desensitisation records, and it is fitted at a 0 dBm LO only.
 
 Input-power sweeps and desensitisation
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

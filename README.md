@@ -62,8 +62,8 @@ and cap low), ss_cold (1.62 V, -40 C, res and cap high) and ff_cold (1.98 V,
 | LO residue at the follower gates | at most 0.1 V peak | 0.047 V | 0.079 V at ss_hot_lowrc | 0.047 V | 0.081 V at ss_hot_lowrc | chain |
 | follower current, minimum over mean | at least 0.4 | 0.73 | 0.51 at ff_cold | 0.72 | 0.48 at ff_cold | chain |
 | die supply impedance against the package | at most 30 ohm | 22.1 ohm | 25.8 ohm at ff_cold | 22.0 ohm | 25.7 ohm at ff_cold | supply |
-| model's conversion gain against the transistors' | within 1 dB | 0.44 dB | 0.46 dB at ss_hot_lowrc | | | model |
-| model's conversion gain | at least 10 dB | 13.14 dB | 10.77 dB at ss_hot | | | model |
+| model's conversion gain against the transistors' | within 1 dB | 0.36 dB | 0.44 dB at ss_cold | | | model |
+| model's conversion gain | at least 10 dB | 13.26 dB | 10.87 dB at ss_hot | | | model |
 
 The extraction costs about 1.9 dB of conversion gain at tt and 2.5 dB at
 ss_hot, most of it in the mixer's wiring (about 92 fF at the Gm drain and
@@ -151,21 +151,24 @@ prints its conversion gain, IIP3 and NF beside the transistors'.
 
 | corner | model gain | transistors | error | model IIP3 | transistors | model NF | transistor estimate |
 |---|---|---|---|---|---|---|---|
-| tt | 13.14 dB | 13.58 dB | 0.44 dB | -11.06 dBm | -11.45 dBm | 10.44 dB | 10.76 dB |
-| ss_hot | 10.77 dB | 11.20 dB | 0.43 dB | -10.21 dBm | -9.79 dBm | 11.73 dB | 12.38 dB |
-| ss_hot_lowrc | 12.13 dB | 12.59 dB | 0.46 dB | -9.34 dBm | -9.65 dBm | 12.54 dB | 13.09 dB |
-| ss_cold | 11.25 dB | 11.70 dB | 0.45 dB | -11.47 dBm | -11.97 dBm | 9.88 dB | 10.34 dB |
-| ff_cold | 17.15 dB | 17.53 dB | 0.38 dB | -10.47 dBm | -9.77 dBm | 8.43 dB | 8.27 dB |
+| tt | 13.26 dB | 13.62 dB | 0.36 dB | -9.10 dBm | -8.87 dBm | 10.41 dB | 10.76 dB |
+| ss_hot | 10.87 dB | 11.21 dB | 0.34 dB | -10.78 dBm | -9.27 dBm | 11.77 dB | 12.38 dB |
+| ss_hot_lowrc | 12.17 dB | 12.60 dB | 0.43 dB | -8.53 dBm | -8.64 dBm | 12.57 dB | 13.09 dB |
+| ss_cold | 11.30 dB | 11.74 dB | 0.44 dB | -10.52 dBm | -11.88 dBm | 9.90 dB | 10.34 dB |
+| ff_cold | 17.23 dB | 17.57 dB | 0.34 dB | -10.22 dBm | -10.61 dBm | 8.43 dB | 8.27 dB |
 
 The table is from `make model-fits` (`signoff sim signoff/rx_frontend.toml
 model`, GAIN_HI = 1, BIAS_HI = 0, LNA and mixer extracted). The model reads
-about 0.45 dB low everywhere because the mixer converts 0.4 dB less in its
-own bench than inside the chain (Design failures, "Mixer gain in its
-own bench"). With GAIN_HI = 0 the error is 1.09 to 1.41 dB, and the model's
-IIP3 lies 2.8 to 5.6 dB above the transistors' at every corner but tt,
-because at low gain the chain's IM3 comes mostly from an interaction between
-the LNA and the mixer that an odd-order block model cannot carry. Records
-taken on the model at GAIN_HI = 0 are optimistic in linearity by that much.
+0.34 to 0.44 dB low at every corner because the mixer converts about 0.4 dB
+less in its own bench than inside the chain (Design failures, "Mixer gain in
+its own bench"), and its IIP3 lies within 1.5 dB of the transistors'. With
+BIAS_HI = 1 the gain error is 0.31 to 0.42 dB and the IIP3 error up to
+1.9 dB. With GAIN_HI = 0 the gain error is 1.08 to 1.40 dB and the IIP3 error
+0.6 to 10.1 dB. At ss_hot the chain reads -0.69 dBm, above the LNA's own
+-3.3 dBm and the mixer's own -6.8 dBm (referred to the input), which points to
+IM3 products of the two that cancel, while an odd-order block model adds
+every stage's IM3 in phase. Records taken on the model at
+GAIN_HI = 0 carry that error.
 
 ## Use
 
