@@ -784,6 +784,151 @@ same two -35 dBm tones, transistor NF the chain estimate):
 .. list-table::
    :header-rows: 1
 
+   * - setting
+     - corner
+     - model gain
+     - transistors
+     - error
+     - model IIP3
+     - transistors
+     - model NF
+     - transistor estimate
+   * - nominal
+     - tt
+     - 13.26 dB
+     - 13.62 dB
+     - 0.36 dB
+     - -9.10 dBm
+     - -8.87 dBm
+     - 10.41 dB
+     - 10.76 dB
+   * - nominal
+     - ss_hot
+     - 10.87 dB
+     - 11.21 dB
+     - 0.34 dB
+     - -10.78 dBm
+     - -9.27 dBm
+     - 11.77 dB
+     - 12.38 dB
+   * - nominal
+     - ss_hot_lowrc
+     - 12.17 dB
+     - 12.60 dB
+     - 0.43 dB
+     - -8.53 dBm
+     - -8.64 dBm
+     - 12.57 dB
+     - 13.09 dB
+   * - nominal
+     - ss_cold
+     - 11.30 dB
+     - 11.74 dB
+     - 0.44 dB
+     - -10.52 dBm
+     - -11.88 dBm
+     - 9.90 dB
+     - 10.34 dB
+   * - nominal
+     - ff_cold
+     - 17.23 dB
+     - 17.57 dB
+     - 0.34 dB
+     - -10.22 dBm
+     - -10.61 dBm
+     - 8.43 dB
+     - 8.27 dB
+   * - gain_hi_0
+     - tt
+     - 3.47 dB
+     - 4.78 dB
+     - 1.31 dB
+     - -8.39 dBm
+     - -9.06 dBm
+     - 17.15 dB
+     - 17.79 dB
+   * - gain_hi_0
+     - ss_hot
+     - 1.53 dB
+     - 2.62 dB
+     - 1.09 dB
+     - -10.82 dBm
+     - -0.69 dBm
+     - 18.72 dB
+     - 19.53 dB
+   * - gain_hi_0
+     - ss_hot_lowrc
+     - 4.74 dB
+     - 5.82 dB
+     - 1.08 dB
+     - -8.98 dBm
+     - -6.72 dBm
+     - 18.08 dB
+     - 18.81 dB
+   * - gain_hi_0
+     - ss_cold
+     - 1.93 dB
+     - 3.33 dB
+     - 1.40 dB
+     - -8.80 dBm
+     - -9.39 dBm
+     - 16.49 dB
+     - 17.11 dB
+   * - gain_hi_0
+     - ff_cold
+     - 7.86 dB
+     - 9.19 dB
+     - 1.34 dB
+     - -10.13 dBm
+     - -8.29 dBm
+     - 13.79 dB
+     - 13.91 dB
+   * - bias_hi_1
+     - tt
+     - 13.68 dB
+     - 14.02 dB
+     - 0.34 dB
+     - -9.88 dBm
+     - -7.96 dBm
+     - 10.38 dB
+     - 10.84 dB
+   * - bias_hi_1
+     - ss_hot
+     - 10.04 dB
+     - 10.35 dB
+     - 0.31 dB
+     - -7.26 dBm
+     - -8.69 dBm
+     - 12.12 dB
+     - 12.95 dB
+   * - bias_hi_1
+     - ss_hot_lowrc
+     - 9.43 dB
+     - 9.78 dB
+     - 0.34 dB
+     - -10.48 dBm
+     - -8.96 dBm
+     - 14.22 dB
+     - 15.04 dB
+   * - bias_hi_1
+     - ss_cold
+     - 12.10 dB
+     - 12.52 dB
+     - 0.42 dB
+     - -10.32 dBm
+     - -10.97 dBm
+     - 9.69 dB
+     - 10.21 dB
+   * - bias_hi_1
+     - ff_cold
+     - 17.34 dB
+     - 17.67 dB
+     - 0.33 dB
+     - -7.72 dBm
+     - -7.27 dBm
+     - 8.52 dB
+     - 8.43 dB
+
 In the nominal setting the model reads 0.34 to 0.44 dB below the
 transistors, within the 1 dB of the model_agreement row at every corner,
 because the mixer converts about 0.4 dB less in its own bench than inside
@@ -805,152 +950,112 @@ Input-power sweeps and desensitisation
 2.450 and 2.470 GHz, and writes ``doc/records/model_power_sweep.csv`` and
 ``doc/records/model_summary.csv``. The small-signal gain is the mean of the
 three lowest points, the 1 dB compression point is interpolated, and the
-IIP3 is taken where the fundamental rises 1 dB/dB and IM3 3 dB/dB.
+IIP3 is taken where the fundamental rises 1 dB/dB and IM3 3 dB/dB. The
+transistor sweep at tt kept beside it (``make transistor-sweep``,
+``doc/records/transistor_sweep_tt.csv``, 29 points from -60 to -6 dBm, LNA
+and mixer extracted) gives 13.63 dB of small-signal gain, an input P1dB of
+-17.98 dBm and an IIP3 of -8.94 dBm, against 13.32 dB, -17.96 dBm and
+-9.09 dBm for the model at tt.
+
+.. list-table::
+   :header-rows: 1
 
    * - setting
      - corner
-     - model gain
-     - transistors
-     - error
-     - model IIP3
-     - transistors
-     - model NF
-     - transistor estimate
+     - small-signal gain
+     - input P1dB
+     - IIP3 from the sweep
+     - C/N0, no blocker
    * - nominal
      - tt
-     - 13.14 dB
-     - 13.58 dB
-     - 0.44 dB
-     - -11.06 dBm
-     - -11.45 dBm
-     - 10.44 dB
-     - 10.76 dB
+     - 13.32 dB
+     - -17.95 dBm
+     - -9.09 dBm
+     - 94.0 dB-Hz
    * - nominal
      - ss_hot
-     - 10.77 dB
-     - 11.20 dB
-     - 0.43 dB
-     - -10.21 dBm
-     - -9.79 dBm
-     - 11.73 dB
-     - 12.38 dB
+     - 10.96 dB
+     - -19.67 dBm
+     - -10.75 dBm
+     - 92.6 dB-Hz
    * - nominal
      - ss_hot_lowrc
-     - 12.13 dB
-     - 12.59 dB
-     - 0.46 dB
-     - -9.34 dBm
-     - -9.65 dBm
-     - 12.54 dB
-     - 13.09 dB
+     - 12.22 dB
+     - -17.45 dBm
+     - -8.49 dBm
+     - 91.9 dB-Hz
    * - nominal
      - ss_cold
-     - 11.25 dB
-     - 11.70 dB
-     - 0.45 dB
-     - -11.47 dBm
-     - -11.97 dBm
-     - 9.88 dB
-     - 10.34 dB
+     - 11.39 dB
+     - -19.44 dBm
+     - -10.50 dBm
+     - 94.4 dB-Hz
    * - nominal
      - ff_cold
-     - 17.15 dB
-     - 17.53 dB
-     - 0.38 dB
+     - 17.32 dB
+     - -19.20 dBm
+     - -10.20 dBm
+     - 95.9 dB-Hz
+   * - gain_hi_0
+     - tt
+     - 3.52 dB
+     - -17.30 dBm
+     - -8.34 dBm
+     - 87.3 dB-Hz
+   * - gain_hi_0
+     - ss_hot
+     - 1.62 dB
+     - -19.72 dBm
+     - -10.80 dBm
+     - 85.7 dB-Hz
+   * - gain_hi_0
+     - ss_hot_lowrc
+     - 4.80 dB
+     - -17.88 dBm
+     - -8.93 dBm
+     - 86.4 dB-Hz
+   * - gain_hi_0
+     - ss_cold
+     - 1.99 dB
+     - -17.66 dBm
+     - -8.78 dBm
+     - 87.9 dB-Hz
+   * - gain_hi_0
+     - ff_cold
+     - 7.94 dB
+     - -19.12 dBm
+     - -10.09 dBm
+     - 90.6 dB-Hz
+   * - bias_hi_1
+     - tt
+     - 13.75 dB
+     - -18.82 dBm
+     - -9.87 dBm
+     - 94.0 dB-Hz
+   * - bias_hi_1
+     - ss_hot
+     - 10.08 dB
+     - -16.09 dBm
+     - -7.22 dBm
+     - 92.2 dB-Hz
+   * - bias_hi_1
+     - ss_hot_lowrc
+     - 9.52 dB
+     - -19.45 dBm
      - -10.47 dBm
-     - -9.77 dBm
-     - 8.43 dB
-     - 8.27 dB
-   * - gain_hi_0
-     - tt
-     - 3.35 dB
-     - 4.65 dB
-     - 1.31 dB
-     - -8.13 dBm
-     - -6.98 dBm
-     - 17.14 dB
-     - 17.79 dB
-   * - gain_hi_0
-     - ss_hot
-     - 1.44 dB
-     - 2.63 dB
-     - 1.19 dB
-     - -7.42 dBm
-     - -12.00 dBm
-     - 18.63 dB
-     - 19.53 dB
-   * - gain_hi_0
-     - ss_hot_lowrc
-     - 4.67 dB
-     - 5.76 dB
-     - 1.09 dB
-     - -7.84 dBm
-     - -10.95 dBm
-     - 18.00 dB
-     - 18.81 dB
-   * - gain_hi_0
-     - ss_cold
-     - 1.95 dB
-     - 3.36 dB
-     - 1.41 dB
-     - -6.12 dBm
-     - -11.77 dBm
-     - 16.36 dB
-     - 17.11 dB
-   * - gain_hi_0
-     - ff_cold
-     - 7.75 dB
-     - 9.08 dB
-     - 1.33 dB
-     - -6.81 dBm
-     - -9.58 dBm
-     - 13.67 dB
-     - 13.91 dB
-   * - bias_hi_1
-     - tt
-     - 13.58 dB
-     - 13.99 dB
-     - 0.41 dB
-     - -10.36 dBm
-     - -10.92 dBm
-     - 10.35 dB
-     - 10.84 dB
-   * - bias_hi_1
-     - ss_hot
-     - 9.95 dB
-     - 10.33 dB
-     - 0.37 dB
-     - -9.59 dBm
-     - -9.47 dBm
-     - 12.11 dB
-     - 12.95 dB
-   * - bias_hi_1
-     - ss_hot_lowrc
-     - 9.32 dB
-     - 9.75 dB
-     - 0.43 dB
-     - -9.80 dBm
-     - -9.06 dBm
-     - 14.14 dB
-     - 15.04 dB
+     - 90.3 dB-Hz
    * - bias_hi_1
      - ss_cold
-     - 12.07 dB
-     - 12.48 dB
-     - 0.41 dB
-     - -10.87 dBm
-     - -11.57 dBm
-     - 9.63 dB
-     - 10.21 dB
+     - 12.19 dB
+     - -19.24 dBm
+     - -10.29 dBm
+     - 94.7 dB-Hz
    * - bias_hi_1
      - ff_cold
-     - 17.30 dB
-     - 17.63 dB
-     - 0.33 dB
-     - -7.80 dBm
-     - -6.92 dBm
-     - 8.49 dB
-     - 8.43 dB
+     - 17.39 dB
+     - -16.65 dBm
+     - -7.69 dBm
+     - 95.8 dB-Hz
 
 The desensitisation record puts a -70 dBm wanted tone at 2.45 GHz with a CW
 blocker at 2.40, 2.50 or 2.60 GHz from -60 to 0 dBm in 3 dB steps, with every
@@ -962,9 +1067,138 @@ blocker (``doc/records/model_blocker.csv``). The blocker powers for 1 dB and
 .. list-table::
    :header-rows: 1
 
-In the nominal setting 1 dB of desensitisation takes a blocker of -23.5 to
--19.8 dBm and 3 dB one of -18.9 to -15.0 dBm over the corners and blocker
-frequencies, 1.1 to 3.4 dB below the single-tone compression point of the
+   * - setting
+     - corner
+     - 2.40 GHz, 1 dB
+     - 2.40 GHz, 3 dB
+     - 2.50 GHz, 1 dB
+     - 2.50 GHz, 3 dB
+     - 2.60 GHz, 1 dB
+     - 2.60 GHz, 3 dB
+   * - nominal
+     - tt
+     - -21.2 dBm
+     - -16.0 dBm
+     - -20.1 dBm
+     - -16.5 dBm
+     - -19.9 dBm
+     - -14.9 dBm
+   * - nominal
+     - ss_hot
+     - -22.5 dBm
+     - -17.6 dBm
+     - -21.9 dBm
+     - -16.9 dBm
+     - -21.3 dBm
+     - -16.3 dBm
+   * - nominal
+     - ss_hot_lowrc
+     - -21.2 dBm
+     - -15.6 dBm
+     - -19.2 dBm
+     - -14.1 dBm
+     - -19.2 dBm
+     - -14.1 dBm
+   * - nominal
+     - ss_cold
+     - -22.3 dBm
+     - -17.5 dBm
+     - -20.9 dBm
+     - -17.1 dBm
+     - -21.0 dBm
+     - -16.2 dBm
+   * - nominal
+     - ff_cold
+     - -22.0 dBm
+     - -17.5 dBm
+     - -20.8 dBm
+     - -16.4 dBm
+     - -20.2 dBm
+     - -15.1 dBm
+   * - gain_hi_0
+     - tt
+     - -20.2 dBm
+     - -15.0 dBm
+     - -19.8 dBm
+     - -14.3 dBm
+     - -19.6 dBm
+     - -14.4 dBm
+   * - gain_hi_0
+     - ss_hot
+     - -22.7 dBm
+     - -17.3 dBm
+     - -22.1 dBm
+     - -16.9 dBm
+     - -21.7 dBm
+     - -16.6 dBm
+   * - gain_hi_0
+     - ss_hot_lowrc
+     - -20.8 dBm
+     - -15.7 dBm
+     - -20.5 dBm
+     - -15.1 dBm
+     - -20.2 dBm
+     - -14.4 dBm
+   * - gain_hi_0
+     - ss_cold
+     - -21.0 dBm
+     - -15.7 dBm
+     - -20.6 dBm
+     - -15.2 dBm
+     - -20.7 dBm
+     - -14.9 dBm
+   * - gain_hi_0
+     - ff_cold
+     - -21.8 dBm
+     - -16.7 dBm
+     - -21.3 dBm
+     - -16.3 dBm
+     - -20.6 dBm
+     - -15.3 dBm
+   * - bias_hi_1
+     - tt
+     - -20.7 dBm
+     - -17.4 dBm
+     - -20.9 dBm
+     - -17.5 dBm
+     - -21.6 dBm
+     - -15.3 dBm
+   * - bias_hi_1
+     - ss_hot
+     - -19.9 dBm
+     - -15.4 dBm
+     - -19.6 dBm
+     - -14.5 dBm
+     - -19.4 dBm
+     - -13.3 dBm
+   * - bias_hi_1
+     - ss_hot_lowrc
+     - -21.9 dBm
+     - -17.0 dBm
+     - -21.4 dBm
+     - -16.9 dBm
+     - -20.8 dBm
+     - -15.8 dBm
+   * - bias_hi_1
+     - ss_cold
+     - -22.3 dBm
+     - -17.5 dBm
+     - -22.1 dBm
+     - -18.3 dBm
+     - -21.5 dBm
+     - -15.9 dBm
+   * - bias_hi_1
+     - ff_cold
+     - -20.3 dBm
+     - -16.4 dBm
+     - -20.0 dBm
+     - -14.9 dBm
+     - -17.9 dBm
+     - -13.7 dBm
+
+In the nominal setting 1 dB of desensitisation takes a blocker of -22.5 to
+-19.2 dBm and 3 dB one of -17.6 to -14.1 dBm over the corners and blocker
+frequencies, 1.0 to 3.8 dB below the single-tone compression point of the
 same corner.
 
 Area

@@ -170,6 +170,16 @@ IM3 products of the two that cancel, while an odd-order block model adds
 every stage's IM3 in phase. Records taken on the model at
 GAIN_HI = 0 carry that error.
 
+`make model-sweeps` takes the records too long for CI on the fitted models,
+at every corner in each static setting (tables and plots in `doc/records`).
+In the nominal setting the model's input 1 dB compression point lies between
+-19.67 and -17.45 dBm and its IIP3 from the sweep between -10.75 and
+-8.49 dBm over the corners. A CW blocker at 2.40, 2.50 or 2.60 GHz costs a
+-70 dBm wanted signal 1 dB of C/N0 at -22.5 to -19.2 dBm and 3 dB at -17.6
+to -14.1 dBm. The transistor sweep at tt kept beside it (`make
+transistor-sweep`) gives -17.98 dBm and -8.94 dBm, against -17.96 dBm and
+-9.09 dBm for the model.
+
 ## Use
 
 The chain is the subcircuit `rx_frontend` in `spice/rx_frontend.spice`:
