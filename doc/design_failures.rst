@@ -493,11 +493,11 @@ Mixer gain in its own bench
 The mixer converts 0.40 dB less from LNAOUT to the follower gates in its own
 bench (0.958) than inside the chain (1.004) at tt, extracted, and the model
 takes its gain from its own bench, so the model reads 0.34 to 0.44 dB below
-the transistors at every corner (1.08 to 1.40 dB with GAIN_HI = 0). The source resistance at LNAOUT (20, 55 and
-200 ohm) and the LNA's load on the bias cell were each tried and move the
-gain by less than 0.03 dB, and the LO swing at the switches is 0.788 V in
-both. The cause is not found, and the error stands within the 1 dB of the
-model_agreement row.
+the transistors at every corner (1.08 to 1.40 dB with GAIN_HI = 0). The
+source resistance at LNAOUT (20, 55 and 200 ohm) and the LNA's load on the
+bias cell were each tried and move the gain by less than 0.03 dB, and the LO
+swing at the switches is 0.788 V in both. The cause is not found, and the
+error stands within the 1 dB of the model_agreement row.
 
 Two-tone accuracy
 -----------------
