@@ -292,10 +292,15 @@ on numpy.
 
 ## Run time
 
-`.ci/run` on a clean clone with an empty HOME took 23 min of wall time on 8
-cores (147 min of CPU time), with both layouts, their DRC, LVS and
-extraction, the five corners on the extracted cells, 10 LO leakage samples at
-each and the two planted faults included.
+`.ci/run` on a clean clone with an empty HOME took 52 min of wall time on 8
+cores, with both layouts, their DRC, LVS and extraction, the five corners on
+the extracted cells, 10 LO leakage samples at each, the model bench and the
+three planted faults included, and ended SIGNOFF PASS on all three
+configurations. The model records ran on the same machine for most of that
+time, so the figure is an upper bound, and CPU time was not measured. The
+two-tone runs at reltol 1e-4 (twotone, and the model bench's chain and
+mixer) and the model bench's fault run take most of the growth over the
+23 min of the run before the model.
 
 ## Layout of the project
 
