@@ -297,10 +297,10 @@ cores, with both layouts, their DRC, LVS and extraction, the five corners on
 the extracted cells, 10 LO leakage samples at each, the model bench and the
 three planted faults included, and ended SIGNOFF PASS on all three
 configurations. The model records ran on the same machine for most of that
-time, so the figure is an upper bound, and CPU time was not measured. The
-two-tone runs at reltol 1e-4 (twotone, and the model bench's chain and
-mixer) and the model bench's fault run take most of the growth over the
-23 min of the run before the model.
+time, so the figure is an upper bound, and CPU time was not measured. Since
+the 23 min run before the model, the run has gained the model bench (about
+8 min of one core per corner), its fault run, and two-tone runs at reltol
+1e-4 that take about three times as long as before.
 
 ## Layout of the project
 
