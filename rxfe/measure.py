@@ -1,4 +1,5 @@
 import math
+import sys
 
 import numpy as np
 from skrf.network import z2s
@@ -11,6 +12,18 @@ REFERENCE_KELVIN = 290.0
 
 class MeasureError(Exception):
     pass
+
+
+def print_figures(label, figures):
+    """Print name = value lines for signoff; 1 and nothing printed if any is not finite."""
+    figures = list(figures)
+    for name, value in figures:
+        if not np.isfinite(value):
+            print(f"error: {label}: {name} is not finite", file=sys.stderr)
+            return 1
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    return 0
 
 
 def db20(ratio):

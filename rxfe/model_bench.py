@@ -364,12 +364,7 @@ def main(argv=None):
             ValueError) as error:
         print(f"error: model: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        if not np.isfinite(value):
-            print(f"error: model: {name} is not finite", file=sys.stderr)
-            return 1
-        print(f"{name} = {value:.6g}")
-    return 0
+    return measure.print_figures("model", figures.items())
 
 
 if __name__ == "__main__":

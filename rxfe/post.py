@@ -376,12 +376,7 @@ def main(argv=None):
     except (RawFileError, SpectrumError, measure.MeasureError, DeckError) as error:
         print(f"error: {options.bench}: {error}", file=sys.stderr)
         return 1
-    for name, value in figures:
-        if not np.isfinite(value):
-            print(f"error: {options.bench}: {name} is not finite", file=sys.stderr)
-            return 1
-        print(f"{name} = {value:.6g}")
-    return 0
+    return measure.print_figures(options.bench, figures)
 
 
 if __name__ == "__main__":

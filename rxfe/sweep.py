@@ -422,12 +422,7 @@ def main(argv=None):
     except (RawFileError, SpectrumError, measure.MeasureError, DeckError) as error:
         print(f"error: {options.command}: {error}", file=sys.stderr)
         return 1
-    for name, value in found:
-        if not np.isfinite(value):
-            print(f"error: {options.command}: {name} is not finite", file=sys.stderr)
-            return 1
-        print(f"{name} = {value:.6g}")
-    return 0
+    return measure.print_figures(options.command, found)
 
 
 if __name__ == "__main__":

@@ -293,3 +293,12 @@ def test_average_power_sign():
     time = np.linspace(0, 1e-6, 101)
     watts = measure.average_power(time, [(np.full(101, 1.8), np.full(101, -0.01))], 0, 1e-6)
     assert watts == pytest.approx(0.018)
+
+
+def test_print_figures_refuses_a_value_that_is_not_finite(capsys):
+    assert measure.print_figures("bench", [("gain_db", 12.5), ("iip3_dbm", float("nan"))]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "iip3_dbm is not finite" in captured.err
+    assert measure.print_figures("bench", [("gain_db", 12.5), ("iip3_dbm", -8.875)]) == 0
+    assert capsys.readouterr().out == "gain_db = 12.5\niip3_dbm = -8.875\n"
