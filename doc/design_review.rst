@@ -36,7 +36,8 @@ Review of the plan
        differential and the follower current at 40 % of its mean.
      - chain at every corner: residue 0.026 to 0.083 V (worst
        ss_hot_lowrc), follower ratio 0.49 to 0.82 (worst ff_cold). The
-       model bench is not built.
+       model bench fits the IF buffer with the mixer driving it, so the
+       residue is in its intercept.
    * - 2
      - The LNA's gate capacitance, gain, noise and intercept did not close
        together: a resonant 400 um M1 has too much gate gain for the chain
@@ -68,8 +69,12 @@ Review of the plan
      - A polynomial model folds back above its intercept, so blocker records
        made with it are false.
      - serious
-     - Bounded tanh nonlinearity.
-     - Not built; the model is pending.
+     - Bounded tanh nonlinearity, vsat tanh(x / vsat), in each block of
+       the Verilog-A model.
+     - pytest (test_model: the compiled model's intercept of each stage
+       alone against 2 vsat, within 0.3 dB); the blocker record on the
+       model (make model-sweeps), whose C/N0 loss rises smoothly to 0 dBm
+       of blocker at every corner.
    * - 6
      - With the switches balanced the chain has no small-signal gain to the
        IF, so .noise cannot give the chain NF.
