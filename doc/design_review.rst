@@ -73,8 +73,9 @@ Review of the plan
        the Verilog-A model.
      - pytest (test_model: the compiled model's intercept of each stage
        alone against 2 vsat, within 0.3 dB); the blocker record on the
-       model (make model-sweeps), whose C/N0 loss rises smoothly to 0 dBm
-       of blocker at every corner.
+       model (make model-sweeps): above -30 dBm of blocker the C/N0 loss
+       never falls by more than 0.44 dB from one 3 dB step to the next, at
+       any corner or setting, up to 0 dBm.
    * - 6
      - With the switches balanced the chain has no small-signal gain to the
        IF, so .noise cannot give the chain NF.
