@@ -6,7 +6,6 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-
 from rxfe import desense, measure, model_bench, sweep
 from rxfe.model_fit import Noise, Parameters
 from rxfe.raw import find_plot, read_raw
