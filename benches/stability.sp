@@ -1,4 +1,4 @@
-stability: LNA two-port from the RF pin to LNAOUT, 0.1 to 10 GHz, both gain settings
+stability: LNA two-port from the RF pin to LNAOUT, 0.1 to 30 GHz, both gain settings
 
 .param supply_start={vdd}
 .include $ROOT/spice/coil_q8.spice
@@ -19,22 +19,33 @@ Cport2 port2 lnaout 1u
 
 .control
 set appendwrite
-ac dec 40 0.1G 10G
+
+* each port in two sweeps that meet at 10 GHz, the lower at 400 points a decade because the
+* low-gain dip near 9.3 GHz is narrower than 40 points a decade resolve
+ac dec 400 0.1G 10G
+write stability.raw v(rfin) v(port2) v(rf_emf) v(port2_emf)
+ac lin 201 10G 30G
 write stability.raw v(rfin) v(port2) v(rf_emf) v(port2_emf)
 alter vrf ac = 0
 alter vport2 ac = 2
-ac dec 40 0.1G 10G
+ac dec 400 0.1G 10G
+write stability.raw v(rfin) v(port2) v(rf_emf) v(port2_emf)
+ac lin 201 10G 30G
 write stability.raw v(rfin) v(port2) v(rf_emf) v(port2_emf)
 
 * low-gain setting
 alter vgain_hi dc = 0
 alter vrf ac = 2
 alter vport2 ac = 0
-ac dec 40 0.1G 10G
+ac dec 400 0.1G 10G
+write stability.raw v(rfin) v(port2) v(rf_emf) v(port2_emf)
+ac lin 201 10G 30G
 write stability.raw v(rfin) v(port2) v(rf_emf) v(port2_emf)
 alter vrf ac = 0
 alter vport2 ac = 2
-ac dec 40 0.1G 10G
+ac dec 400 0.1G 10G
+write stability.raw v(rfin) v(port2) v(rf_emf) v(port2_emf)
+ac lin 201 10G 30G
 write stability.raw v(rfin) v(port2) v(rf_emf) v(port2_emf)
 .endc
 .end

@@ -18,6 +18,7 @@ IF_HZ = 340e6
 LOW_TONE_HZ = 2.450e9
 HIGH_TONE_HZ = 2.470e9
 BAND_HZ = (2.40e9, 2.48e9)
+STABILITY_SWEEPS_HZ = ((0.1e9, 10e9), (10e9, 30e9))
 DRIVEN = ("chain", "powerup", "twotone", "noise", "mixer_gain")
 PROBED = ("headroom", "noise")
 SUPPLIES = ("lna", "mix", "lo", "if", "bias")
@@ -126,11 +127,26 @@ def twotone(plots, options):
             yield f"iip3{label}_{stage}_dbm", stage_sides["worst"]
 
 
+def ac_frequency(plot):
+    """The frequency scale of an AC or noise plot, refused unless positive and rising."""
+    frequency = np.asarray(plot["frequency"])
+    if np.iscomplexobj(frequency):
+        frequency = frequency.real
+    if frequency.size == 0 or not np.all(np.isfinite(frequency)):
+        raise measure.MeasureError(f"plot '{plot.name}' has no valid frequency scale")
+    if frequency[0] <= 0:
+        raise measure.MeasureError(
+            f"plot '{plot.name}' starts at {frequency[0]:g} Hz: frequencies must be positive")
+    if np.any(np.diff(frequency) <= 0):
+        raise measure.MeasureError(f"the frequency of plot '{plot.name}' does not rise")
+    return frequency
+
+
 def sparam(plots, options):
     worst = None
     for index, label in enumerate(("full_gain", "low_gain")):
         plot = find_plot(plots, "ac", index)
-        frequency = plot["frequency"]
+        frequency = ac_frequency(plot)
         band = (frequency >= BAND_HZ[0] - 1) & (frequency <= BAND_HZ[1] + 1)
         if band.sum() < 3:
             raise measure.MeasureError("the AC sweep has too few points in 2.40 to 2.48 GHz")
@@ -141,27 +157,55 @@ def sparam(plots, options):
     yield "s11_max_db", worst
 
 
-def stability(plots, options):
-    worst = None
-    for setting, label in enumerate(("full_gain", "low_gain")):
-        forward = find_plot(plots, "ac", 2 * setting)
-        reverse = find_plot(plots, "ac", 2 * setting + 1)
-        frequency = forward["frequency"]
-        if not np.array_equal(frequency, reverse["frequency"]):
+def stability_mu(plots, setting):
+    """Frequency and mu of one gain setting in its two sweeps, joined at 10 GHz.
+
+    The plots of a setting are, in order, port 1 driven below and above 10 GHz,
+    then port 2 driven below and above it.
+    """
+    frequencies, values = [], []
+    for band, (low, high) in enumerate(STABILITY_SWEEPS_HZ):
+        forward = find_plot(plots, "ac", 4 * setting + band)
+        reverse = find_plot(plots, "ac", 4 * setting + 2 + band)
+        frequency = ac_frequency(forward)
+        if not np.array_equal(frequency, ac_frequency(reverse)):
             raise measure.MeasureError("the two port runs have different sweeps")
+        if (abs(frequency[0] / low - 1) > 1e-6 or abs(frequency[-1] / high - 1) > 1e-6
+                or frequency.size < 100):
+            raise measure.MeasureError(
+                f"a stability sweep runs from {frequency[0] / 1e9:g} to "
+                f"{frequency[-1] / 1e9:g} GHz in {frequency.size} points, not from "
+                f"{low / 1e9:g} to {high / 1e9:g} GHz")
         matrix = measure.two_port(
             (forward["v(rfin)"], forward["v(port2)"], forward["v(rf_emf)"]),
             (reverse["v(rfin)"], reverse["v(port2)"], reverse["v(port2_emf)"]))
-        mu = measure.mu_factor(*matrix)
-        value = float(mu.min())
-        yield f"mu_{label}", value
-        yield f"mu_{label}_at_ghz", float(frequency[mu.argmin()] / 1e9)
-        worst = value if worst is None else min(worst, value)
-    yield "mu_min", worst
+        frequencies.append(frequency)
+        values.append(measure.mu_factor(*matrix))
+    return np.concatenate(frequencies), np.concatenate(values)
+
+
+def stability(plots, options):
+    ranges = (("", STABILITY_SWEEPS_HZ[0][1]), ("_to_30ghz", STABILITY_SWEEPS_HZ[1][1]))
+    worst = {}
+    for setting, label in enumerate(("full_gain", "low_gain")):
+        frequency, mu = stability_mu(plots, setting)
+        for suffix, top in ranges:
+            inside = np.nonzero(frequency <= top * (1 + 1e-9))[0]
+            index = inside[np.argmin(mu[inside])]
+            value, hertz = float(mu[index]), float(frequency[index])
+            yield f"mu_{label}{suffix}", value
+            yield f"mu_{label}{suffix}_at_ghz", hertz / 1e9
+            if suffix not in worst or value < worst[suffix][0]:
+                worst[suffix] = (value, hertz, label)
+
+    value, hertz, label = worst["_to_30ghz"]
+    print(f"stability: mu_min, mu_full_gain and mu_low_gain are taken from 0.1 to 10 GHz; "
+          f"from 0.1 to 30 GHz the smallest is {value:.4f} at {hertz / 1e9:.3f} GHz ({label})")
+    yield "mu_min", worst[""][0]
 
 
 def spot_index(plot, hertz):
-    frequency = plot["frequency"]
+    frequency = ac_frequency(plot)
     match = np.nonzero(np.abs(frequency - hertz) < 1e3)[0]
     if match.size != 1:
         raise measure.MeasureError(f"no point at {hertz / 1e9:g} GHz in '{plot.name}'")
@@ -300,7 +344,7 @@ def supply(plots, options):
     for index, name in enumerate(SUPPLIES):
         plot = find_plot(plots, "ac", index)
         peak, peak_hz, at = supply_network.impedance_figures(
-            plot["frequency"].real, plot[f"v(die_vdd_{name})"], spots.values())
+            ac_frequency(plot), plot[f"v(die_vdd_{name})"], spots.values())
         yield f"z_{name}_peak_ohm", peak
         yield f"z_{name}_peak_ghz", peak_hz / 1e9
         for label, hertz in spots.items():

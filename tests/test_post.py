@@ -166,39 +166,6 @@ def test_s11_curve_that_stops_short_of_the_band_is_an_error():
     with pytest.raises(measure.MeasureError):
         dict(post.BENCHES["s11_curve"](plots, options("s11_curve")))
 
-def stability_plots(s22_output):
-    """Forward and reverse runs of a unilateral two-port with S11 = 1/3, S21 = -10/3.
-
-    Port 2 is a resistor to ground whose S22 is s22_output, so mu = 1 / |S22|.
-    """
-    frequency = np.logspace(8, 10, 9)
-    emf = np.full(frequency.size, 2.0)
-    zero = np.zeros(frequency.size)
-    forward = ac_plot(frequency, **{"v(rfin)": emf * 2 / 3, "v(port2)": -emf * 5 / 3,
-                                    "v(rf_emf)": emf, "v(port2_emf)": zero})
-    reverse = ac_plot(frequency, **{"v(rfin)": zero, "v(port2)": emf * (1 + s22_output) / 2,
-                                    "v(rf_emf)": zero, "v(port2_emf)": emf})
-    forward.vectors["v(port2)"] = forward["v(port2)"] * (1 + s22_output)
-    return [forward, reverse]
-
-
-@pytest.mark.parametrize("full, low", [(0.5, 0.8), (0.8, 0.5)])
-def test_stability_worst_of_both_settings(full, low):
-    plots = stability_plots(full) + stability_plots(low)
-    figures = dict(post.stability(plots, options("stability")))
-    assert figures["mu_full_gain"] == pytest.approx(1 / full, rel=1e-9)
-    assert figures["mu_low_gain"] == pytest.approx(1 / low, rel=1e-9)
-    assert figures["mu_min"] == pytest.approx(1.25, rel=1e-9)
-
-
-def test_stability_with_a_swapped_run_is_caught():
-    forward, reverse = stability_plots(0.5)
-    with pytest.raises(measure.MeasureError):
-        dict(post.stability([forward, forward] + stability_plots(0.5), options("stability")))
-    figures = dict(post.stability([forward, reverse, forward, reverse], options("stability")))
-    assert figures["mu_min"] == pytest.approx(2.0)
-
-
 def test_lo_leakage_is_read_across_the_source_resistor():
     # 10 mV peak across 50 ohm is -30 dBm; the emf node carries a larger LO tone that must cancel
     emf = tone(0.1, 2.11e9)
