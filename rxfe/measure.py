@@ -59,6 +59,8 @@ def conversion_gain_db(emf_peak, time, output, if_hz, start, stop):
 
 def check_source(time, emf, emf_peak, rf_hz, start, stop, tolerance_db=0.5):
     """Raise unless the recorded emf at rf_hz agrees with the deck's amplitude."""
+    if not emf_peak > 0:
+        raise MeasureError(f"the deck sets no amplitude at {rf_hz / 1e9:g} GHz")
     recorded = Spectrum(time, emf, start, stop).amplitude(rf_hz)
     if recorded <= 0 or abs(db20(recorded / emf_peak)) > tolerance_db:
         raise MeasureError(

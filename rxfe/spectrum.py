@@ -40,6 +40,8 @@ class Spectrum:
         self.frequencies = np.arange(self.values.size) / self.length
 
     def bin(self, frequency):
+        if not frequency >= 0:
+            raise SpectrumError(f"{frequency:g} Hz is no frequency of a single-sided spectrum")
         position = frequency * self.length
         index = int(round(position))
         if abs(position - index) > 1e-6:
@@ -56,6 +58,8 @@ class Spectrum:
 
     def band_peak(self, low, high=None):
         """Peak in time of the part of the signal between low and high."""
+        if not low >= 0 or (high is not None and not high >= low):
+            raise SpectrumError(f"no band from {low} to {high} Hz")
         kept = self.frequencies >= low
         if high is not None:
             kept &= self.frequencies <= high

@@ -125,4 +125,4 @@ def test_pad_route_estimate():
     # 30 um of the 19.5 um strap from the cell edge to the SRC pad centre
     length, side = 30e-6, 19.5e-6 + 0.36e-6
     henry = 2e-7 * length * (math.log(2 * length / side) + 0.5 + side / (3 * length))
-    assert top_level_defaults()["lroute"] == pytest.approx(henry, rel=0.02)
+    assert top_level_defaults()["lroute"] / henry == pytest.approx(1, abs=0.02)

@@ -53,6 +53,31 @@ def test_band_peak_of_known_tones(low, high, expected):
     assert spectrum.band_peak(low, high) == pytest.approx(expected, abs=1e-6)
 
 
+def test_band_peak_of_a_residue_with_a_harmonic_in_quadrature():
+    # cos x + 0.5 sin 2x = cos x (1 + sin x) peaks at 3 sqrt(3) / 4 = 1.299 where sin x = 1/2,
+    # below the 1.5 of the amplitudes added and above the fundamental's 1
+    wave = 0.04 * (np.cos(2 * np.pi * 2.11e9 * TIME) + 0.5 * np.sin(2 * np.pi * 4.22e9 * TIME))
+    spectrum = Spectrum(TIME, 0.6 + wave + tone(0.3, 340e6), *WINDOW)
+    peak = spectrum.band_peak(1e9)
+    assert peak / (0.04 * 3 * math.sqrt(3) / 4) == pytest.approx(1, abs=2e-3)
+
+
+@pytest.mark.parametrize("frequency", [-340e6, -2.11e9, float("nan")])
+def test_negative_frequency_is_refused(frequency):
+    spectrum = Spectrum(TIME, tone(1, 340e6) + tone(0.1, 2.11e9), *WINDOW)
+    with pytest.raises(SpectrumError):
+        spectrum.amplitude(frequency)
+    with pytest.raises(SpectrumError):
+        spectrum.phasor(frequency)
+
+
+@pytest.mark.parametrize("low, high", [(-1e9, None), (-1e9, 2e9), (3e9, 2e9)])
+def test_band_peak_of_a_band_that_is_none_is_refused(low, high):
+    spectrum = Spectrum(TIME, tone(1, 340e6), *WINDOW)
+    with pytest.raises(SpectrumError):
+        spectrum.band_peak(low, high)
+
+
 def test_off_grid_frequency_is_refused():
     spectrum = Spectrum(TIME, tone(1, 340e6), *WINDOW)
     with pytest.raises(SpectrumError):
@@ -107,6 +132,26 @@ def test_source_check_refuses_a_record_that_disagrees_with_the_deck():
         measure.check_source(TIME, emf, 2 * 6.325e-3, 2.45e9, *WINDOW)
     with pytest.raises(measure.MeasureError):
         measure.check_source(TIME, emf / 2, 6.325e-3, 2.45e9, *WINDOW)
+
+
+@pytest.mark.parametrize("ratio_db", [3.0, -3.0, 0.6, -0.6])
+def test_source_check_refuses_a_source_off_by_more_than_half_a_db(ratio_db):
+    emf = tone(6.325e-3 * 10 ** (ratio_db / 20), 2.45e9)
+    with pytest.raises(measure.MeasureError):
+        measure.check_source(TIME, emf, 6.325e-3, 2.45e9, *WINDOW)
+
+
+@pytest.mark.parametrize("ratio_db", [0.4, -0.4])
+def test_source_check_takes_a_source_within_half_a_db(ratio_db):
+    emf = tone(6.325e-3 * 10 ** (ratio_db / 20), 2.45e9)
+    measure.check_source(TIME, emf, 6.325e-3, 2.45e9, *WINDOW)
+
+
+def test_source_check_refuses_a_tone_at_another_frequency_or_no_deck_amplitude():
+    with pytest.raises(measure.MeasureError):
+        measure.check_source(TIME, tone(6.325e-3, 2.47e9), 6.325e-3, 2.45e9, *WINDOW)
+    with pytest.raises(measure.MeasureError):
+        measure.check_source(TIME, tone(6.325e-3, 2.45e9), 0.0, 2.45e9, *WINDOW)
 
 
 def cubic_case(low_amplitude, high_amplitude, a3=-0.2):
@@ -167,9 +212,10 @@ def test_friis_textbook_cascade_both_orders():
 
 
 def test_reflection_of_matched_and_open_port():
-    assert measure.reflection(0.5, 1.0) == pytest.approx(0.0)
-    assert measure.reflection(1.0, 1.0) == pytest.approx(1.0)
-    assert measure.reflection(0.0, 1.0) == pytest.approx(-1.0)
+    assert measure.reflection(0.5, 1.0) == pytest.approx(0.0, abs=1e-15)
+    assert measure.reflection(1.0, 1.0) == pytest.approx(1.0, rel=1e-12)
+    assert measure.reflection(0.0, 1.0) == pytest.approx(-1.0, rel=1e-12)
+    assert measure.reflection(0.25, 1.0) == pytest.approx(-0.5, rel=1e-12)
 
 
 def unilateral_runs(emf=2.0):
@@ -234,7 +280,7 @@ def test_settle_time_of_known_exponential():
     wave[time < 1e-6] = 0
     seconds, late = measure.settle_time(time, {"i": wave}, {"i": 1.0}, 1e-6)
     assert late == []
-    assert seconds == pytest.approx(100e-9 * math.log(100), rel=1e-2)
+    assert seconds / (100e-9 * math.log(100)) == pytest.approx(1, abs=1e-2)
 
 
 def settling_wave(time, after, seconds):
@@ -252,7 +298,7 @@ def test_settle_time_is_that_of_the_latest_wave(order):
     finals = {name: 1.0 for name in order}
     seconds, late = measure.settle_time(time, waves, finals, 1e-6)
     assert late == []
-    assert seconds == pytest.approx(0.9e-6, abs=2e-9)
+    assert seconds / 0.9e-6 == pytest.approx(1, abs=2e-3)
 
 
 def test_settle_time_of_a_current_that_never_reaches_its_final_value():
@@ -263,7 +309,7 @@ def test_settle_time_of_a_current_that_never_reaches_its_final_value():
         time, {"i": np.zeros_like(time) + 1e-9, "j": np.ones_like(time)},
         {"i": 1e-4, "j": 1.0}, 1e-6)
     assert late == ["i"]
-    assert seconds == pytest.approx(4e-6)
+    assert seconds / 4e-6 == pytest.approx(1, abs=1e-9)
 
 
 def test_settle_time_of_a_zero_final_value_is_an_error():
@@ -292,7 +338,7 @@ def test_class_a_ratio_of_a_dead_follower_is_an_error():
 def test_average_power_sign():
     time = np.linspace(0, 1e-6, 101)
     watts = measure.average_power(time, [(np.full(101, 1.8), np.full(101, -0.01))], 0, 1e-6)
-    assert watts == pytest.approx(0.018)
+    assert watts / 0.018 == pytest.approx(1, abs=1e-9)
 
 
 def test_print_figures_refuses_a_value_that_is_not_finite(capsys):

@@ -134,7 +134,7 @@ def test_bandpass_fit_refuses_bad_input():
 
 def test_lna_noise_density_of_a_3_db_noise_figure():
     density = model_fit.lna_noise_density(10 * math.log10(2))
-    assert density == pytest.approx(BOLTZMANN * REFERENCE_KELVIN * 50, rel=1e-9)
+    assert density / (BOLTZMANN * REFERENCE_KELVIN * 50) == pytest.approx(1, abs=1e-9)
     assert model_fit.lna_noise_density(0.0) == 0.0
     with pytest.raises(MeasureError):
         model_fit.lna_noise_density(-0.5)
@@ -142,8 +142,8 @@ def test_lna_noise_density_of_a_3_db_noise_figure():
 
 def test_output_noise_density():
     density = model_fit.output_noise_density(1.0, 2.0)
-    assert density == pytest.approx(16 * BOLTZMANN * REFERENCE_KELVIN * 50, rel=1e-9)
-    assert model_fit.output_noise_density(0.5, 2.0) == pytest.approx(density / 2)
+    assert density / (16 * BOLTZMANN * REFERENCE_KELVIN * 50) == pytest.approx(1, abs=1e-9)
+    assert model_fit.output_noise_density(0.5, 2.0) / density == pytest.approx(0.5, abs=1e-9)
     with pytest.raises(MeasureError):
         model_fit.output_noise_density(-1.0, 2.0)
     with pytest.raises(MeasureError):
@@ -178,9 +178,10 @@ def test_fit_keeps_each_block_gain_and_intercept():
     assert parameters.if_gain == pytest.approx(0.75)
 
     reference = 4 * BOLTZMANN * REFERENCE_KELVIN * 50
-    assert noise.lna == pytest.approx((10 ** 0.25 - 1) * reference / 4)
-    assert noise.mix == pytest.approx(4.0 * reference * (6.0 * 0.9 / 2) ** 2)
-    assert noise.intermediate == pytest.approx(3.0 * reference * (6.0 * 0.9 * 0.75 / 2) ** 2)
+    assert noise.lna / ((10 ** 0.25 - 1) * reference / 4) == pytest.approx(1, abs=1e-6)
+    assert noise.mix / (4.0 * reference * (6.0 * 0.9 / 2) ** 2) == pytest.approx(1, abs=1e-6)
+    assert noise.intermediate / (3.0 * reference * (6.0 * 0.9 * 0.75 / 2) ** 2) == pytest.approx(
+        1, abs=1e-6)
 
 
 def test_fit_takes_a_linear_if_buffer_as_linear():

@@ -308,9 +308,9 @@ def test_headroom_takes_the_smaller_of_op_and_transient(op_vds, tran_vds, worst)
     assert figures["headroom_mv"] == pytest.approx(worst)
 
 
-def mixer_plot(lnaout=0.1, gates=0.05, lo=0.4):
+def mixer_plot(lnaout=0.1, gates=0.05, lo=0.4, bounce_hz=2.11e9):
     # the emf is 6.325 mV at 2.45 GHz as in the deck's tone; LNAOUT and the gates are set apart
-    ground = 0.01 * np.cos(2 * np.pi * 2.11e9 * TIME)
+    ground = 0.01 * np.sin(2 * np.pi * bounce_hz * TIME)
     return transient(**{
         "v(rf_emf)": tone(6.325e-3, 2.45e9) + ground, "v(die_vss)": ground,
         "v(lnaout)": tone(lnaout, 2.45e9) + ground,
@@ -325,6 +325,23 @@ def test_mixer_gain_is_gates_over_lnaout(lnaout, gates, gain_db):
     # available gain: from half the 6.325 mV emf
     assert figures["available_gain_db"] == pytest.approx(20 * np.log10(gates / 3.1625e-3), abs=1e-3)
     assert figures["lo_swing_v"] == pytest.approx(0.4, rel=1e-4)
+
+
+@pytest.mark.parametrize("lnaout, gates, gain_db", [(0.1, 0.2, 6.0206), (0.2, 0.1, -6.0206)])
+def test_mixer_gain_takes_out_a_ground_bounce_at_the_signal(lnaout, gates, gain_db):
+    # 10 mV of bounce at 2.45 GHz in quadrature, where it is left in, reads the emf
+    # 5.4 dB high and LNAOUT 0.01 to 0.04 dB high
+    plot = mixer_plot(lnaout, gates, bounce_hz=2.45e9)
+    figures = dict(post.mixer_gain([plot], options("mixer_gain")))
+    assert figures["conv_gain_db"] == pytest.approx(gain_db, abs=1e-3)
+    assert figures["available_gain_db"] == pytest.approx(20 * np.log10(gates / 3.1625e-3), abs=1e-3)
+
+
+def test_mixer_gain_with_the_ground_bounce_left_in_the_source_is_refused():
+    plot = mixer_plot(bounce_hz=2.45e9)
+    plot.vectors["v(die_vss)"] = np.zeros_like(TIME)
+    with pytest.raises(measure.MeasureError):
+        dict(post.mixer_gain([plot], options("mixer_gain")))
 
 
 def test_mixer_gain_needs_its_lo_record():

@@ -51,7 +51,7 @@ def test_real_columns_of_a_transient(divider):
     time = plot["time"]
     assert np.allclose(plot["v(in)"], 1 + 0.5 * np.sin(2 * np.pi * 1e9 * time), atol=1e-9)
     assert plot["v(out)"][0] == pytest.approx(0.5)
-    assert time[-1] == pytest.approx(2e-9)
+    assert time[-1] / 2e-9 == pytest.approx(1, abs=1e-9)
 
 
 def test_complex_columns_keep_both_parts_and_a_real_frequency(divider):
@@ -184,3 +184,44 @@ def test_binary_plot_of_many_vectors_keeps_each_column(tmp_path):
     assert plot.name == "Noise Spectral Density Curves"
     assert plot["v(n2999)"].tolist() == [3000.0, 6001.0]
     assert plot["time"].tolist() == [0.0, 3001.0]
+
+
+def binary_raw(path, flags, names, values):
+    lines = "".join(f"\t{index}\t{name}\tvoltage\n" for index, name in enumerate(names))
+    header = (f"Title: t\nDate: x\nPlotname: AC Analysis\nFlags: {flags}\n"
+              f"No. Variables: {len(names)}\nNo. Points: {len(values)}\nVariables:\n{lines}Binary:\n")
+    path.write_bytes(header.encode() + np.asarray(values).tobytes())
+    return path
+
+
+@pytest.mark.parametrize("bad", [np.nan, np.inf, -np.inf])
+def test_binary_real_plot_with_a_value_that_is_not_finite_is_refused(tmp_path, bad):
+    values = np.array([[1e9, 0.5], [2e9, bad], [3e9, 0.25]])
+    with pytest.raises(RawFileError, match="not finite"):
+        read_raw(binary_raw(tmp_path / "nan.raw", "real", ["frequency", "v(out)"], values))
+    values[1, 1] = 0.4
+    plot = read_raw(binary_raw(tmp_path / "clean.raw", "real", ["frequency", "v(out)"], values))[0]
+    assert plot["v(out)"].tolist() == [0.5, 0.4, 0.25]
+
+
+@pytest.mark.parametrize("bad", [complex(np.nan, 0), complex(0, np.nan), complex(1, np.inf)])
+def test_binary_complex_plot_with_a_value_that_is_not_finite_is_refused(tmp_path, bad):
+    values = np.array([[1e9, 0.5 + 0.1j], [2e9, bad], [3e9, 0.25j]], dtype=complex)
+    with pytest.raises(RawFileError, match="not finite"):
+        read_raw(binary_raw(tmp_path / "nan.raw", "complex", ["frequency", "v(out)"], values))
+
+
+def test_binary_scale_that_is_not_finite_is_refused(tmp_path):
+    values = np.array([[1e9, 0.5], [np.nan, 0.4], [3e9, 0.25]])
+    with pytest.raises(RawFileError, match="not finite"):
+        read_raw(binary_raw(tmp_path / "nan.raw", "real", ["frequency", "v(out)"], values))
+
+
+def test_ascii_plot_with_nan_is_refused(tmp_path):
+    path = tmp_path / "nan.raw"
+    path.write_text("Title: t\nDate: x\nPlotname: Transient Analysis\nFlags: real\n"
+                    "No. Variables: 2\nNo. Points: 2\nVariables:\n"
+                    "\t0\ttime\ttime\n\t1\tv(out)\tvoltage\nValues:\n"
+                    " 0\t0.0\n\t0.5\n 1\t1e-9\n\tnan\n")
+    with pytest.raises(RawFileError):
+        read_raw(path)
