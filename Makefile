@@ -1,8 +1,22 @@
 CELLS = lna mixer lo_buffer if_buffer bias_gm
 NETLISTS = $(CELLS:%=build/netlist/%.spice)
 PYTHON ?= python3
+VENV = build/venv
+PACKAGES = numpy pytest spicelib scikit-rf
 
-.PHONY: netlist layout model pictures budget test chain crossings schematic-figures curves model-fits model-sweeps transistor-sweep clean
+# the post scripts that signoff runs, and pytest, take the setup's Python first
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: setup netlist layout model pictures budget test chain crossings schematic-figures curves model-fits model-sweeps transistor-sweep clean
+
+# the Python environment of the post scripts, from PyPI
+setup: $(VENV)/installed
+
+$(VENV)/installed:
+	rm -rf $(VENV)
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q $(PACKAGES)
+	touch $@
 
 netlist: $(NETLISTS)
 
@@ -44,7 +58,7 @@ test: netlist layout model
 	signoff run signoff/mixer.toml
 	signoff run signoff/rx_frontend.toml
 
-chain: netlist
+chain: netlist layout
 	signoff sim signoff/rx_frontend.toml chain --corner tt
 
 # once outside CI: each block's shortest benches at the crossings of the ranges

@@ -236,7 +236,14 @@ Supply current at tt with the LO running (power bench, 1.8 V, extracted):
 
 ## Commands
 
-The main job, the chain at tt with its figures printed:
+The setup makes the Python environment of the post scripts and the tests, a
+venv in `build/venv` with numpy, pytest, spicelib and scikit-rf from PyPI,
+which the Makefile puts first on PATH:
+
+    make setup
+
+The main job builds the netlists and the layouts of the LNA and the mixer,
+then runs the chain at tt on their extraction and prints its figures:
 
     make chain
 
@@ -245,6 +252,9 @@ and the mixer, pytest, then the sign-off of the two drawn cells and of the
 whole chain):
 
     make test
+
+`.ci/run` calls these three in that order from a clean clone and prints its
+CPU time at the end.
 
 `make layout` draws the LNA and the mixer into `build/layout` with Magic,
 `make pictures` writes the layout pictures in `doc/` with KLayout's Python
