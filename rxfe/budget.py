@@ -134,20 +134,75 @@ def lna_response(point, frequency=RF_HZ, temperature=KELVIN):
     }
 
 
+# mixer measured apart, extracted first cut at tt
+MIXER_GM_SIEMENS = 6.6e-3
+MIXER_SWITCH_SHARE = 0.56
+MIXER_SWITCHING = 0.68
+MIXER_LOAD_DC_OHMS = 880.0
+MIXER_LOAD_IF_OHMS = 486.0
+MIXER_GATE_RATIO = 0.8
+
+
+@dataclass
+class MixerPoint:
+    """The mixer's conversion in the terms it was measured in.
+
+    switch_share is the part of the Gm device's RF current that reaches the
+    switch pair, load_if_ohms the load at 340 MHz through the residue filter,
+    and gate_ratio the filter's ratio at the follower gates.
+    """
+
+    gm: float = MIXER_GM_SIEMENS
+    switch_share: float = MIXER_SWITCH_SHARE
+    switching: float = MIXER_SWITCHING
+    load_dc_ohms: float = MIXER_LOAD_DC_OHMS
+    load_if_ohms: float = MIXER_LOAD_IF_OHMS
+    gate_ratio: float = MIXER_GATE_RATIO
+
+
+def mixer_gain_db(point):
+    """Voltage gain from LNAOUT to the follower gates."""
+    product = point.gm * point.switch_share * point.switching * point.load_if_ohms * point.gate_ratio
+    if product <= 0:
+        raise ValueError("the mixer has no conversion gain")
+    return 20 * math.log10(product)
+
+
 PLAN = [
     ("lna", 15.0, None, None),
-    ("mixer", 4.0, 4e-9, 1.0),
+    ("mixer", None, 4e-9, 1.0),
     ("if_buffer", -2.5, 0.5e-9, 1.5),
 ]
 
 
-def plan_stages(lna_nf_db=3.0, lna_iip3_dbm=-3.0):
+def plan_stages(lna_nf_db=3.0, lna_iip3_dbm=-3.0, mixer=None):
+    """The plan's LNA and IF buffer around the mixer as built."""
+    mixer = MixerPoint() if mixer is None else mixer
     first = stage_from_power_terms("lna", PLAN[0][1], lna_nf_db, lna_iip3_dbm)
-    rest = [Stage(name, gain, noise, intercept) for name, gain, noise, intercept in PLAN[1:]]
+    rest = []
+    for name, gain, noise, intercept in PLAN[1:]:
+        if name == "mixer":
+            gain = mixer_gain_db(mixer)
+        rest.append(Stage(name, gain, noise, intercept))
     return [first] + rest
 
 
-def report(point):
+def mixer_report(point):
+    filter_db = 20 * math.log10(point.load_if_ohms / point.load_dc_ohms)
+    return [
+        "mixer as built (measured apart, extracted first cut at tt)",
+        f"  Gm                   {point.gm * 1e3:.2f} mS",
+        f"  to the switches      {point.switch_share:.2f} of the Gm current",
+        f"  switching factor     {point.switching:.3f}",
+        f"  load                 {point.load_dc_ohms:.0f} ohm at DC, {point.load_if_ohms:.0f} ohm "
+        f"at 340 MHz ({filter_db:.2f} dB)",
+        f"  filter at the gates  {point.gate_ratio:.2f}",
+        f"  gain                 {mixer_gain_db(point):.2f} dB from LNAOUT to the follower gates",
+    ]
+
+
+def report(point, mixer=None):
+    mixer = MixerPoint() if mixer is None else mixer
     lines = []
     omega = 2 * math.pi * RF_HZ
     transit = point.gm / point.gate_farads / (2 * math.pi)
@@ -174,9 +229,11 @@ def report(point):
             lines.append(f"    {name:18s} {share:.3f} of the source noise")
 
     lines.append("")
+    lines.extend(mixer_report(mixer))
+    lines.append("")
     lines.append("chain budget at tt")
     lines.append(f"  {'block':10s} {'gain dB':>8s} {'noise':>14s} {'IIP3':>12s}")
-    stages = plan_stages()
+    stages = plan_stages(mixer=mixer)
     for stage in stages:
         lines.append(f"  {stage.name:10s} {stage.gain_db:8.1f} "
                      f"{stage.noise * 1e9:9.2f} nV/rtHz {stage.iip3_volts:8.3f} V pk")

@@ -88,3 +88,55 @@ def test_built_point_is_printed():
     for line in ("0.31 pF", "6.00 nH, 0.30 nH", "8.1 ohm", "13 pH", "100 fF", "55 ohm",
                  "3000 ohm, 1.80 pF", "85 mS"):
         assert line in text
+
+
+def made_up_mixer(**changes):
+    # 10 mS x 0.5 x 0.5 x 400 ohm x 0.5 = 0.5, -6.0206 dB
+    values = dict(gm=10e-3, switch_share=0.5, switching=0.5, load_dc_ohms=800.0,
+                  load_if_ohms=400.0, gate_ratio=0.5)
+    values.update(changes)
+    return budget.MixerPoint(**values)
+
+
+def test_mixer_gain_of_a_made_up_point():
+    assert budget.mixer_gain_db(made_up_mixer()) == pytest.approx(-6.0206, abs=1e-4)
+
+
+@pytest.mark.parametrize("name", ["gm", "switch_share", "switching", "load_if_ohms", "gate_ratio"])
+@pytest.mark.parametrize("factor, change_db", [(2.0, 6.0206), (0.5, -6.0206)])
+def test_mixer_gain_follows_each_factor(name, factor, change_db):
+    point = made_up_mixer()
+    changed = made_up_mixer(**{name: getattr(point, name) * factor})
+    difference = budget.mixer_gain_db(changed) - budget.mixer_gain_db(point)
+    assert difference == pytest.approx(change_db, abs=1e-4)
+
+
+def test_mixer_gain_without_conversion_is_an_error():
+    with pytest.raises(ValueError):
+        budget.mixer_gain_db(made_up_mixer(switching=0.0))
+
+
+def test_mixer_report_of_a_made_up_point():
+    # the filter takes 800 ohm at DC to 400 ohm at the IF, -6.02 dB
+    text = "\n".join(budget.mixer_report(made_up_mixer()))
+    for line in ("10.00 mS", "0.50 of the Gm current", "0.500", "800 ohm at DC",
+                 "400 ohm at 340 MHz (-6.02 dB)", "gates  0.50", "-6.02 dB from LNAOUT"):
+        assert line in text
+
+
+def test_cascade_takes_the_mixer_as_built():
+    stages = budget.plan_stages(mixer=made_up_mixer())
+    assert [stage.name for stage in stages] == ["lna", "mixer", "if_buffer"]
+    assert stages[1].gain_db == pytest.approx(-6.0206, abs=1e-4)
+    gain, _, _ = budget.cascade(stages)
+    assert gain == pytest.approx(15.0 - 6.0206 - 2.5, abs=1e-4)
+    doubled, _, _ = budget.cascade(budget.plan_stages(mixer=made_up_mixer(gm=20e-3)))
+    assert doubled - gain == pytest.approx(6.0206, abs=1e-4)
+
+
+def test_built_mixer_is_printed():
+    # the extracted first cut at tt: 6.6 mS, 56 %, 0.68, 880 and 486 ohm, 0.8, about -0.2 dB
+    text = budget.report(budget.LnaPoint())
+    for line in ("6.60 mS", "0.56 of the Gm current", "switching factor     0.680",
+                 "880 ohm at DC, 486 ohm at 340 MHz", "gates  0.80", "-0.20 dB from LNAOUT"):
+        assert line in text

@@ -156,6 +156,19 @@ def test_s11_curve_reads_the_band_of_its_wide_sweep(full, low):
     assert figures["s11_max_db"] == pytest.approx(20 * math.log10(0.3), abs=1e-6)
 
 
+def test_sparam_and_supply_refuse_a_negative_frequency():
+    plots = [s11_plot(0.2), s11_plot(0.4)]
+    plots[1].vectors["frequency"] = -plots[1]["frequency"][::-1]
+    with pytest.raises(measure.MeasureError, match="positive"):
+        dict(post.sparam(plots, options("sparam")))
+    frequency = np.logspace(8, 10, 201)
+    supplies = [ac_plot(-frequency[::-1] if name == "lo" else frequency,
+                        **{f"v(die_vdd_{name})": resonance(10.0, frequency)})
+                for name in post.SUPPLIES]
+    with pytest.raises(measure.MeasureError, match="positive"):
+        dict(post.supply(supplies, options("supply")))
+
+
 def test_s11_curve_without_its_low_gain_run_is_an_error():
     with pytest.raises(RawFileError):
         dict(post.BENCHES["s11_curve"]([wide_s11_plot(0.1, 0.3)], options("s11_curve")))
