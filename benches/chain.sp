@@ -11,19 +11,14 @@ Rrf rf_emf rfin 50
 Vlo lo_emf 0 dc 0 sin(0 0.6325 2.11G)
 Rlo lo_emf loin 50
 
+* KLU solves the extracted cells about a fifth faster than the default solver
+.option klu
+
 .control
-set appendwrite
 save v(rf_emf) v(ifp) v(ifn) v(xdut.ifmp) v(xdut.ifmn) @m.xdut.xif.xm1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xif.xm2.msky130_fd_pr__nfet_01v8[id]
-tran 20p 400n 0 20p
+tran 20p 200n 0 20p
 let follower_p = @m.xdut.xif.xm1.msky130_fd_pr__nfet_01v8[id]
 let follower_n = @m.xdut.xif.xm2.msky130_fd_pr__nfet_01v8[id]
 write chain.raw v(rf_emf) v(ifp) v(ifn) v(xdut.ifmp) v(xdut.ifmn) follower_p follower_n
-
-* low-gain setting
-alterparam gain_hi=0
-reset
-save v(rf_emf) v(ifp) v(ifn)
-tran 20p 400n 0 20p
-write chain.raw v(rf_emf) v(ifp) v(ifn)
 .endc
 .end

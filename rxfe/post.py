@@ -22,6 +22,7 @@ DRIVEN = ("chain", "powerup", "twotone", "noise", "mixer_gain")
 PROBED = ("headroom", "noise")
 SUPPLIES = ("lna", "mix", "lo", "if", "bias")
 CONDUCTING_A = 50e-6
+NOMINAL = {"gain_hi": 1, "bias_hi": 0}
 
 
 def differential(plot, positive, negative):
@@ -56,9 +57,6 @@ def chain(plots, options):
     currents = {side: plot[f"i({side})"] for side in ("follower_p", "follower_n")}
     ratio, _ = measure.class_a_ratio(time, currents, start, stop)
     yield "follower_min_ratio", ratio
-
-    low = find_plot(plots, "transient", 1)
-    yield "conv_gain_low_gain_db", conversion_gain(low, options)
 
 
 def mixer_gain(plots, options):
@@ -103,27 +101,67 @@ def powerup(plots, options):
     yield "conv_gain_db", measure.conversion_gain_db(emf, time, output, IF_HZ, start, stop)
 
 
-def twotone(plots, options):
+def static_setting(plot):
+    """GAIN_HI and BIAS_HI of a record, read from the board side of the two pins."""
+    setting = {}
+    for name in NOMINAL:
+        volts = float(np.median(plot[f"v({name})"]))
+        if abs(volts) < 0.1:
+            setting[name] = 0
+        elif volts > 1.5:
+            setting[name] = 1
+        else:
+            raise measure.MeasureError(f"{name.upper()} sits at {volts:.3g} V, neither tied "
+                                       f"low nor high")
+    return setting
+
+
+def two_tone_figures(plot, options):
     low_emf = tone_at(options.tones, LOW_TONE_HZ)
     high_emf = tone_at(options.tones, HIGH_TONE_HZ)
-    for index, label in enumerate(("", "_bias_hi")):
-        plot = find_plot(plots, "transient", index)
-        time = plot["time"]
-        start, stop = window(plot, options)
-        for hertz, emf in ((LOW_TONE_HZ, low_emf), (HIGH_TONE_HZ, high_emf)):
-            measure.check_source(time, plot["v(rf_emf)"], emf, hertz, start, stop)
-        output = differential(plot, "v(ifp)", "v(ifn)")
-        sides = measure.iip3_dbm(low_emf, high_emf, time, output, LOW_TONE_HZ, HIGH_TONE_HZ,
-                                 LO_HZ, start, stop)
-        yield f"iip3{label}_dbm", sides["worst"]
-        yield f"iip3{label}_low_side_dbm", sides["low"]
-        yield f"iip3{label}_high_side_dbm", sides["high"]
+    time = plot["time"]
+    start, stop = window(plot, options)
+    for hertz, emf in ((LOW_TONE_HZ, low_emf), (HIGH_TONE_HZ, high_emf)):
+        measure.check_source(time, plot["v(rf_emf)"], emf, hertz, start, stop)
+    output = differential(plot, "v(ifp)", "v(ifn)")
+    sides = measure.iip3_dbm(low_emf, high_emf, time, output, LOW_TONE_HZ, HIGH_TONE_HZ,
+                             LO_HZ, start, stop)
+    figures = {"iip3_dbm": sides["worst"], "iip3_low_side_dbm": sides["low"],
+               "iip3_high_side_dbm": sides["high"]}
 
-        # the stages ahead of the switches, to show which one limits
-        for stage, vector in (("lnaout", "v(lnaout)"), ("gm_current", "i(gm_drain)")):
-            stage_sides = measure.iip3_dbm(low_emf, high_emf, time, plot[vector], LOW_TONE_HZ,
-                                           HIGH_TONE_HZ, 0.0, start, stop)
-            yield f"iip3{label}_{stage}_dbm", stage_sides["worst"]
+    # the stages ahead of the switches, to show which one limits
+    for stage, vector in (("lnaout", "v(lnaout)"), ("gm_current", "i(gm_drain)")):
+        stage_sides = measure.iip3_dbm(low_emf, high_emf, time, plot[vector], LOW_TONE_HZ,
+                                       HIGH_TONE_HZ, 0.0, start, stop)
+        figures[f"iip3_{stage}_dbm"] = stage_sides["worst"]
+
+    # the lower tone's conversion gain, 2.450 GHz to 340 MHz, under both tones
+    figures["tone_gain_db"] = measure.conversion_gain_db(low_emf, time, output, IF_HZ,
+                                                         start, stop)
+    return figures
+
+
+def twotone(plots, options):
+    records = [plot for plot in plots if plot.name.lower().startswith("transient")]
+    if not records:
+        raise RawFileError("no transient plot in the raw file")
+    setting = static_setting(records[0])
+    nominal = setting == NOMINAL
+    if len(records) != (1 if nominal else 2):
+        raise measure.MeasureError(
+            f"{len(records)} two-tone records for GAIN_HI = {setting['gain_hi']}, BIAS_HI = "
+            f"{setting['bias_hi']}: expected the setting under test"
+            + ("" if nominal else " and then the nominal setting"))
+    figures = two_tone_figures(records[0], options)
+    yield from figures.items()
+    if nominal:
+        return
+
+    if static_setting(records[1]) != NOMINAL:
+        raise measure.MeasureError("the second two-tone record is not the nominal setting")
+    reference = two_tone_figures(records[1], options)
+    yield "iip3_nominal_dbm", reference["iip3_dbm"]
+    yield "iip3_rise_db", figures["iip3_dbm"] - reference["iip3_dbm"]
 
 
 def sparam(plots, options):

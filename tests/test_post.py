@@ -51,9 +51,8 @@ def chain_plot(gain=10.0, low_side="follower_n"):
 
 @pytest.mark.parametrize("low_side", ["follower_p", "follower_n"])
 def test_chain_figures_of_known_waves(low_side):
-    figures = dict(post.chain([chain_plot(10.0, low_side), chain_plot(3.0)], options("chain")))
+    figures = dict(post.chain([chain_plot(10.0, low_side)], options("chain")))
     assert figures["conv_gain_db"] == pytest.approx(20.0, abs=0.01)
-    assert figures["conv_gain_low_gain_db"] == pytest.approx(20 * math.log10(3.0), abs=0.01)
     assert figures["lo_residue_v"] == pytest.approx(0.04, abs=1e-4)
     assert figures["follower_min_ratio"] == pytest.approx(0.4, abs=2e-3)
 
@@ -62,7 +61,7 @@ def test_chain_gain_follows_the_deck_and_not_the_record():
     # the record's emf is 0.1 dB low, as a 20 ps record of 2.45 GHz reads
     plot = chain_plot(10.0)
     plot.vectors["v(rf_emf)"] = plot["v(rf_emf)"] * 10 ** (-0.1 / 20)
-    figures = dict(post.chain([plot, chain_plot(3.0)], options("chain")))
+    figures = dict(post.chain([plot], options("chain")))
     assert figures["conv_gain_db"] == pytest.approx(20.0, abs=0.005)
 
 
@@ -70,31 +69,44 @@ def test_chain_refuses_a_record_whose_source_is_not_the_deck_s():
     plot = chain_plot(10.0)
     plot.vectors["v(rf_emf)"] = plot["v(rf_emf)"] * 2
     with pytest.raises(measure.MeasureError):
-        dict(post.chain([plot, chain_plot(3.0)], options("chain")))
+        dict(post.chain([plot], options("chain")))
 
 
-def test_chain_without_the_low_gain_run_is_an_error():
-    with pytest.raises(Exception):
-        dict(post.chain([chain_plot(10.0)], options("chain")))
+def test_chain_without_a_transient_is_an_error():
+    with pytest.raises(RawFileError):
+        dict(post.chain([ac_plot(np.array([1e9, 2e9]), **{"v(ifp)": [1, 1]})], options("chain")))
+
+
+def twotone_plot(low, high, a3, gain_hi=1, bias_hi=0, gain=3.0):
+    """An ideal mixer of `gain` behind a cubic a1 x + a3 x^3 with a1 = 1, pins at 1.8 V or 0 V."""
+    output = gain * (tone(low + 0.75 * a3 * low * (low ** 2 + 2 * high ** 2), 340e6)
+                     + tone(high + 0.75 * a3 * high * (high ** 2 + 2 * low ** 2), 360e6)
+                     + tone(0.75 * a3 * low ** 2 * high, 320e6)
+                     + tone(0.75 * a3 * high ** 2 * low, 380e6))
+    emf = tone(2 * low, 2.45e9) + tone(2 * high, 2.47e9)
+    return transient(**{"v(rf_emf)": emf, "v(ifp)": 0.9 + output / 2, "v(ifn)": 0.9 - output / 2,
+                        "v(lnaout)": rf_cubic(low, high, 4 * a3),
+                        "i(gm_drain)": 1e-3 * rf_cubic(low, high, a3 / 4),
+                        "v(gain_hi)": np.full_like(TIME, 1.8 * gain_hi),
+                        "v(bias_hi)": np.full_like(TIME, 1.8 * bias_hi)})
+
+
+def intercept_dbm(a3):
+    # 4/3 a1 / |a3| squared in volts of available amplitude, into 50 ohm
+    return 10 * math.log10(4 / 3 / abs(a3) / 100 * 1e3)
+
+
+def twotone_options(low=0.02, high=0.01):
+    return options("twotone", tones={2.45e9: 2 * low, 2.47e9: 2 * high})
 
 
 @pytest.mark.parametrize("louder_low", [True, False])
 def test_twotone_takes_its_tones_from_the_deck(louder_low):
-    # an ideal mixer behind a cubic a1 x + a3 x^3 with a1 = 1, a3 = -0.2:
-    # the intercept is 4/3 a1 / |a3| squared in volts, 10 log10(6.667 / 100 * 1e3) = 18.24 dBm
+    # a3 = -0.2 puts the intercept at 10 log10(6.667 / 100 * 1e3) = 18.24 dBm
     low, high = (0.02, 0.01) if louder_low else (0.01, 0.02)
-    a3 = -0.2
-    output = (tone(low + 0.75 * a3 * low * (low ** 2 + 2 * high ** 2), 340e6)
-              + tone(high + 0.75 * a3 * high * (high ** 2 + 2 * low ** 2), 360e6)
-              + tone(0.75 * a3 * low ** 2 * high, 320e6)
-              + tone(0.75 * a3 * high ** 2 * low, 380e6))
-    emf = tone(2 * low, 2.45e9) + tone(2 * high, 2.47e9)
-    plot = transient(**{"v(rf_emf)": emf, "v(ifp)": output, "v(ifn)": 0 * output,
-                        "v(lnaout)": rf_cubic(low, high, -0.8),
-                        "i(gm_drain)": 1e-3 * rf_cubic(low, high, -0.05)})
-    tones = {2.45e9: 2 * low, 2.47e9: 2 * high}
-    figures = dict(post.twotone([plot, plot], options("twotone", tones=tones)))
-    expected = 10 * math.log10(4 / 3 / 0.2 / 100 * 1e3)
+    plot = twotone_plot(low, high, -0.2)
+    figures = dict(post.twotone([plot], twotone_options(low, high)))
+    expected = intercept_dbm(-0.2)
     assert figures["iip3_dbm"] == pytest.approx(expected, abs=0.02)
     assert figures["iip3_dbm"] == min(figures["iip3_low_side_dbm"], figures["iip3_high_side_dbm"])
 
@@ -102,6 +114,54 @@ def test_twotone_takes_its_tones_from_the_deck(louder_low):
     # for a3 four times larger, 6 dB higher for a quarter
     assert figures["iip3_lnaout_dbm"] == pytest.approx(expected - 6.02, abs=0.1)
     assert figures["iip3_gm_current_dbm"] == pytest.approx(expected + 6.02, abs=0.1)
+
+    # the lower tone, compressed by 0.75 a3 (low^2 + 2 high^2), behind a gain of 3
+    compression = 1 - 0.75 * 0.2 * (low ** 2 + 2 * high ** 2)
+    assert figures["tone_gain_db"] == pytest.approx(20 * math.log10(3 * compression), abs=0.01)
+    assert "iip3_rise_db" not in figures
+
+
+@pytest.mark.parametrize("setting", [{"gain_hi": 0}, {"bias_hi": 1}])
+@pytest.mark.parametrize("a3, rise", [(-0.05, 6.02), (-0.8, -6.02)])
+def test_twotone_rise_is_the_setting_under_test_less_the_nominal(setting, a3, rise):
+    under_test = twotone_plot(0.02, 0.01, a3, gain=1.5, **setting)
+    nominal = twotone_plot(0.02, 0.01, -0.2)
+    figures = dict(post.twotone([under_test, nominal], twotone_options()))
+    assert figures["iip3_dbm"] == pytest.approx(intercept_dbm(a3), abs=0.02)
+    assert figures["iip3_nominal_dbm"] == pytest.approx(intercept_dbm(-0.2), abs=0.02)
+    assert figures["iip3_rise_db"] == pytest.approx(rise, abs=0.03)
+    assert figures["tone_gain_db"] == pytest.approx(20 * math.log10(1.5), abs=0.02)
+
+
+def test_twotone_of_a_static_setting_without_its_nominal_run_is_an_error():
+    with pytest.raises(measure.MeasureError):
+        dict(post.twotone([twotone_plot(0.02, 0.01, -0.2, bias_hi=1)], twotone_options()))
+
+
+def test_twotone_with_a_second_run_that_is_not_nominal_is_an_error():
+    runs = [twotone_plot(0.02, 0.01, -0.2, bias_hi=1), twotone_plot(0.02, 0.01, -0.2, gain_hi=0)]
+    with pytest.raises(measure.MeasureError):
+        dict(post.twotone(runs, twotone_options()))
+
+
+def test_twotone_of_the_nominal_setting_with_a_second_run_is_an_error():
+    runs = [twotone_plot(0.02, 0.01, -0.2), twotone_plot(0.02, 0.01, -0.2)]
+    with pytest.raises(measure.MeasureError):
+        dict(post.twotone(runs, twotone_options()))
+
+
+def test_twotone_with_a_pin_neither_high_nor_low_is_an_error():
+    plot = twotone_plot(0.02, 0.01, -0.2)
+    plot.vectors["v(bias_hi)"] = np.full_like(TIME, 0.9)
+    with pytest.raises(measure.MeasureError):
+        dict(post.twotone([plot], twotone_options()))
+
+
+def test_twotone_without_its_pin_record_is_an_error():
+    plot = twotone_plot(0.02, 0.01, -0.2)
+    del plot.vectors["v(gain_hi)"]
+    with pytest.raises(RawFileError):
+        dict(post.twotone([plot], twotone_options()))
 
 
 def rf_cubic(low, high, a3):
@@ -301,7 +361,7 @@ def test_chain_if_common_mode_is_the_mean_of_both_outputs():
     plot = chain_plot(10.0)
     plot.vectors["v(ifp)"] = plot.vectors["v(ifp)"] + 0.05
     plot.vectors["v(ifn)"] = plot.vectors["v(ifn)"] - 0.15
-    figures = dict(post.chain([plot, chain_plot(3.0)], options("chain")))
+    figures = dict(post.chain([plot], options("chain")))
     assert figures["if_common_v"] == pytest.approx(0.85, abs=1e-4)
 
 
