@@ -24,17 +24,14 @@ set appendwrite
 alterparam second_tone=0
 reset
 save v(rf_emf) v(ifp) v(ifn) v(lnaout)
-tran 20p 400n 0 20p
+tran 5p 400n 0 5p
 write power_sweep.raw v(rf_emf) v(ifp) v(ifn) v(lnaout)
 
 * two tones
-* at the default reltol of 1e-3 the transient's own error reads as IM3 about
-* 50 dB below the tones, so this run tightens it to 1e-4 (three times as long).
 alterparam second_tone=1
 reset
-option reltol=1e-4
 save v(rf_emf) v(ifp) v(ifn) v(lnaout)
-tran 20p 500n 0 20p
+tran 5p 500n 0 5p
 write power_sweep.raw v(rf_emf) v(ifp) v(ifn) v(lnaout)
 .endc
 .end
