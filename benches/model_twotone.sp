@@ -18,6 +18,9 @@ Cload ifp ifn 1p
 
 .control
 pre_osdi $ROOT/build/model/rx_frontend.osdi
+
+* the model is cheap, so its error is pushed well below the IM3 of the lowest sweep point
+option reltol=1e-6
 save v(rf_emf) v(ifp) v(ifn)
 tran 5p 500n 0 5p
 write model_twotone.raw v(rf_emf) v(ifp) v(ifn)
