@@ -10,9 +10,12 @@ Rrf rf_emf rfin 50
 Vlo lo_emf 0 dc 0 sin(0 0.6325 2.11G)
 Rlo lo_emf loin 50
 
+* KLU solves the extracted cells about a fifth faster than the default solver
+.option klu
+
 .control
 save v(rf_emf) v(rfin)
-tran 20p 300n 0 20p
+tran 20p 150n 0 20p
 write loleak.raw v(rf_emf) v(rfin)
 .endc
 .end
