@@ -34,7 +34,7 @@ Features
 The chain converts 2.45 GHz to 340 MHz with 13.67 dB of conversion gain at
 typical and at least 11.28 dB over the sign-off corners, with the LNA and
 the mixer simulated from their extracted layouts. The two-tone IIP3 is
--8.87 dBm at typical and at least -11.88 dBm at every corner. S11 stays
+-8.93 dBm at typical and at least -11.70 dBm at every corner. S11 stays
 below -12.5 dB across 2.40 to 2.48 GHz in both gain settings, and the LNA's
 noise figure is 2.68 dB at typical. The chain draws 32.67 mW at 1.8 V with
 the LO running. Each block has its own supply pin and the LO buffer has its
@@ -200,8 +200,8 @@ mixer driven and loaded by their neighbours in the chain.
 Extracted figures are from ``signoff run signoff/rx_frontend.toml`` on the
 circuit as committed at 24d529f, which is the circuit of this release, except
 the IIP3 rows. Those are from ``signoff sim signoff/rx_frontend.toml
-twotone`` after every two-tone run was set to reltol 1e-4, because the
-default reltol reads the simulator's own error as IM3 and lowers the
+twotone`` after every two-tone run was capped at a 5 ps step, because the
+earlier 20 ps step reads the simulator's own error as IM3 and lowers the
 intercept by about 2.5 dB. The schematic IIP3 row predates that change. That run simulates the LNA and the mixer
 from the capacitance-only extraction of their layouts and the LO buffer, IF
 buffer and bias cell from their schematics. Schematic figures are from
@@ -258,13 +258,13 @@ marked "own" is a row of the project and not of the specification.
    * - IIP3, worse IM3 side
      - extracted
      - twotone
-     - -11.88 at ss_cold
-     - -8.87
-     - -8.64 at ss_hot_lowrc
+     - -11.70 at ss_cold
+     - -8.93
+     - -8.37 at ss_hot_lowrc
      - at least -15
      - dBm
    * - IIP3, worse IM3 side
-     - schematic, reltol 1e-3
+     - schematic, 20 ps step
      - twotone
      - -13.31 at ss_cold
      - -10.49
@@ -618,13 +618,19 @@ extracted, from ``signoff run signoff/rx_frontend.toml`` unless stated.
 
 GAIN_HI = 0 costs 6.8 to 9.1 dB of conversion gain over the corners (6.8 dB
 at ss_hot_lowrc, 9.1 dB at tt), so the low-gain setting ends below the 10 dB
-limit at every corner, as intended for strong signals. Its S11 and mu are
+limit at every corner, as intended for strong signals. The low-gain figure is
+the gain of the 2.450 GHz tone in the twotone bench, under both -35 dBm
+tones (4.75 dB at tt, 2.66 dB at ss_hot, extracted, Static settings record).
+GAIN_HI = 0 raises the IIP3 by 4.57 dB at ss_hot_lowrc and 5.50 to 5.94 dB at
+the other corners, against the own row's 5 dB, which is missed at
+ss_hot_lowrc. Its S11 and mu are
 held by the sign-off's own rows and are the worse of the two settings at
 every corner.
 
-BIAS_HI = 1 gains 0.6 to 0.9 dB of IIP3 at tt, ss_hot and ss_cold and
-3.3 dB at ff_cold (-7.27 against -10.61 dBm), and loses 0.3 dB at
-ss_hot_lowrc (twotone, extracted, reltol 1e-4). It costs 2.78 mW at
+BIAS_HI = 1 gains 0.75 to 0.99 dB of IIP3 at tt, ss_hot and ss_cold and
+3.81 dB at ff_cold (-6.13 against -9.94 dBm), and loses 0.51 dB at
+ss_hot_lowrc, against the own row's 0.5 dB (twotone, extracted, 5 ps step,
+Static settings record). It costs 2.78 mW at
 tt, 1.61 mW in the mixer (22 % more) and 1.10 mW in the IF buffer (27 %
 more), which leaves 0.55 mW below the 36 mW limit. The power figure with
 BIAS_HI = 1 is from

@@ -502,12 +502,44 @@ error stands within the 1 dB of the model_agreement row.
 Two-tone accuracy
 -----------------
 
-The twotone bench and the model bench's two-tone runs used ngspice's default
-reltol of 1e-3, and the transient's own error then reads as IM3 about 50 dB
-below the tones. The transistor input-power sweep at tt showed IM3 rising at
-2.0 to 2.8 dB per dB instead of 3, and at -40 dBm it read -80.5 dBm of IM3
-at the default against -88.4 dBm at reltol 1e-5 and -88.5 dBm at 1e-4. Every
-two-tone run now sets reltol to 1e-4, which takes about three times as long.
-The extracted chain's IIP3 at tt moved from -11.45 to -8.87 dBm (model
-bench), and the LNA's own intercept at LNAOUT from -8.7 to -2.8 dBm, so the
-earlier intercepts were the simulator's error more than the circuit's.
+The twotone bench and the model bench's two-tone runs stepped at most 20 ps
+at ngspice's default reltol of 1e-3, and the transient's own error then read
+as IM3 about 50 dB below the tones. The transistor input-power sweep at tt
+showed IM3 rising at 2.0 to 2.8 dB per dB instead of 3, and at -40 dBm it
+read -80.5 dBm of IM3 against -88.4 dBm at reltol 1e-5. Tightening reltol to
+1e-4 cured it only because it forced an average step near 5 ps, at about
+three times the run time. The error comes from the step. Every two-tone and
+sweep deck on the transistors now caps the step at 5 ps and leaves reltol at
+its default.
+
+The check was run on the extracted LNA and mixer with
+``signoff sim signoff/rx_frontend.toml twotone`` in the nominal setting, the
+intercept taken from 200 to 300 ns (the 5 ps figures are the nominal runs of
+the static-setting record):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - 5 ps, reltol 1e-3
+     - 2.5 ps, reltol 1e-3
+     - 5 ps, reltol 1e-4
+   * - tt
+     - -8.935 dBm
+     - -8.944 dBm
+     - -8.949 dBm
+   * - ss_hot_lowrc
+     - -8.367 dBm
+     - -8.391 dBm
+     - not run
+
+Halving the step moves the intercept by 0.010 dB at tt and 0.024 dB at
+ss_hot_lowrc, and reltol 1e-4 moves it by 0.014 dB at tt. At ss_cold the
+intercept reads -11.70 dBm at 5 ps against -11.88 dBm at 20 ps and reltol
+1e-4, so the earlier runs were still about 0.2 dB low there.
+
+The behavioural model does not follow the transistors here. Its two-tone
+deck (model_twotone, fitted at ss_cold) gives an IIP3 of -10.82 dBm at 5 ps
+and the default reltol, -11.19 dBm at 2.5 ps, -11.07 dBm at reltol 1e-4 and
+-11.13 dBm at 1e-6, so the model decks keep reltol 1e-6, which costs a few
+seconds.

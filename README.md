@@ -50,7 +50,7 @@ and cap low), ss_cold (1.62 V, -40 C, res and cap high) and ff_cold (1.98 V,
 |---|---|---|---|---|---|---|
 | conversion gain | at least 10 dB | 13.67 dB | 11.28 dB at ss_hot | 15.59 dB | 13.74 dB at ss_hot | chain |
 | whole chain from a cold start | at least 10 dB | 13.67 dB | 11.28 dB at ss_hot | 15.59 dB | 13.74 dB at ss_hot | powerup |
-| IIP3, worse IM3 side | at least -15 dBm | -8.87 dBm | -11.88 dBm at ss_cold | -10.49 dBm (reltol 1e-3) | -13.31 dBm at ss_cold (reltol 1e-3) | twotone |
+| IIP3, worse IM3 side | at least -15 dBm | -8.93 dBm | -11.70 dBm at ss_cold | -10.49 dBm (20 ps step) | -13.31 dBm at ss_cold (20 ps step) | twotone |
 | S11, 2.40 to 2.48 GHz, both gain settings | at most -8 dB | -12.97 dB | -12.56 dB at ss_cold | -12.82 dB | -12.38 dB at ss_hot | sparam |
 | S11 with 50 and 150 fF at RFG, both gain settings | at most -8 dB | -10.59 dB | -10.31 dB at ss_cold, 150 fF | -11.57 dB | -11.03 dB at ss_hot_lowrc, 50 fF | sparam |
 | LNA NF at 2.45 GHz | at most 5 dB | 2.68 dB | 3.34 dB at ss_hot_lowrc | 2.61 dB | 3.27 dB at ss_hot_lowrc | noise |
@@ -76,7 +76,7 @@ binding ones:
 
 | figure | stretch | extracted, tt | extracted, worst corner | schematic, tt | schematic, worst corner | bench |
 |---|---|---|---|---|---|---|
-| IIP3 | at least -10 dBm | -8.87 dBm | -11.88 dBm at ss_cold (met at tt, ss_hot and ss_hot_lowrc, missed at ss_cold and ff_cold) | -10.49 dBm (reltol 1e-3) | -13.31 dBm at ss_cold (reltol 1e-3) | twotone |
+| IIP3 | at least -10 dBm | -8.93 dBm | -11.70 dBm at ss_cold (met at tt, ss_hot, ss_hot_lowrc and ff_cold, missed at ss_cold) | -10.49 dBm (20 ps step) | -13.31 dBm at ss_cold (20 ps step) | twotone |
 | LNA NF | at most 3.5 dB | 2.68 dB | 3.34 dB at ss_hot_lowrc | 2.61 dB | 3.27 dB at ss_hot_lowrc | noise |
 | chain NF estimate | none | 10.76 dB | 13.09 dB at ss_hot_lowrc | 10.07 dB | 12.36 dB at ss_hot_lowrc | noise |
 | LNA area | none | 29,725 um2 (197.9 x 150.2 um) | | | | layout |
@@ -86,23 +86,29 @@ The chain noise figure is an estimate, because ngspice has no periodic noise
 analysis. It combines .noise at the balanced operating point, broken down by
 device, with the switching waveform of a transient at the same corner. The
 largest contributor at tt is the Gm stage's PMOS load. The twotone bench also
-prints the intercept at LNAOUT (-2.80 dBm at tt, extracted) and in the Gm
-drain current (-4.56 dBm at tt, extracted). The extracted IIP3 figures are
-from `signoff sim signoff/rx_frontend.toml twotone` with every two-tone run at
-reltol 1e-4. The schematic IIP3 column is older and was taken at ngspice's
-default reltol of 1e-3, whose error reads as IM3 and lowers the intercept by
-about 2.5 dB (Design failures, "Two-tone accuracy"); it has not been rerun.
+prints the intercept at LNAOUT (-1.89 dBm at tt, extracted) and in the Gm
+drain current (-4.08 dBm at tt, extracted), both from one 600 ns run at 5 ps. The extracted IIP3 figures are
+from `signoff sim signoff/rx_frontend.toml twotone` at a 5 ps step and the
+default reltol, as the nominal runs of the static-setting record
+(doc/records). The schematic IIP3 column is older and was taken at a 20 ps
+step, whose error reads as IM3 and lowers the intercept by about 2.5 dB
+(Design failures, "Two-tone accuracy"). It has not been rerun.
 
 The static pins change these figures (extracted):
 
 | setting | figure | tt | worst corner | bench |
 |---|---|---|---|---|
-| GAIN_HI = 0 | conversion gain | 4.57 dB | 2.73 dB at ss_hot | chain |
+| GAIN_HI = 0 | conversion gain of the 2.450 GHz tone under two -35 dBm tones | 4.75 dB | 2.66 dB at ss_hot | twotone |
 | GAIN_HI = 0 | S11 | -12.97 dB | -12.56 dB at ss_cold | sparam |
 | GAIN_HI = 0 | mu | 1.14 | 1.09 at ss_hot_lowrc | stability |
-| BIAS_HI = 1 | IIP3 | -7.96 dBm | -10.97 dBm at ss_cold | twotone |
+| GAIN_HI = 0 | IIP3 | -2.99 dBm | -6.00 dBm at ss_cold | twotone |
+| GAIN_HI = 0 | IIP3 rise over the nominal setting, own row at least 5 dB | 5.94 dB | 4.57 dB at ss_hot_lowrc | twotone |
+| BIAS_HI = 1 | IIP3 | -7.94 dBm | -10.71 dBm at ss_cold | twotone |
+| BIAS_HI = 1 | IIP3 rise over the nominal setting, own row at least 0.5 dB | 0.99 dB | -0.51 dB at ss_hot_lowrc | twotone |
 
-The settings gate nothing and are printed as measured.
+The two IIP3 rises are own rows held at ss_hot and ss_hot_lowrc, where they
+bind, and both are missed at ss_hot_lowrc. The other figures of the settings
+gate nothing and are printed as measured.
 
 ## Layout
 
@@ -299,8 +305,8 @@ three planted faults included, and ended SIGNOFF PASS on all three
 configurations. The model records ran on the same machine for most of that
 time, so the figure is an upper bound, and CPU time was not measured. Since
 the 23 min run before the model, the run has gained the model bench (about
-8 min of one core per corner), its fault run, and two-tone runs at reltol
-1e-4 that take about three times as long as before.
+8 min of one core per corner), its fault run, and two-tone runs at a 5 ps
+step. The CPU time of each bench is in doc/cpu_time.rst.
 
 ## Layout of the project
 
