@@ -1,4 +1,4 @@
-CELLS = lna mixer lo_buffer if_buffer bias_gm
+CELLS = lna mixer lo_buffer if_buffer bias_gm cm_loop
 NETLISTS = $(CELLS:%=build/netlist/%.spice)
 PYTHON ?= python3
 VENV = build/venv

@@ -36,7 +36,10 @@ Xbond_ifn die_ifn ifn bond_wire
 
 * Ls returns to the board ground, not to the die's VSS
 Xdut rfin 0 die_loin die_ifp die_ifn die_gain_hi die_bias_hi die_vdd_lna die_vdd_mix die_vdd_lo
-+ die_vdd_if die_vdd_bias die_vss die_vss_lo lnaout rx_frontend_core pad_rfg={pad_rfg}
++ die_vdd_if die_vdd_bias die_vss die_vss_lo lnaout bleed_drive bleed_gate rx_frontend_core pad_rfg={pad_rfg}
+
+* probe point of the IF common-mode loop, a plain wire but in the loop bench
+Vloop bleed_gate bleed_drive dc 0 ac 0
 
 * IF load on the board, with a 0 V source that the noise bench uses as its input
 Rload ifp load_sense 1k

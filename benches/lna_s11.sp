@@ -38,13 +38,14 @@ Lroute src_m1 src 12.75p
 
 Xlna rfg_gate src_m1 lnaout die_gain_hi iref_lna die_vdd_lna die_vss lna
 
-* the mixer as the load at LNAOUT, its LO inputs idle behind 50 ohm
-Xmix lnaout lop lon ifmp ifmn iref_mix die_vdd_mix die_vss mixer
+* the mixer as the load at LNAOUT, its LO inputs idle behind 50 ohm and its output bleed off
+Xmix lnaout lop lon ifmp ifmn iref_mix die_vdd_mix die_vdd_mix die_vss mixer
 Rlop lop die_vss 50
 Rlon lon die_vss 50
 
-* reference currents from the bias core, the LO and IF outputs parked at its supply
-Xbias die_bias_hi iref_lna iref_mix die_vdd_bias die_vdd_bias die_vdd_bias die_vss bias_gm
+* reference currents from the bias core, the LO, IF and loop outputs parked at its supply
+* and the common-mode target left to itself
+Xbias die_bias_hi iref_lna iref_mix die_vdd_bias die_vdd_bias die_vdd_bias vcm_idle die_vdd_bias die_vss bias_gm
 
 .nodeset v(xbias.pbias)={vdd-0.8} v(xbias.nbias)=0.65
 

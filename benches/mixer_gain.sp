@@ -5,6 +5,7 @@ mixer_gain: conversion gain of the mixer alone, 2.45 GHz from 55 ohm to 340 MHz 
 
 .include $ROOT/build/netlist/if_buffer.spice
 .include $ROOT/build/netlist/bias_gm.spice
+.include $ROOT/build/netlist/cm_loop.spice
 
 * supplies and package
 Vdd_mix vdd_mix 0 dc {vdd}
@@ -16,7 +17,7 @@ Xbond_vdd_bias vdd_bias die_vdd_bias bond_wire
 Xbond_vss 0 die_vss bond_pair
 
 * references from the bias cell, BIAS_HI tied low as in the application
-Xbias die_vss iref_lna iref_mix iref_lo iref_if die_vdd_bias die_vss bias_gm
+Xbias die_vss iref_lna iref_mix iref_lo iref_if iref_cm vcm die_vdd_bias die_vss bias_gm
 
 * LNA output: 55 ohm, its load resistor, returned to the die's ground like the LNA's decoupled load
 Vrf rf_emf die_vss dc 0 sin(0 10m 2.45G)
@@ -29,7 +30,10 @@ Rlo_p lo_emf_p lop 326
 Vlo_n lo_emf_n die_vss dc 0 sin(0 -0.435 2.11G)
 Rlo_n lo_emf_n lon 326
 
-Xdut lnaout lop lon ifmp ifmn iref_mix die_vdd_mix die_vss mixer
+Xdut lnaout lop lon ifmp ifmn iref_mix bleed die_vdd_mix die_vss mixer
+
+* the IF common-mode loop that drives the bleed gates
+Xcm ifmp ifmn vcm iref_cm bleed die_vdd_mix die_vss cm_loop
 
 * route estimates of the top level between the cells
 Cwire_lnaout lnaout die_vss 15f
@@ -37,6 +41,8 @@ Cwire_lop lop die_vss 15f
 Cwire_lon lon die_vss 15f
 Cwire_ifmp ifmp die_vss 10f
 Cwire_ifmn ifmn die_vss 10f
+Cwire_bleed bleed die_vss 10f
+Cwire_vcm vcm die_vss 10f
 
 * IF buffer as the load, with its pads, bond wires and the board load
 Xif ifmp ifmn die_ifp die_ifn iref_if die_vdd_if die_vss if_buffer

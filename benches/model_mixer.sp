@@ -18,7 +18,7 @@ Xbond_vss 0 die_vss bond_pair
 Xbond_vss_lo 0 die_vss_lo bond_wire
 Rsubstrate die_vss_lo die_vss 50
 
-Xbias die_bias_hi iref_lna iref_mix iref_lo iref_if die_vdd_bias die_vss bias_gm
+Xbias die_bias_hi iref_lna iref_mix iref_lo iref_if iref_cm vcm die_vdd_bias die_vss bias_gm
 
 * two tones at LNAOUT, returned to the die's ground like the LNA's load
 Vrf_low rf_emf rf_mid dc 0 sin(0 {tone} 2.450G)
@@ -32,7 +32,8 @@ Xbond_loin loin die_loin bond_wire
 Cpad_loin die_loin die_vss_lo 100f
 Xlo die_loin lop lon iref_lo die_vdd_lo die_vss_lo lo_buffer
 
-Xmix lnaout lop lon ifmp ifmn iref_mix die_vdd_mix die_vss mixer
+Xmix lnaout lop lon ifmp ifmn iref_mix bleed die_vdd_mix die_vss mixer
+Xcm ifmp ifmn vcm iref_cm bleed die_vdd_mix die_vss cm_loop
 
 * route estimates of the top level between the cells
 Cwire_lnaout lnaout die_vss 15f
@@ -40,6 +41,8 @@ Cwire_lop lop die_vss 15f
 Cwire_lon lon die_vss 15f
 Cwire_ifmp ifmp die_vss 10f
 Cwire_ifmn ifmn die_vss 10f
+Cwire_bleed bleed die_vss 10f
+Cwire_vcm vcm die_vss 10f
 
 * IF buffer with its pads, bond wires and the board load
 Xif ifmp ifmn die_ifp die_ifn iref_if die_vdd_if die_vss if_buffer

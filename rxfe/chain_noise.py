@@ -19,10 +19,11 @@ GROUPS = (
                   "xbond_vdd_lo", "xbond_vss_lo", "xbond_loin")),
     ("lna", (f"{CORE}.xlna", f"{CORE}.xlg", f"{CORE}.xls")),
     ("bias", (f"{CORE}.xbias",)),
+    ("cm_loop", (f"{CORE}.xcm",)),
 )
 AHEAD = ("source", "lna", "bias", "gm_stage")
 IF_STAGE = "if_stage"
-COUNTED = ("source", "lna", "bias", "gm_stage", "switches", "lo_drive", IF_STAGE)
+COUNTED = ("source", "lna", "bias", "gm_stage", "switches", "lo_drive", IF_STAGE, "cm_loop")
 
 
 def element_path(name):

@@ -26,7 +26,7 @@ RESISTOR = re.compile(r"sky130_fd_pr__res_high_po(_\w+)?$")
 
 # where each leaf sits under the fixture's Xdut
 BLOCKS = {"lna": "xdut.xlna", "mixer": "xdut.xmix", "lo_buffer": "xdut.xlo",
-          "if_buffer": "xdut.xif", "bias_gm": "xdut.xbias"}
+          "if_buffer": "xdut.xif", "bias_gm": "xdut.xbias", "cm_loop": "xdut.xcm"}
 
 # devices that must stay saturated: block, gate net, the two channel nets (* is any)
 SATURATED = (
@@ -34,7 +34,9 @@ SATURATED = (
     ("lna", "M2", "vcas", ("lnaout", "cascode")),
     ("mixer", "Gm device", "gate", ("gmd", "src")),
     ("mixer", "mirror M3", "iref", ("pref", "vss")),
-    ("mixer", "bleed", "pgate", ("gmd", "vdd")),
+    ("mixer", "Gm load", "pgate", ("gmd", "vdd")),
+    ("mixer", "output bleed P", "bleed", ("ifmp", "vdd")),
+    ("mixer", "output bleed N", "bleed", ("ifmn", "vdd")),
     ("mixer", "replica source M6", "pref", ("swbias", "vdd")),
     ("mixer", "reference source M10", "pref", ("gref", "vdd")),
     ("mixer", "switch sink M12", "iref", ("com", "vss")),
@@ -49,6 +51,9 @@ SATURATED = (
     ("bias_gm", "mixer output", "pbias", ("iref_mix", "vdd")),
     ("bias_gm", "LO output", "pbias", ("iref_lo", "vdd")),
     ("bias_gm", "IF output", "pbias", ("iref_if", "vdd")),
+    ("bias_gm", "loop output", "pbias", ("iref_cm", "vdd")),
+    ("bias_gm", "target source", "pbias", ("vcm", "vdd")),
+    ("cm_loop", "tail", "iref", ("tail", "vss")),
 )
 
 # single transistor roles that the noise and two-tone benches probe
@@ -64,6 +69,7 @@ ROLES = {
 SWITCH_GATES = {"gatep", "gaten"}
 LO_DRIVE_NETS = {"swbias", "repcom", "gatep", "gaten"}
 IF_NETS = {"outp", "outn", "ifmp", "ifmn"}
+BLEED_GATES = {"bleed"}
 
 
 class ProbeError(Exception):
@@ -210,6 +216,8 @@ def mixer_groups(cells):
         nets = outer.get(element.name, set(element.nets))
         if element.polarity and element.nets[1] in SWITCH_GATES:
             group = "switches"
+        elif element.polarity and element.nets[1] in BLEED_GATES:
+            group = "cm_loop"
         elif nets & LO_DRIVE_NETS:
             group = "lo_drive"
         elif nets & IF_NETS:

@@ -5,13 +5,15 @@
 + VDD_BIAS VSS VSS_LO
 + lg=6n ls=0.3n pad=100f pad_rfg=100f rgate=8.05 lstrap=1.75p lroute=11p wire=1
 Xcore RFIN RFGND LOIN IFP IFN GAIN_HI BIAS_HI VDD_LNA VDD_MIX VDD_LO VDD_IF VDD_BIAS VSS VSS_LO
-+ LNAOUT rx_frontend_core lg={lg} ls={ls} pad={pad} pad_rfg={pad_rfg} rgate={rgate}
++ LNAOUT BLEED BLEED rx_frontend_core lg={lg} ls={ls} pad={pad} pad_rfg={pad_rfg} rgate={rgate}
 + lstrap={lstrap} lroute={lroute} wire={wire}
 .ends rx_frontend
 
-* the same chain with LNAOUT brought out for the LNA stability bench
+* the same chain with LNAOUT brought out for the LNA stability bench, and the IF
+* common-mode loop's amplifier output and bleed gates as two ports, which the
+* product ties together and the loop bench breaks
 .subckt rx_frontend_core RFIN RFGND LOIN IFP IFN GAIN_HI BIAS_HI VDD_LNA VDD_MIX VDD_LO VDD_IF
-+ VDD_BIAS VSS VSS_LO LNAOUT
++ VDD_BIAS VSS VSS_LO LNAOUT BLEED_DRIVE BLEED_GATE
 + lg=6n ls=0.3n pad=100f pad_rfg=100f rgate=8.05 lstrap=1.75p lroute=11p wire=1
 
 * off-core coils, Q = 8
@@ -39,10 +41,13 @@ Lroute SRC_EDGE SRC {lroute}
 
 * blocks
 Xlna RFG_GATE SRC_M1 LNAOUT GAIN_HI IREF_LNA VDD_LNA VSS lna
-Xmix LNAOUT LOP LON IFMP IFMN IREF_MIX VDD_MIX VSS mixer
+Xmix LNAOUT LOP LON IFMP IFMN IREF_MIX BLEED_GATE VDD_MIX VSS mixer
+
+* the loop's PMOS mirror sits on the bleeds' supply, so that Vsg matches
+Xcm IFMP IFMN VCM IREF_CM BLEED_DRIVE VDD_MIX VSS cm_loop
 Xlo LOIN LOP LON IREF_LO VDD_LO VSS_LO lo_buffer
 Xif IFMP IFMN IFP IFN IREF_IF VDD_IF VSS if_buffer
-Xbias BIAS_HI IREF_LNA IREF_MIX IREF_LO IREF_IF VDD_BIAS VSS bias_gm
+Xbias BIAS_HI IREF_LNA IREF_MIX IREF_LO IREF_IF IREF_CM VCM VDD_BIAS VSS bias_gm
 
 * estimated loads of the routes between cells and to the pads; the wiring inside
 * the drawn LNA and mixer comes from their extraction
@@ -52,6 +57,8 @@ Cwire_lop LOP VSS {15f*wire}
 Cwire_lon LON VSS {15f*wire}
 Cwire_ifmp IFMP VSS {10f*wire}
 Cwire_ifmn IFMN VSS {10f*wire}
+Cwire_bleed BLEED_GATE VSS {10f*wire}
+Cwire_vcm VCM VSS {10f*wire}
 
 * substrate between the LO buffer's taps and the main ground, an estimate
 Rsubstrate VSS_LO VSS 50

@@ -26,9 +26,9 @@ C {devices/iopin.sym} -400 240 0 0 {name=p7 lab=VSS}
 N -400 240 -360 240 {lab=VSS}
 C {lab_pin.sym} -360 240 2 0 {name=l_port7 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1
-W=100
+W=200
 L=0.15
-nf=10
+nf=20
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -43,11 +43,11 @@ N 20 30 20 50 {lab=IFP}
 C {lab_pin.sym} 20 50 3 0 {name=l_M1_S sig_type=std_logic lab=IFP}
 N 20 0 40 0 {lab=VSS}
 C {lab_pin.sym} 40 0 2 0 {name=l_M1_B sig_type=std_logic lab=VSS}
-T {100u for gm near 25 mS} -60 70 0 0 0.2 0.2 {}
+T {200u, low Vgs leaves the mixer's bleed its drain room} -60 70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 260 0 0 0 {name=M2
-W=100
+W=200
 L=0.15
-nf=10
+nf=20
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

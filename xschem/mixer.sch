@@ -10,6 +10,7 @@ C {devices/ipin.sym} -400 80 0 0 {name=p3 lab=LON}
 C {devices/opin.sym} -400 120 0 0 {name=p4 lab=IFMP}
 C {devices/opin.sym} -400 160 0 0 {name=p5 lab=IFMN}
 C {devices/ipin.sym} -400 200 0 0 {name=p6 lab=IREF}
+C {devices/ipin.sym} -400 320 0 0 {name=p9 lab=BLEED}
 C {devices/iopin.sym} -400 240 0 0 {name=p7 lab=VDD}
 C {devices/iopin.sym} -400 280 0 0 {name=p8 lab=VSS}
 T {gm stage} -60 -120 0 0 0.3 0.3 {}
@@ -19,12 +20,12 @@ C {devices/lab_pin.sym} -20 0 0 1 {name=l_M1_G lab=GATE}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l_M1_S lab=SRC}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l_M1_B lab=VSS}
 T {58u at Vov near 0.2 for 2.8 mA} -60 70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 260 0 0 0 {name=R1 W=5.73 L=1.22 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 260 0 0 0 {name=R1 W=5.73 L=0.98 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 260 -30 0 0 {name=l_R1_P lab=SRC}
 C {devices/lab_pin.sym} 260 30 0 0 {name=l_R1_M lab=VSS}
 C {devices/lab_pin.sym} 240 0 0 1 {name=l_R1_B lab=VSS}
-T {140 each, paired because a 70 ohm piece is all head} 200 70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 520 0 0 0 {name=R12 W=5.73 L=1.22 model=res_high_po spiceprefix=X mult=1}
+T {116 each, paired because a 58 ohm piece is all head} 200 70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 520 0 0 0 {name=R12 W=5.73 L=0.98 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 520 -30 0 0 {name=l_R12_P lab=SRC}
 C {devices/lab_pin.sym} 520 30 0 0 {name=l_R12_M lab=VSS}
 C {devices/lab_pin.sym} 500 0 0 1 {name=l_R12_B lab=VSS}
@@ -88,23 +89,23 @@ C {devices/lab_pin.sym} 1040 490 0 0 {name=l_C3_c0 lab=PREF}
 C {devices/lab_pin.sym} 1040 550 0 0 {name=l_C3_c1 lab=VDD}
 T {0.8p mirror filter} 980 590 0 0 0.2 0.2 {}
 T {gm load, AC-coupled to the switches} -60 660 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 780 0 0 {name=M5a W=82 L=0.15 nf=13 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 0 780 0 0 {name=M5a W=100 L=0.15 nf=16 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
 C {devices/lab_pin.sym} 20 810 0 0 {name=l_M5a_D lab=GMD}
 C {devices/lab_pin.sym} -20 780 0 1 {name=l_M5a_G lab=PGATE}
 C {devices/lab_pin.sym} 20 750 0 0 {name=l_M5a_S lab=VDD}
 C {devices/lab_pin.sym} 20 780 0 0 {name=l_M5a_B lab=VDD}
-T {4 x 82u carry all of M1's current and leave M1 256 mV (op) and 116 mV (LO and tones) above Vdsat at ss_hot_lowrc} -60 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 260 780 0 0 {name=M5b W=82 L=0.15 nf=13 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
+T {4 x 100u carry all of M1's current, wide so that M1 keeps its drain room with BIAS_HI = 1} -60 850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 260 780 0 0 {name=M5b W=100 L=0.15 nf=16 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
 C {devices/lab_pin.sym} 280 810 0 0 {name=l_M5b_D lab=GMD}
 C {devices/lab_pin.sym} 240 780 0 1 {name=l_M5b_G lab=PGATE}
 C {devices/lab_pin.sym} 280 750 0 0 {name=l_M5b_S lab=VDD}
 C {devices/lab_pin.sym} 280 780 0 0 {name=l_M5b_B lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 520 780 0 0 {name=M5c W=82 L=0.15 nf=13 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 520 780 0 0 {name=M5c W=100 L=0.15 nf=16 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
 C {devices/lab_pin.sym} 540 810 0 0 {name=l_M5c_D lab=GMD}
 C {devices/lab_pin.sym} 500 780 0 1 {name=l_M5c_G lab=PGATE}
 C {devices/lab_pin.sym} 540 750 0 0 {name=l_M5c_S lab=VDD}
 C {devices/lab_pin.sym} 540 780 0 0 {name=l_M5c_B lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 780 780 0 0 {name=M5d W=82 L=0.15 nf=13 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 780 780 0 0 {name=M5d W=100 L=0.15 nf=16 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
 C {devices/lab_pin.sym} 800 810 0 0 {name=l_M5d_D lab=GMD}
 C {devices/lab_pin.sym} 760 780 0 1 {name=l_M5d_G lab=PGATE}
 C {devices/lab_pin.sym} 800 750 0 0 {name=l_M5d_S lab=VDD}
@@ -124,13 +125,13 @@ C {devices/lab_pin.sym} 1560 750 0 0 {name=l_C12_c0 lab=GMD}
 C {devices/lab_pin.sym} 1560 810 0 0 {name=l_C12_c1 lab=COM}
 T {5.4p, 12 ohm at 2.45G beside the pair's 1/gm} 1500 850 0 0 0.2 0.2 {}
 T {switch pair, own DC path and replica bias} -60 920 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1040 0 0 {name=M12a W=50 L=0.3 nf=16 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1040 0 0 {name=M12a W=38 L=0.3 nf=16 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
 C {devices/lab_pin.sym} 20 1010 0 0 {name=l_M12a_D lab=COM}
 C {devices/lab_pin.sym} -20 1040 0 1 {name=l_M12a_G lab=IREF}
 C {devices/lab_pin.sym} 20 1070 0 0 {name=l_M12a_S lab=VSS}
 C {devices/lab_pin.sym} 20 1040 0 0 {name=l_M12a_B lab=VSS}
-T {2 x 50u, 0.75 mA in the pair at tt, 120 mV above Vdsat at ss_cold} -60 1110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 260 1040 0 0 {name=M12b W=50 L=0.3 nf=16 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
+T {2 x 38u, 0.6 mA in the pair at tt; less commutated current, less LO at the outputs} -60 1110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 260 1040 0 0 {name=M12b W=38 L=0.3 nf=16 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
 C {devices/lab_pin.sym} 280 1010 0 0 {name=l_M12b_D lab=COM}
 C {devices/lab_pin.sym} 240 1040 0 1 {name=l_M12b_G lab=IREF}
 C {devices/lab_pin.sym} 280 1070 0 0 {name=l_M12b_S lab=VSS}
@@ -188,30 +189,30 @@ C {devices/lab_pin.sym} 1320 1330 0 0 {name=l_M9_S lab=COM}
 C {devices/lab_pin.sym} 1320 1300 0 0 {name=l_M9_B lab=VSS}
 T {same as M8} 1240 1370 0 0 0.2 0.2 {}
 T {loads and second pole} -60 1440 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 0 1560 0 0 {name=R8a W=2.85 L=2.535 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 1560 0 0 {name=R8a W=2.85 L=7.4 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 1530 0 0 {name=l_R8a_P lab=VDD}
 C {devices/lab_pin.sym} 0 1590 0 0 {name=l_R8a_M lab=LOADP}
-C {sky130_fd_pr/res_high_po.sym} 0 1680 0 0 {name=R8b W=2.85 L=2.535 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 1680 0 0 {name=R8b W=2.85 L=7.4 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 1650 0 0 {name=l_R8b_P lab=LOADP}
 C {devices/lab_pin.sym} 0 1710 0 0 {name=l_R8b_M lab=OUTP}
 C {devices/lab_pin.sym} -20 1680 0 1 {name=l_R8b_B lab=VSS}
 C {devices/lab_pin.sym} -20 1560 0 1 {name=l_R8a_B lab=VSS}
-T {850 for 4 dB at IFM, drawn as two interdigitated halves;} -60 1740 0 0 0.2 0.2 {}
-T {2.535 each, since every half adds a 115 ohm head} -60 1760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 260 1560 0 0 {name=R9a W=2.85 L=2.535 model=res_high_po spiceprefix=X mult=1}
+T {1.9k, so that with no bleed the drop still exceeds VDD less the target at ff_cold;} -60 1740 0 0 0.2 0.2 {}
+T {drawn as two interdigitated halves of 7.4} -60 1760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 260 1560 0 0 {name=R9a W=2.85 L=7.4 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 260 1530 0 0 {name=l_R9a_P lab=VDD}
 C {devices/lab_pin.sym} 260 1590 0 0 {name=l_R9a_M lab=LOADN}
-C {sky130_fd_pr/res_high_po.sym} 260 1680 0 0 {name=R9b W=2.85 L=2.535 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 260 1680 0 0 {name=R9b W=2.85 L=7.4 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 260 1650 0 0 {name=l_R9b_P lab=LOADN}
 C {devices/lab_pin.sym} 260 1710 0 0 {name=l_R9b_M lab=OUTN}
 C {devices/lab_pin.sym} 240 1680 0 1 {name=l_R9b_B lab=VSS}
 C {devices/lab_pin.sym} 240 1560 0 1 {name=l_R9a_B lab=VSS}
 T {same as R8} 200 1780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 520 1560 0 0 {name=C7 model=cap_mim_m3_1 W=13 L=13 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 520 1560 0 0 {name=C7 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 520 1530 0 0 {name=l_C7_c0 lab=VDD}
 C {devices/lab_pin.sym} 520 1590 0 0 {name=l_C7_c1 lab=OUTP}
-T {0.35p, first pole near 530 MHz} 460 1630 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 780 1560 0 0 {name=C8 model=cap_mim_m3_1 W=13 L=13 MF=1 spiceprefix=X}
+T {0.2p, with the bleed drains at IFM the first pole} 460 1630 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 780 1560 0 0 {name=C8 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 780 1530 0 0 {name=l_C8_c0 lab=VDD}
 C {devices/lab_pin.sym} 780 1590 0 0 {name=l_C8_c1 lab=OUTN}
 T {same as C7} 720 1630 0 0 0.2 0.2 {}
@@ -246,3 +247,16 @@ N 2000 940 1990 940 {lab=VSS}
 N 1990 940 1990 1000 {lab=VSS}
 T {2 x 7.3p supply decoupling, half damped} 1840 1030 0 0 0.2 0.2 {}
 T {10 in parallel, 13 ohm damps the bond-wire resonance} 2050 930 0 0 0.2 0.2 {}
+T {output bleed, gates from the common-mode loop} -60 1840 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1960 0 0 {name=MB1 W=200 L=0.15 nf=20 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
+C {devices/lab_pin.sym} 20 1990 0 0 {name=l_MB1_D lab=IFMP}
+C {devices/lab_pin.sym} -20 1960 0 1 {name=l_MB1_G lab=BLEED}
+C {devices/lab_pin.sym} 20 1930 0 0 {name=l_MB1_S lab=VDD}
+C {devices/lab_pin.sym} 20 1960 0 0 {name=l_MB1_B lab=VDD}
+T {up to 0.5 mA at ss_hot_lowrc; at IFM, past R10, so the LO at OUTP does not reach its drain} -60 2030 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 260 1960 0 0 {name=MB2 W=200 L=0.15 nf=20 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
+C {devices/lab_pin.sym} 280 1990 0 0 {name=l_MB2_D lab=IFMN}
+C {devices/lab_pin.sym} 240 1960 0 1 {name=l_MB2_G lab=BLEED}
+C {devices/lab_pin.sym} 280 1930 0 0 {name=l_MB2_S lab=VDD}
+C {devices/lab_pin.sym} 280 1960 0 0 {name=l_MB2_B lab=VDD}
+T {same as MB1} 200 2050 0 0 0.2 0.2 {}

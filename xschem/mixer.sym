@@ -7,7 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -80 -20 80 80 {}
+B 4 -80 -20 80 100 {}
 T {@symname} 0 -40 0 0 0.25 0.25 {hcenter=true}
 T {@name} 0 -60 0 0 0.2 0.2 {hcenter=true}
 L 4 -100 0 -80 0 {}
@@ -28,6 +28,9 @@ T {IFMN} 75 14 0 1 0.15 0.15 {}
 L 4 -100 60 -80 60 {}
 B 5 -102.5 57.5 -97.5 62.5 {name=IREF dir=in}
 T {IREF} -75 54 0 0 0.15 0.15 {}
+L 4 -100 80 -80 80 {}
+B 5 -102.5 77.5 -97.5 82.5 {name=BLEED dir=in}
+T {BLEED} -75 74 0 0 0.15 0.15 {}
 L 4 80 40 100 40 {}
 B 5 97.5 37.5 102.5 42.5 {name=VDD dir=inout}
 T {VDD} 75 34 0 1 0.15 0.15 {}
