@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from rxfe import chain_noise, measure, probes
+from rxfe import chain_noise, loop, measure, probes
 from rxfe import headroom as saturation
 from rxfe import supply as supply_network
 from rxfe.deck import DeckError, read_tones, tone_at
@@ -391,6 +391,40 @@ def supply(plots, options):
     yield "z_peak_ohm", worst_peak
 
 
+# amplitude of the loop bench's current injection, as its deck sets it
+LOOP_INJECTION_A = 1.0
+
+
+def cm_loop(plots, options):
+    """Phase margin of the IF common-mode loop in each BIAS_HI setting, the worse as pm_deg."""
+    worst = None
+    for setting, label in enumerate(("nominal", "bias_hi")):
+        voltage = find_plot(plots, "ac", 2 * setting)
+        current = find_plot(plots, "ac", 2 * setting + 1)
+        frequency = voltage["frequency"].real
+        if not np.array_equal(frequency, current["frequency"].real):
+            raise measure.MeasureError("the two injections have different sweeps")
+        drive, gate = voltage["v(bleed_drive)"], voltage["v(bleed_gate)"]
+        if not np.allclose(gate - drive, 1.0, rtol=0, atol=1e-6):
+            raise measure.MeasureError("the first run of a setting is not the 1 V injection")
+        if not np.allclose(current["v(bleed_gate)"] - current["v(bleed_drive)"], 0.0,
+                           rtol=0, atol=1e-9):
+            raise measure.MeasureError("the second run of a setting still injects a voltage")
+        into_load = -current["i(vloop)"]
+        gain = loop.middlebrook(-drive / gate, (LOOP_INJECTION_A - into_load) / into_load)
+        margin, unity, start = loop.phase_margin(frequency, gain)
+        if unity is None:
+            print(f"cm_loop: {label}: the loop gain stays below unity ({20 * np.log10(start):.1f} dB "
+                  f"at {frequency[0]:g} Hz), so the bleed is off and the loop open",
+                  file=sys.stderr)
+        yield f"pm_{label}_deg", margin
+        if unity is not None:
+            yield f"unity_{label}_mhz", unity / 1e6
+        yield f"loop_gain_{label}_db", 20 * np.log10(start)
+        worst = margin if worst is None else min(worst, margin)
+    yield "pm_deg", worst
+
+
 def expected_saturated(options):
     """The netlist's saturated fingers with their devices, or None with no netlist given."""
     if options.netlist is None:
@@ -406,6 +440,7 @@ BENCHES = {
     "chain": chain, "powerup": powerup, "twotone": twotone, "sparam": sparam, "lna_s11": sparam,
     "s11_curve": sparam, "stability": stability, "noise": noise, "loleak": loleak, "power": power,
     "startup": startup, "headroom": headroom, "supply": supply, "mixer_gain": mixer_gain,
+    "cm_loop": cm_loop,
 }
 
 
