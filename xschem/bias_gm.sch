@@ -240,25 +240,27 @@ N 3340 130 3340 340 {lab=VSS}
 N 3320 100 3320 130 {lab=VSS}
 N 3320 130 3340 130 {lab=VSS}
 T {IF common-mode target} 3560 -360 0 0 0.3 0.3 {}
-N 3340 -420 3620 -420 {lab=VDD}
+N 3340 -420 3460 -420 {lab=VDD}
+N 3460 -420 3620 -420 {lab=VDD}
 N 3620 -420 4020 -420 {lab=VDD}
-N 3340 340 3620 340 {lab=VSS}
+N 3340 340 3460 340 {lab=VSS}
+N 3460 340 3620 340 {lab=VSS}
 N 3620 340 3760 340 {lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 3600 -100 0 0 {name=M18 W=60 L=1 nf=6 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
-C {devices/lab_pin.sym} 3580 -100 0 0 {name=l7 sig_type=std_logic lab=pbias}
+C {sky130_fd_pr/pfet_01v8.sym} 3600 -100 0 0 {name=M18 W=120 L=0.5 nf=12 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
+C {devices/lab_pin.sym} 3580 -100 0 0 {name=l7 sig_type=std_logic lab=pcm}
 N 3620 -420 3620 -130 {lab=VDD}
 N 3620 -100 3640 -100 {lab=VDD}
 N 3640 -100 3640 -130 {lab=VDD}
 N 3640 -130 3620 -130 {lab=VDD}
-T {30 uA, 60/1 of the 100/1 outputs} 3660 -200 0 0 0.2 0.2 {}
+T {30 uA, three times M23 at its low density, so it keeps its drain room under VCM at 1.62 V} 3660 -200 0 0 0.2 0.2 {}
 N 3620 -70 3620 0 {lab=VCM}
 N 3620 0 3620 40 {lab=VCM}
 N 3620 40 3620 70 {lab=VCM}
-C {sky130_fd_pr/nfet_01v8.sym} 3600 100 0 0 {name=M19 W=5 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 100 0 0 {name=M19 W=10 L=0.15 nf=2 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
 N 3580 100 3580 40 {lab=VCM}
 N 3580 40 3620 40 {lab=VCM}
 C {devices/lab_pin.sym} 3620 100 2 0 {name=l8 sig_type=std_logic lab=VSS}
-T {follower replica, the followers' current density and body effect} 3660 120 0 0 0.2 0.2 {}
+T {follower replica at half the followers' current density, with their body effect} 3660 120 0 0 0.2 0.2 {}
 N 3620 130 3620 170 {lab=cmflat}
 N 3620 170 3620 210 {lab=cmflat}
 C {sky130_fd_pr/nfet_01v8.sym} 3600 240 0 0 {name=M20 W=16 L=1 nf=2 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
@@ -283,3 +285,20 @@ N 4040 -130 4020 -130 {lab=VDD}
 N 4020 -70 4020 80 {lab=IREF_CM}
 C {devices/opin.sym} 4020 80 1 0 {name=p9 lab=IREF_CM}
 T {IREF_CM 10 uA, the loop amplifier's tail} 4060 -200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3440 -100 0 0 {name=M23 W=40 L=0.5 nf=4 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
+N 3460 -420 3460 -130 {lab=VDD}
+N 3460 -100 3480 -100 {lab=VDD}
+N 3480 -100 3480 -130 {lab=VDD}
+N 3480 -130 3460 -130 {lab=VDD}
+N 3420 -100 3420 -40 {lab=pcm}
+N 3420 -40 3460 -40 {lab=pcm}
+N 3460 -70 3460 -40 {lab=pcm}
+N 3460 -40 3460 70 {lab=pcm}
+C {devices/lab_pin.sym} 3460 -40 2 0 {name=l11 sig_type=std_logic lab=pcm}
+T {low-density mirror for the target source} 3300 -200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3440 100 0 0 {name=M22 W=5 L=1 nf=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
+C {devices/lab_pin.sym} 3420 100 0 0 {name=l12 sig_type=std_logic lab=nbias}
+C {devices/lab_pin.sym} 3460 100 2 0 {name=l13 sig_type=std_logic lab=VSS}
+N 3460 130 3460 340 {lab=VSS}
+T {10 uA, 5/24 of core M1} 3300 180 0 0 0.2 0.2 {}
+
