@@ -52,7 +52,7 @@ SATURATED = (
     ("bias_gm", "LO output", "pbias", ("iref_lo", "vdd")),
     ("bias_gm", "IF output", "pbias", ("iref_if", "vdd")),
     ("bias_gm", "loop output", "pbias", ("iref_cm", "vdd")),
-    ("bias_gm", "target source", "pbias", ("vcm", "vdd")),
+    ("bias_gm", "target source", "pcm", ("vcm", "vdd")),
     ("cm_loop", "tail", "iref", ("tail", "vss")),
 )
 

@@ -51,12 +51,12 @@ C {devices/lab_pin.sym} 260 230 0 0 {name=l_R3_P lab=REFSRC}
 C {devices/lab_pin.sym} 260 290 0 0 {name=l_R3_M lab=VSS}
 C {devices/lab_pin.sym} 240 260 0 1 {name=l_R3_B lab=VSS}
 T {58 times R1 with R12} 200 330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 520 260 0 0 {name=M10 W=12 L=0.18 nf=4 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 520 260 0 0 {name=M10 W=36 L=0.18 nf=12 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
 C {devices/lab_pin.sym} 540 290 0 0 {name=l_M10_D lab=GREF}
 C {devices/lab_pin.sym} 500 260 0 1 {name=l_M10_G lab=PREF}
 C {devices/lab_pin.sym} 540 230 0 0 {name=l_M10_S lab=VDD}
 C {devices/lab_pin.sym} 540 260 0 0 {name=l_M10_B lab=VDD}
-T {half of M4, 50 uA, 107 mV above Vdsat at ss_hot_lowrc} 460 330 0 0 0.2 0.2 {}
+T {half of M4, 50 uA, at M4's low density} 460 330 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 780 260 0 0 {name=C2 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 780 230 0 0 {name=l_C2_c0 lab=GREF}
 C {devices/lab_pin.sym} 780 290 0 0 {name=l_C2_c1 lab=VSS}
@@ -78,34 +78,34 @@ C {devices/lab_pin.sym} 500 520 0 1 {name=l_M3_G lab=IREF}
 C {devices/lab_pin.sym} 540 550 0 0 {name=l_M3_S lab=VSS}
 C {devices/lab_pin.sym} 540 520 0 0 {name=l_M3_B lab=VSS}
 T {twice M11, 100 uA} 460 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 780 520 0 0 {name=M4 W=24 L=0.18 nf=6 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 780 520 0 0 {name=M4 W=72 L=0.18 nf=18 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
 C {devices/lab_pin.sym} 800 550 0 0 {name=l_M4_D lab=PREF}
 C {devices/lab_pin.sym} 760 520 0 1 {name=l_M4_G lab=PREF}
 C {devices/lab_pin.sym} 800 490 0 0 {name=l_M4_S lab=VDD}
 C {devices/lab_pin.sym} 800 520 0 0 {name=l_M4_B lab=VDD}
-T {24u, low Vov so the replica sources keep drain room} 720 590 0 0 0.2 0.2 {}
+T {72u, low Vov so the replica sources keep drain room with BIAS_HI = 1 at ss_hot_lowrc} 720 590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 520 0 0 {name=C3 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1040 490 0 0 {name=l_C3_c0 lab=PREF}
 C {devices/lab_pin.sym} 1040 550 0 0 {name=l_C3_c1 lab=VDD}
 T {0.8p mirror filter} 980 590 0 0 0.2 0.2 {}
 T {gm load, AC-coupled to the switches} -60 660 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 780 0 0 {name=M5a W=100 L=0.15 nf=16 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 0 780 0 0 {name=M5a W=130 L=0.15 nf=20 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
 C {devices/lab_pin.sym} 20 810 0 0 {name=l_M5a_D lab=GMD}
 C {devices/lab_pin.sym} -20 780 0 1 {name=l_M5a_G lab=PGATE}
 C {devices/lab_pin.sym} 20 750 0 0 {name=l_M5a_S lab=VDD}
 C {devices/lab_pin.sym} 20 780 0 0 {name=l_M5a_B lab=VDD}
-T {4 x 100u carry all of M1's current, wide so that M1 keeps its drain room with BIAS_HI = 1} -60 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 260 780 0 0 {name=M5b W=100 L=0.15 nf=16 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
+T {4 x 130u carry all of M1's current, wide so that M1 keeps its drain room with BIAS_HI = 1} -60 850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 260 780 0 0 {name=M5b W=130 L=0.15 nf=20 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
 C {devices/lab_pin.sym} 280 810 0 0 {name=l_M5b_D lab=GMD}
 C {devices/lab_pin.sym} 240 780 0 1 {name=l_M5b_G lab=PGATE}
 C {devices/lab_pin.sym} 280 750 0 0 {name=l_M5b_S lab=VDD}
 C {devices/lab_pin.sym} 280 780 0 0 {name=l_M5b_B lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 520 780 0 0 {name=M5c W=100 L=0.15 nf=16 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 520 780 0 0 {name=M5c W=130 L=0.15 nf=20 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
 C {devices/lab_pin.sym} 540 810 0 0 {name=l_M5c_D lab=GMD}
 C {devices/lab_pin.sym} 500 780 0 1 {name=l_M5c_G lab=PGATE}
 C {devices/lab_pin.sym} 540 750 0 0 {name=l_M5c_S lab=VDD}
 C {devices/lab_pin.sym} 540 780 0 0 {name=l_M5c_B lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 780 780 0 0 {name=M5d W=100 L=0.15 nf=16 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 780 780 0 0 {name=M5d W=130 L=0.15 nf=20 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
 C {devices/lab_pin.sym} 800 810 0 0 {name=l_M5d_D lab=GMD}
 C {devices/lab_pin.sym} 760 780 0 1 {name=l_M5d_G lab=PGATE}
 C {devices/lab_pin.sym} 800 750 0 0 {name=l_M5d_S lab=VDD}
@@ -137,23 +137,23 @@ C {devices/lab_pin.sym} 240 1040 0 1 {name=l_M12b_G lab=IREF}
 C {devices/lab_pin.sym} 280 1070 0 0 {name=l_M12b_S lab=VSS}
 C {devices/lab_pin.sym} 280 1040 0 0 {name=l_M12b_B lab=VSS}
 T {same as M12a} 200 1110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 780 1040 0 0 {name=M6 W=12 L=0.18 nf=4 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 780 1040 0 0 {name=M6 W=36 L=0.18 nf=12 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
 C {devices/lab_pin.sym} 800 1070 0 0 {name=l_M6_D lab=SWBIAS}
 C {devices/lab_pin.sym} 760 1040 0 1 {name=l_M6_G lab=PREF}
 C {devices/lab_pin.sym} 800 1010 0 0 {name=l_M6_S lab=VDD}
 C {devices/lab_pin.sym} 800 1040 0 0 {name=l_M6_B lab=VDD}
-T {half of M4, 50 uA, 110 mV above Vdsat at ss_hot_lowrc} 720 1110 0 0 0.2 0.2 {}
+T {half of M4, 50 uA, at M4's low density} 720 1110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 1040 0 0 {name=M7 W=4 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
 C {devices/lab_pin.sym} 1060 1010 0 0 {name=l_M7_D lab=SWBIAS}
 C {devices/lab_pin.sym} 1020 1040 0 1 {name=l_M7_G lab=SWBIAS}
 C {devices/lab_pin.sym} 1060 1070 0 0 {name=l_M7_S lab=REPCOM}
 C {devices/lab_pin.sym} 1060 1040 0 0 {name=l_M7_B lab=VSS}
 T {4u, near M8 current density} 980 1110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1300 1040 0 0 {name=R5 W=0.35 L=7.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1300 1040 0 0 {name=R5 W=0.35 L=6.0 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1300 1010 0 0 {name=l_R5_P lab=REPCOM}
 C {devices/lab_pin.sym} 1300 1070 0 0 {name=l_R5_M lab=VSS}
 C {devices/lab_pin.sym} 1280 1040 0 1 {name=l_R5_B lab=VSS}
-T {7.8k puts COM near 0.4 V, above the sinks' Vdsat and below the replica's limit} 1240 1110 0 0 0.2 0.2 {}
+T {6.5k puts COM near 0.35 V, above the sinks' Vdsat and below the replica's limit} 1240 1110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 1040 0 0 {name=C4 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1560 1010 0 0 {name=l_C4_c0 lab=SWBIAS}
 C {devices/lab_pin.sym} 1560 1070 0 0 {name=l_C4_c1 lab=VSS}
