@@ -1,6 +1,3 @@
-# mixer core: Gm device, switch quad, loads and bias, drawn with the kit's generators
-# run from the project root by make layout, writes build/layout/mixer.gds
-
 file delete -force build/layout/mixer
 file mkdir build/layout/mixer
 cd build/layout/mixer
@@ -34,18 +31,18 @@ proc fet {name kind cx cy w l nf} {
     dict set dev $name pad [expr {$w / 2.0 + ($kind eq "n" ? 0.275 : 0.32)}]
     dict set dev $name alt [expr {$l < 0.26 && $nf > 1}]
 }
-proc sx {name i} {
+proc column {name i} {
     global dev
     set d [dict get $dev $name]
     expr {[dict get $d cx] + ($i - [dict get $d nf] / 2.0) * [dict get $d pitch]}
 }
-proc v {name key} {
+proc lookup {name key} {
     global dev
     dict get $dev $name $key
 }
 
 # via1 on a narrow m1 finger, with the extra m1 the rule asks for along the finger
-proc v1 {x y} {
+proc via {x y} {
     rect m1 [expr {$x - 0.13}] [expr {$y - 0.2}] [expr {$x + 0.13}] [expr {$y + 0.2}]
     rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
@@ -53,23 +50,23 @@ proc v1 {x y} {
 # source and drain strips onto an m2 strap, gate pads onto m1 bars, ring tapped on m1
 proc strap {name y1 y2 strips x1 x2} {
     foreach i $strips {
-        set x [sx $name $i]
-        v1 $x [expr {($y1 + $y2) / 2.0}]
+        set x [column $name $i]
+        via $x [expr {($y1 + $y2) / 2.0}]
     }
     rect m2 $x1 $y1 $x2 $y2
 }
 proc gatebar {name side x1 {x2 {}}} {
-    set y [expr {[v $name cy] + ($side eq "t" ? 1 : -1) * [v $name pad]}]
+    set y [expr {[lookup $name cy] + ($side eq "t" ? 1 : -1) * [lookup $name pad]}]
     if {$x2 eq {}} {
-        set k [expr {[v $name nf] - 1}]
-        if {[v $name alt] && ($k % 2) != ($side eq "t")} {incr k -1}
-        set x2 [expr {[sx $name [expr {$k + 0.5}]] + 0.145}]
+        set k [expr {[lookup $name nf] - 1}]
+        if {[lookup $name alt] && ($k % 2) != ($side eq "t")} {incr k -1}
+        set x2 [expr {[column $name [expr {$k + 0.5}]] + 0.145}]
     }
     rect m1 $x1 [expr {$y - 0.115}] $x2 [expr {$y + 0.115}]
     return $y
 }
 proc ring {name side {from 0.4}} {
-    set cx [v $name cx]; set cy [v $name cy]; set hw [v $name hw]; set hh [v $name hh]
+    set cx [lookup $name cx]; set cy [lookup $name cy]; set hw [lookup $name hw]; set hh [lookup $name hh]
     switch $side {
         b {rect mcon [expr {$cx - $hw + $from}] [expr {$cy - $hh - 0.085}] [expr {$cx + $hw - $from}] [expr {$cy - $hh + 0.085}]
            rect m1 [expr {$cx - $hw + $from - 0.06}] [expr {$cy - $hh - 0.145}] [expr {$cx + $hw - $from + 0.06}] [expr {$cy - $hh + 0.145}]}
@@ -94,7 +91,7 @@ proc res {name cx cy w l {nx 1}} {
     dict set dev $name head [expr {$l / 2.0 + 1.0}]
 }
 proc head {name i side} {
-    list [sx $name [expr {$i + 0.0}]] [expr {[v $name cy] + ($side eq "t" ? 1 : -1) * [v $name head]}]
+    list [column $name [expr {$i + 0.0}]] [expr {[lookup $name cy] + ($side eq "t" ? 1 : -1) * [lookup $name head]}]
 }
 
 # mim unit by the centre of its bottom plate; the bottom plate's tab is on the right
@@ -228,8 +225,8 @@ rect m2 16.2 0 16.8 7.4
 
 # M4 diode and M10, VDD from the left trunk
 rect m2 -4 43.3 21.9 44.4
-foreach i {0 2 4 6} {v1 [sx M4 $i] 43.6}
-foreach i {0 2 4} {v1 [sx M10 $i] 44.1}
+foreach i {0 2 4 6} {via [column M4 $i] 43.6}
+foreach i {0 2 4} {via [column M10 $i] 44.1}
 strap M4 46.1 46.7 {1 3 5} 4.9 9.6
 gatebar M4 b 5.05
 gatebar M4 t 5.05
@@ -238,8 +235,8 @@ rect via1 5.07 46.27 5.33 46.53
 rect via1 5.07 28.07 5.33 28.33
 ring M4 r
 ring M10 r
-rect via1 [expr {[v M4 cx] + [v M4 hw] - 0.13}] 43.6 [expr {[v M4 cx] + [v M4 hw] + 0.13}] 43.86
-rect via1 [expr {[v M10 cx] + [v M10 hw] - 0.13}] 43.97 [expr {[v M10 cx] + [v M10 hw] + 0.13}] 44.23
+rect via1 [expr {[lookup M4 cx] + [lookup M4 hw] - 0.13}] 43.6 [expr {[lookup M4 cx] + [lookup M4 hw] + 0.13}] 43.86
+rect via1 [expr {[lookup M10 cx] + [lookup M10 hw] - 0.13}] 43.97 [expr {[lookup M10 cx] + [lookup M10 hw] + 0.13}] 44.23
 strap M10 45.6 46.2 {1 3} 19.3 23.0
 gatebar M10 b 17.55
 gatebar M10 t 17.55
@@ -254,7 +251,7 @@ foreach {name yd yv} {Rdamp_0 t b Rdamp_1 b t} {
     foreach {side net} [list $yd damp $yv vss] {
         set y [lindex [head $name 0 $side] 1]
         for {set i 0} {$i < 5} {incr i} {
-            set x [sx $name $i]
+            set x [column $name $i]
             rect via1 [expr {$x - 2.5}] [expr {$y - 0.13}] [expr {$x + 2.5}] [expr {$y + 0.13}]
         }
         if {$net eq "damp"} {
@@ -292,11 +289,11 @@ rect m2 67.33 96.85 70.5 97.35
 # R13 folded in four, PGATE at column 0, GMD at column 3
 foreach {a b side} {0 1 b 1 2 t 2 3 b} {
     set y [lindex [head R13 $a $side] 1]
-    rect m1 [expr {[sx R13 $a] - 0.125}] [expr {$y - 0.5}] [expr {[sx R13 $b] + 0.125}] [expr {$y + 0.5}]
+    rect m1 [expr {[column R13 $a] - 0.125}] [expr {$y - 0.5}] [expr {[column R13 $b] + 0.125}] [expr {$y + 0.5}]
 }
 foreach {i net} {0 pgate 3 gmd} {
     lassign [head R13 $i t] x y
-    v1 $x $y
+    via $x $y
 }
 rect m2 72.4 96.85 103.5 97.35
 
@@ -314,18 +311,18 @@ rect m3 119.0 88.0 119.8 104.6
 rect via2 119.26 88.06 119.54 88.34
 
 # gm device: SRC between R1 and R12, VSS under it and down to the rail
-foreach i {0 2 4} {v1 [sx M1 $i] 40.6}
-foreach i {1 3} {v1 [sx M1 $i] 44.25}
+foreach i {0 2 4} {via [column M1 $i] 40.6}
+foreach i {1 3} {via [column M1 $i] 44.25}
 rect m2 105.6 39.8 127.0 41.4
 rect m2 102 43.0 117.2 45.5
 rect m2 105.6 36.6 129.0 38.2
 foreach name {R1 R12} {
-    set x [v $name cx]
+    set x [lookup $name cx]
     rect via1 [expr {$x - 2.6}] 39.95 [expr {$x + 2.6}] 41.25
     rect via1 [expr {$x - 2.6}] 36.75 [expr {$x + 2.6}] 38.05
 }
 ring M1 r
-rect via1 [expr {[v M1 cx] + [v M1 hw] - 0.13}] 37.27 [expr {[v M1 cx] + [v M1 hw] + 0.13}] 37.53
+rect via1 [expr {[lookup M1 cx] + [lookup M1 hw] - 0.13}] 37.27 [expr {[lookup M1 cx] + [lookup M1 hw] + 0.13}] 37.53
 rect m3 128.35 22 129.5 38.2
 rect via2 128.45 37.0 128.73 38.0
 
@@ -335,7 +332,7 @@ gatebar M1 t 113.05
 rect m1 113.05 30.3 113.35 50.0
 rect m1 113.05 49.6 128.625 50.0
 lassign [head R2 0 b] x y
-v1 $x 29.2
+via $x 29.2
 rect m3 112.9 25.0 113.5 30.3
 rect m2 112.9 29.95 113.5 30.85
 rect via2 113.06 29.96 113.34 30.24
@@ -376,7 +373,7 @@ rect m2 171.7 29.75 172.3 32.85
 lassign [head R3 0 b] x y
 rect via1 [expr {$x - 0.13}] 29.97 [expr {$x + 0.13}] 30.23
 lassign [head R3 0 t] x y
-v1 $x $y
+via $x $y
 rect m2 171.5 [expr {$y - 0.25}] 185 [expr {$y + 0.25}]
 rect via2 183.3 [expr {$y - 0.14}] 184.7 [expr {$y + 0.14}]
 
@@ -394,7 +391,7 @@ rect via1 109.77 83.47 110.03 83.73
 rect m2 109.6 83.3 185 83.9
 rect via2 183.3 83.46 184.7 83.74
 gatebar M12 b 110.55
-gatebar M12 t [expr {[sx M12 0.5] - 0.145}]
+gatebar M12 t [expr {[column M12 0.5] - 0.145}]
 rect m1 110.55 85.75 110.85 87.34
 rect via1 110.57 85.87 110.83 86.13
 rect m2 104.0 85.8 110.85 86.2
@@ -415,10 +412,10 @@ rect m1 124.4 92.3 127.2 92.7
 set gate {}
 foreach p {A B B A A B B A} {lappend gate $p $p}
 set gate [concat D $gate D]
-set ytop [expr {90 + [v Mq pad]}]
-set ybot [expr {90 - [v Mq pad]}]
+set ytop [expr {90 + [lookup Mq pad]}]
+set ybot [expr {90 - [lookup Mq pad]}]
 for {set k 0} {$k < 18} {incr k} {
-    set x [sx Mq [expr {$k + 0.5}]]
+    set x [column Mq [expr {$k + 0.5}]]
     set g [lindex $gate $k]
     if {$k % 2} {
         set y $ytop
@@ -428,8 +425,8 @@ for {set k 0} {$k < 18} {incr k} {
         set bus [expr {$g eq "A" ? 86.1 : 85.2}]
     }
     if {$g eq "D"} {
-        set x1 [expr {[sx Mq $k] - 0.115}]
-        set x2 [expr {[sx Mq [expr {$k + 1}]] + 0.115}]
+        set x1 [expr {[column Mq $k] - 0.115}]
+        set x2 [expr {[column Mq [expr {$k + 1}]] + 0.115}]
         if {$k % 2} {rect m1 $x1 [expr {$y - 0.4}] $x2 [expr {$y + 0.115}]} else {rect m1 $x1 [expr {$y - 0.115}] $x2 [expr {$y + 0.4}]}
         continue
     }
@@ -482,9 +479,9 @@ rect via1 152.28 91.27 152.54 91.53
 rect m2 155.9 88.3 156.5 94.9
 lassign [head R5 0 t] x y
 rect m2 155.9 [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-v1 $x $y
+via $x $y
 lassign [head R5 0 b] x y
-v1 $x $y
+via $x $y
 rect m2 [expr {$x - 0.3}] 83.3 [expr {$x + 0.3}] [expr {$y + 0.3}]
 
 # SWBIAS up to R6, R7 and C4
@@ -494,7 +491,7 @@ rect m2 107.7 129.2 161 129.8
 rect via2 152.86 129.36 153.14 129.64
 foreach name {R6 R7} {
     lassign [head $name 0 t] x y
-    v1 $x $y
+    via $x $y
     rect m2 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] 129.8
 }
 rect m4 160 126 161 130.2
@@ -505,7 +502,7 @@ rect via2 160.36 129.36 160.64 129.64
 # R6 and R7 onto the C5 and C6 plates
 foreach {name xp} {R6 113.9 R7 150.3} {
     lassign [head $name 0 b] x y
-    v1 $x $y
+    via $x $y
     rect m2 [expr {min($x, $xp) - 0.3}] [expr {$y - 0.3}] [expr {max($x, $xp) + 0.3}] [expr {$y + 0.3}]
     rect m3 [expr {$xp - 0.5}] [expr {$y - 0.3}] [expr {$xp + 0.5}] 110.5
     rect via2 [expr {$xp - 0.14}] [expr {$y - 0.14}] [expr {$xp + 0.14}] [expr {$y + 0.14}]
@@ -536,16 +533,16 @@ foreach {name net} {Rl_0 vdd R8_0 outp R9_0 vdd R9_1 outn R8_1 vdd Rl_1 vdd} {
     }
 }
 foreach name {Rl_0 Rl_1} {
-    set x [v $name cx]
+    set x [lookup $name cx]
     rect m1 [expr {$x - 0.3}] [lindex [head $name 0 b] 1] [expr {$x + 0.3}] [lindex [head $name 0 t] 1]
 }
 set yb [lindex [head R9_0 0 b] 1]
-rect m1 [v R9_0 cx] [expr {$yb - 0.3}] [v R9_1 cx] [expr {$yb + 0.3}]
+rect m1 [lookup R9_0 cx] [expr {$yb - 0.3}] [lookup R9_1 cx] [expr {$yb + 0.3}]
 foreach name {R8_0 R8_1} {
-    set x [v $name cx]
+    set x [lookup $name cx]
     rect via1 [expr {$x - 0.13}] [expr {$yb - 0.13}] [expr {$x + 0.13}] [expr {$yb + 0.13}]
 }
-rect m2 [expr {[v R8_0 cx] - 0.3}] [expr {$yb - 0.3}] [expr {[v R8_1 cx] + 0.3}] [expr {$yb + 0.3}]
+rect m2 [expr {[lookup R8_0 cx] - 0.3}] [expr {$yb - 0.3}] [expr {[lookup R8_1 cx] + 0.3}] [expr {$yb + 0.3}]
 rect m2 110 60.6 182 61.2
 rect m3 180.2 60.4 181.8 61.4
 rect via2 180.86 60.76 181.14 61.04
