@@ -1,3 +1,36 @@
+# schematic sizes: total width and fingers of each device, lengths in um
+set gm_width 58
+set gm_fingers 4
+set degeneration_length 0.98
+set gm_load_width 100
+set gm_load_fingers 16
+set gm_load_count 4
+set sink_width 38
+set sink_fingers 16
+set sink_count 2
+set switch_width 40
+set switch_fingers 8
+set bleed_width 200
+set bleed_fingers 20
+set load_length 7.4
+set pole_cap 10
+
+# worst DC currents in mA, at ss_hot_lowrc with BIAS_HI = 1 (mixer_gain circuit,
+# schematic, averaged over the LO); the bleed is held to its 0.5 mA ceiling
+set gm_current 4.65
+set gm_load_current 1.16
+set sink_current 1.19
+set switch_current 0.6
+set bleed_current 0.5
+set supply_current 6.2
+
+# the kit's DC limits at 90 C, derated by 0.6 for 105 C: mA per cut, mA per um
+set derating 0.6
+set cut_limit {mcon 0.36 via1 0.29 via2 0.48 via3 0.48}
+set width_limit {m1 2.8 m2 2.8 m3 6.8 m4 6.8}
+# cut arrays as Magic writes them: border, size and spacing
+set cut_grid {mcon {0 0.17 0.19} via1 {0.055 0.15 0.17} via2 {0.04 0.2 0.2} via3 {0.06 0.2 0.2}}
+
 file delete -force build/layout/mixer
 file mkdir build/layout/mixer
 cd build/layout/mixer
@@ -19,12 +52,12 @@ proc place {name device cx cy hw hh args} {
 }
 
 # transistor: strip and finger positions follow the generator's pitch
-proc fet {name kind cx cy w l nf} {
+proc fet {name kind cx cy w l nf args} {
     global dev
     if {$l >= 0.26} {set pitch [expr {$l + 0.29}]} elseif {$nf == 1} {set pitch [expr {$l + 0.29}]} else {set pitch 0.48}
     set hw [expr {$nf * $pitch / 2.0 + 0.57}]
     set hh [expr {$w / 2.0 + ($kind eq "n" ? 0.785 : 0.83)}]
-    place $name sky130_fd_pr__${kind}fet_01v8 $cx $cy $hw $hh w $w l $l nf $nf guard 1
+    place $name sky130_fd_pr__${kind}fet_01v8 $cx $cy $hw $hh w $w l $l nf $nf guard 1 {*}$args
     dict set dev $name pitch $pitch
     dict set dev $name nf $nf
     dict set dev $name w $w
@@ -52,6 +85,15 @@ proc strap {name y1 y2 strips x1 x2} {
     foreach i $strips {
         set x [column $name $i]
         via $x [expr {($y1 + $y2) / 2.0}]
+    }
+    rect m2 $x1 $y1 $x2 $y2
+}
+# stripes onto a horizontal m2 band, with a via1 column over the band's height
+proc band {name stripes y1 y2 x1 x2 {metal 0.26}} {
+    foreach i $stripes {
+        set x [column $name $i]
+        rect m1 [expr {$x - $metal / 2.0}] $y1 [expr {$x + $metal / 2.0}] $y2
+        rect via1 [expr {$x - 0.13}] [expr {$y1 + 0.05}] [expr {$x + 0.13}] [expr {$y2 - 0.05}]
     }
     rect m2 $x1 $y1 $x2 $y2
 }
@@ -94,6 +136,27 @@ proc head {name i side} {
     list [column $name [expr {$i + 0.0}]] [expr {[lookup $name cy] + ($side eq "t" ? 1 : -1) * [lookup $name head]}]
 }
 
+# a path that carries more than 0.5 mA: the cut count of a via box, or the
+# width of a metal, against its current
+proc carry {name current layer x1 y1 x2 y2} {
+    global derating cut_limit width_limit cut_grid
+    if {[dict exists $cut_limit $layer]} {
+        lassign [dict get $cut_grid $layer] border size spacing
+        set pitch [expr {$size + $spacing}]
+        set nx [expr {int(floor(($x2 - $x1 - 2 * $border - $size) / $pitch + 1e-6)) + 1}]
+        set ny [expr {int(floor(($y2 - $y1 - 2 * $border - $size) / $pitch + 1e-6)) + 1}]
+        set count [expr {max($nx, 0) * max($ny, 0)}]
+        set limit [expr {$count * [dict get $cut_limit $layer] * $derating}]
+        set what "$count cuts"
+    } else {
+        set width [expr {min($x2 - $x1, $y2 - $y1)}]
+        set limit [expr {$width * [dict get $width_limit $layer] * $derating}]
+        set what [format "%.2f um" $width]
+    }
+    set verdict [expr {$current <= $limit ? "ok" : "over"}]
+    puts [format "current %s %s = %.2f mA, %s, limit %.2f mA, %s" $name $layer $current $what $limit $verdict]
+}
+
 # mim unit by the centre of its bottom plate; the bottom plate's tab is on the right
 proc mim {name cx cy w l} {
     box [expr {$cx - $w / 2.0 - 0.93}]um [expr {$cy - $l / 2.0 - 0.2}]um [expr {$cx - $w / 2.0 - 0.93}]um [expr {$cy - $l / 2.0 - 0.2}]um
@@ -113,8 +176,8 @@ fet M3 n 14 9 5 0.3 2
 fet M4 p 8 45 4 0.18 6
 fet M10 p 20 45 3 0.18 4
 
-# bleed pmos in its own well under C11, with its feedback resistor beside it
-fet M5 p 87 76 8 0.15 41
+# gm load M5a to M5d as one row of fingers under C11, with its feedback resistor above
+fet M5 p 82.9 73.7 [expr {double($gm_load_width) / $gm_load_fingers}] 0.15 [expr {$gm_load_fingers * $gm_load_count}]
 res R13 71.5 90 0.35 12.25 4
 
 # damping resistor under Cdamp
@@ -127,9 +190,9 @@ mim C2 140 13.5 20 20
 mim C10 164 13.5 20 20
 
 # gm device between its degeneration resistors, gm replica beside
-fet M1 n 116 39 14.5 0.15 4
-res R1 108.5 39 5.73 1.22
-res R12 123.5 39 5.73 1.22
+fet M1 n 116 39 [expr {double($gm_width) / $gm_fingers}] 0.15 $gm_fingers
+res R1 108.5 38.72 5.73 $degeneration_length
+res R12 123.5 38.72 5.73 $degeneration_length
 res R2 128.5 39 0.35 19.63
 mim C3 151 39.5 20 20
 fet M2 n 166 33 1 0.15 1
@@ -137,18 +200,24 @@ res R3 172 39 1.41 16.81
 
 # loads, halves interdigitated as dummy, R8, R9, R9, R8, dummy
 set ax 132
-foreach {name i l} {Rl_0 0 2.535 R8_0 1 2.535 R9_0 2 2.535 R9_1 3 2.535 R8_1 4 2.535 Rl_1 5 2.535} {
-    res $name [expr {$ax + ($i - 2.5) * 4.8}] 57 2.85 $l
+set load_y 58.5
+foreach {name i} {Rl_0 0 R8_0 1 R9_0 2 R9_1 3 R8_1 4 Rl_1 5} {
+    res $name [expr {$ax + ($i - 2.5) * 4.8}] $load_y 2.85 $load_length
 }
-mim C7 114 70 13 13
-mim C8 150 70 13 13
-res R10 124 70 1.41 3.21
-res R11 140 70 1.41 3.21
-mim C9 168 70 8 8
+mim C7 114 72 $pole_cap $pole_cap
+mim C8 150 72 $pole_cap $pole_cap
+res R10 124 72 1.41 3.21
+res R11 140 72 1.41 3.21
+mim C9 168 72 8 8
 
-# switch quad on one COM diffusion, sinks left, replica right
-fet Mq n $ax 90 5 0.15 18
-fet M12 n 118 90 5 0.3 20
+# output bleeds MB1 and MB2 as one device in their own n-well by IFMP and IFMN,
+# drains in pairs A B B A, ring contacted and strapped on all four sides
+fet MB p 160 57 [expr {double($bleed_width) / $bleed_fingers}] 0.15 [expr {2 * $bleed_fingers}] \
+    viagb 80 viagt 80 viagl 100 viagr 100
+
+# switch pair on one COM diffusion, sinks left, replica right
+fet Mpair n $ax 90 [expr {double($switch_width) / $switch_fingers}] 0.15 [expr {2 * $switch_fingers + 2}]
+fet M12 n 114.46 88.9 [expr {double($sink_width) / $sink_fingers}] 0.3 [expr {$sink_fingers * $sink_count}]
 fet M6 p 148 90 3 0.18 4
 fet M7 n 154 90 4 0.15 1
 res R5 159 90 0.35 7.2
@@ -264,26 +333,35 @@ foreach {name yd yv} {Rdamp_0 t b Rdamp_1 b t} {
     }
 }
 
-# bleed pmos: VDD from the C11 plate above, GMD to the trunk, PGATE from C11
+# gm load: sources on a band down to the VDD line between the cap rows,
+# drains on a band out to the GMD trunk, ring tied along its bottom
 set even {}
 set odd {}
-for {set i 0} {$i <= 41} {incr i} {if {$i % 2} {lappend odd $i} else {lappend even $i}}
-strap M5 72.3 73.5 $even 77 97.7
-strap M5 78.5 79.7 $odd 77 103.5
-rect m2 97.5 72.3 100.2 73.5
-rect via2 99.5 72.6 99.78 73.2
-ring M5 r
-rect via1 97.28 72.77 97.54 73.03
-gatebar M5 b 75.64
-gatebar M5 t 75.64
-rect m1 75.64 71.565 75.94 89.25
-rect via1 75.66 88.87 75.92 89.13
+for {set i 0} {$i <= [lookup M5 nf]} {incr i} {if {$i % 2} {lappend odd $i} else {lappend even $i}}
+band M5 $even 70.7 73.55 66.9 98.9
+rect m2 66.9 66.6 98.9 70.7
+rect m2 -1 66.6 66.9 69.6
+band M5 $odd 73.85 76.7 66.9 103.5
+ring M5 b
+rect via1 67.5 69.615 98.3 69.875
+rect via2 101.95 73.9 103.45 76.65
+set finger_current [expr {$gm_current / [lookup M5 nf]}]
+set x [column M5 2]
+carry gm_load_stripe [expr {2 * $finger_current}] via1 [expr {$x - 0.13}] 70.75 [expr {$x + 0.13}] 73.5
+carry gm_load_source_band $gm_current m2 66.9 66.6 98.9 73.55
+carry gm_load_drain_band $gm_current m2 98.9 73.85 103.5 76.7
+carry gm_load_supply $gm_current m2 -1 66.6 66.9 69.6
+carry gm_load_drain $gm_current via2 101.95 73.9 103.45 76.65
+gatebar M5 b 66.1
+gatebar M5 t 66.1
+rect m1 66.1 70.14 66.4 89.25
+rect via1 66.12 88.87 66.38 89.13
 rect m4 67.33 95.6 69.7 97.7
 rect via3 67.47 95.8 67.79 96.12
 rect m3 67.33 88.6 67.93 97.7
 rect via2 67.49 88.86 67.77 89.14
 rect via2 67.49 96.96 67.77 97.24
-rect m2 67.33 88.75 76.0 89.25
+rect m2 66.1 88.75 67.93 89.25
 rect m2 67.33 96.85 70.5 97.35
 
 # R13 folded in four, PGATE at column 0, GMD at column 3
@@ -298,33 +376,67 @@ foreach {i net} {0 pgate 3 gmd} {
 rect m2 72.4 96.85 103.5 97.35
 
 # GMD trunk, with C12's plates brought down between the rows
-rect m2 102 43.0 103.5 100.8
+rect m2 102 73.85 103.5 100.8
+rect m3 101.9 47.6 103.5 100.8
+carry gmd_trunk $gm_current m3 101.9 47.6 103.5 100.8
 rect m4 80 99.6 84 102.6
 rect m4 80 99.6 102.3 100.6
 rect m3 101.6 99.4 104.0 100.8
 rect via3 101.75 99.95 102.07 100.27
 rect via2 103.1 99.96 103.38 100.24
 
-# COM from the C12 plates to the sinks and the quad
+# COM from the C12 plates to the sinks and the pair
 rect m3 100.5 103.2 119.8 104.6
 rect m3 119.0 88.0 119.8 104.6
 rect via2 119.26 88.06 119.54 88.34
 
-# gm device: SRC between R1 and R12, VSS under it and down to the rail
-foreach i {0 2 4} {via [column M1 $i] 40.6}
-foreach i {1 3} {via [column M1 $i] 44.25}
-rect m2 105.6 39.8 127.0 41.4
-rect m2 102 43.0 117.2 45.5
-rect m2 105.6 36.6 129.0 38.2
+# gm device: six bands across the fingers, drains and sources in turn, so
+# that no finger stripe carries more than a sixth of its current lengthwise;
+# drains up on m3 to the GMD trunk, sources joined beside the device and out
+# to R1 and R12 on the middle band
+set finger_bottom [expr {[lookup M1 cy] - [lookup M1 w] / 2.0}]
+set finger_top [expr {[lookup M1 cy] + [lookup M1 w] / 2.0}]
+set pitch [expr {($finger_top - $finger_bottom) / 6.0}]
+for {set k 0} {$k < 6} {incr k} {
+    set y1 [expr {$finger_bottom + $k * $pitch + 0.16}]
+    set y2 [expr {$finger_bottom + ($k + 1) * $pitch - 0.16}]
+    if {$k % 2} {
+        band M1 {0 2 4} $y1 $y2 112.4 119.4 0.3
+    } else {
+        band M1 {1 3} $y1 $y2 114.75 117.25 0.3
+        rect via2 114.8 [expr {$y1 + 0.05}] 117.2 [expr {$y2 - 0.05}]
+    }
+    if {$k == 0} {set low $y1}
+    if {$k == 1} {set join_low $y1}
+    if {$k == 3} {set source_low $y1; set source_high $y2}
+}
+rect m2 112.4 $join_low 113.9 $y2
+rect m2 117.95 $join_low 119.4 $y2
+rect m2 105.6 $source_low 126.4 $source_high
+rect m3 114.6 $low 117.4 49.2
+rect m3 101.9 47.6 117.4 49.2
+set x [column M1 2]
+set stripe_current [expr {$gm_current / $gm_fingers * 2}]
+carry gm_stripe [expr {$stripe_current / 6}] m1 [expr {$x - 0.15}] $finger_bottom [expr {$x + 0.15}] $finger_top
+carry gm_band [expr {$stripe_current / 3}] via1 [expr {$x - 0.13}] [expr {$source_low + 0.05}] [expr {$x + 0.13}] [expr {$source_high - 0.05}]
+carry gm_band [expr {$gm_current / 3}] m2 112.4 $source_low 119.4 $source_high
+carry gm_drain_band [expr {$gm_current / 3}] via2 114.8 [expr {$low + 0.05}] 117.2 [expr {$low + $pitch - 0.37}]
+carry gm_source_join [expr {$gm_current / 3}] m2 112.4 $join_low 113.9 $y2
+carry gmd_route $gm_current m3 101.9 47.6 117.4 49.2
+
+# R1 and R12: SRC heads on the middle band, VSS heads straight down to the rail on m1
 foreach name {R1 R12} {
     set x [lookup $name cx]
-    rect via1 [expr {$x - 2.6}] 39.95 [expr {$x + 2.6}] 41.25
-    rect via1 [expr {$x - 2.6}] 36.75 [expr {$x + 2.6}] 38.05
+    rect via1 [expr {$x - 2.6}] [expr {$source_low + 0.14}] [expr {$x + 2.6}] [expr {$source_high - 0.11}]
+    rect m1 [expr {$x - 2.5}] 0.5 [expr {$x + 2.5}] 37.0
 }
+set x [lookup R1 cx]
+carry degeneration_head [expr {$gm_current / 2}] via1 [expr {$x - 2.6}] [expr {$source_low + 0.14}] [expr {$x + 2.6}] [expr {$source_high - 0.11}]
+carry degeneration_ground [expr {$gm_current / 2}] m1 [expr {$x - 2.5}] 0.5 [expr {$x + 2.5}] 37.0
+
+# M1's ring to R12's ground drop
 ring M1 r
-rect via1 [expr {[lookup M1 cx] + [lookup M1 hw] - 0.13}] 37.27 [expr {[lookup M1 cx] + [lookup M1 hw] + 0.13}] 37.53
-rect m3 128.35 22 129.5 38.2
-rect via2 128.45 37.0 128.73 38.0
+rect m1 117.5 32.5 121.2 33.1
 
 # gate: C1's plate up to the bars, R2 from GREF over the top
 gatebar M1 b 113.05
@@ -377,45 +489,58 @@ via $x $y
 rect m2 171.5 [expr {$y - 0.25}] 185 [expr {$y + 0.25}]
 rect via2 183.3 [expr {$y - 0.14}] 184.7 [expr {$y + 0.14}]
 
-# sinks M12: COM strap shared with the quad, VSS down to its own line, IREF from the bias bus
+# sinks M12: COM strap shared with the pair, VSS down to its own line, IREF from the bias bus
 set odd {}
 set even {}
-for {set i 0} {$i <= 20} {incr i} {if {$i % 2} {lappend odd $i} else {lappend even $i}}
-strap M12 87.8 88.6 $odd 112 137
-strap M12 91.4 92.2 $even 109.7 124.7
+for {set i 0} {$i <= [lookup M12 nf]} {incr i} {if {$i % 2} {lappend odd $i} else {lappend even $i}}
+strap M12 87.8 88.6 $odd 104.8 137
+strap M12 89.1 89.9 $even 104.8 124.75
 ring M12 r
-rect via1 124.34 91.67 124.6 91.93
-rect m1 109.7 83.4 110.1 92.2
-rect via1 109.77 91.67 110.03 91.93
-rect via1 109.77 83.47 110.03 83.73
-rect m2 109.6 83.3 185 83.9
-rect via2 183.3 83.46 184.7 83.74
-gatebar M12 b 110.55
+rect via1 124.34 89.37 124.6 89.63
+rect m3 106.0 82.9 109.0 89.9
+rect via2 106.05 89.15 108.95 89.85
+rect via2 106.05 82.95 108.95 83.85
+rect m2 105.8 82.9 185 83.9
+rect m2 183.1 82.4 185 84.4
+rect via2 183.2 82.5 184.8 84.3
+gatebar M12 b 104.1
 gatebar M12 t [expr {[column M12 0.5] - 0.145}]
-rect m1 110.55 85.75 110.85 87.34
-rect via1 110.57 85.87 110.83 86.13
-rect m2 104.0 85.8 110.85 86.2
-rect m3 104.0 27.0 104.8 86.2
+rect m1 104.1 85.75 104.4 87.55
+via 104.25 86.0
+rect m2 104.0 85.8 104.55 86.2
+set x [column M12 1]
+carry sink_stripe [expr {$sink_current / [lookup M12 nf] * 2}] via1 [expr {$x - 0.13}] 88.07 [expr {$x + 0.13}] 88.33
+carry sink_common $sink_current m2 104.8 87.8 137 88.6
+carry sink_ground $sink_current m2 104.8 89.1 124.75 89.9
+carry sink_ground $sink_current via2 106.05 89.15 108.95 89.85
+carry sink_ground $sink_current via2 106.05 82.95 108.95 83.85
+carry sink_ground_line $sink_current m2 105.8 82.9 185 83.9
+carry sink_ground_trunk $sink_current via2 183.2 82.5 184.8 84.3
+rect m3 104.0 27.0 104.8 46.5
+rect m3 104.0 50.3 104.8 86.2
+rect m4 104.0 46.0 104.8 50.8
+rect via3 104.1 46.05 104.7 46.45
+rect via3 104.1 50.35 104.7 50.75
 rect via2 104.26 27.06 104.54 27.34
 rect via2 104.26 85.86 104.54 86.14
 
-# switch quad: dummy, then pairs A B B A A B B A, then dummy, all on one COM diffusion
+# switch pair: dummy, then pairs A B B A A B B A, then dummy, all on one COM diffusion
 # A is M8 (GATEP, OUTP), B is M9 (GATEN, OUTN); each pair shares its drain strip
 # each dummy's gate is tied to the COM strips on both its sides, so that LVS drops it as shorted
 set com {0 1 3 5 7 9 11 13 15 17 18}
-strap Mq 87.8 88.6 $com 112 137
-strap Mq 89.6 90.4 {2 8 10 16} 127.5 136.5
-strap Mq 91.4 92.2 {4 6 12 14} 127.5 136.5
-ring Mq l
-ring Mq r
+strap Mpair 87.8 88.6 $com 112 137
+strap Mpair 89.6 90.4 {2 8 10 16} 127.5 136.5
+strap Mpair 91.4 92.2 {4 6 12 14} 127.5 136.5
+ring Mpair l
+ring Mpair r
 rect m1 124.4 92.3 127.2 92.7
 set gate {}
 foreach p {A B B A A B B A} {lappend gate $p $p}
 set gate [concat D $gate D]
-set ytop [expr {90 + [lookup Mq pad]}]
-set ybot [expr {90 - [lookup Mq pad]}]
+set ytop [expr {90 + [lookup Mpair pad]}]
+set ybot [expr {90 - [lookup Mpair pad]}]
 for {set k 0} {$k < 18} {incr k} {
-    set x [column Mq [expr {$k + 0.5}]]
+    set x [column Mpair [expr {$k + 0.5}]]
     set g [lindex $gate $k]
     if {$k % 2} {
         set y $ytop
@@ -425,8 +550,8 @@ for {set k 0} {$k < 18} {incr k} {
         set bus [expr {$g eq "A" ? 86.1 : 85.2}]
     }
     if {$g eq "D"} {
-        set x1 [expr {[column Mq $k] - 0.115}]
-        set x2 [expr {[column Mq [expr {$k + 1}]] + 0.115}]
+        set x1 [expr {[column Mpair $k] - 0.115}]
+        set x2 [expr {[column Mpair [expr {$k + 1}]] + 0.115}]
         if {$k % 2} {rect m1 $x1 [expr {$y - 0.4}] $x2 [expr {$y + 0.115}]} else {rect m1 $x1 [expr {$y - 0.115}] $x2 [expr {$y + 0.4}]}
         continue
     }
@@ -446,10 +571,17 @@ rect via2 127.46 94.16 127.74 94.44
 rect m3 136.1 85.0 136.7 110.5
 rect via2 136.26 85.06 136.54 85.34
 rect via2 136.26 95.06 136.54 95.34
-rect m3 128.7 59.3 129.3 90.4
-rect via2 128.86 89.86 129.14 90.14
-rect m3 134.7 59.3 135.3 92.2
-rect via2 134.86 91.66 135.14 91.94
+rect m3 128.7 62.4 129.3 90.4
+rect m3 128.3 89.6 129.5 90.4
+rect via2 128.35 89.65 129.45 90.35
+rect m3 134.7 62.4 135.3 92.2
+rect m3 134.5 91.4 135.7 92.2
+rect via2 134.55 91.45 135.65 92.15
+set x [column Mpair 2]
+carry switch_stripe [expr {$switch_current / 4}] via1 [expr {$x - 0.13}] 89.87 [expr {$x + 0.13}] 90.13
+carry switch_drain $switch_current m2 127.5 89.6 136.5 90.4
+carry switch_drain $switch_current via2 128.35 89.65 129.45 90.35
+carry switch_drain $switch_current m3 128.7 62.4 129.3 90.4
 
 # replica: M6 from PREF, M7 diode, R5 to VSS
 gatebar M6 b 145.52
@@ -523,13 +655,14 @@ label LON c m4
 foreach {name net} {Rl_0 vdd R8_0 outp R9_0 vdd R9_1 outn R8_1 vdd Rl_1 vdd} {
     lassign [head $name 0 t] x y
     if {$net eq "vdd"} {
-        rect m1 [expr {$x - 0.3}] $y [expr {$x + 0.3}] 61.2
-        rect via1 [expr {$x - 0.13}] 60.77 [expr {$x + 0.13}] 61.03
+        rect m1 [expr {$x - 1.2}] $y [expr {$x + 1.2}] 65.6
+        rect via1 [expr {$x - 1.1}] 64.7 [expr {$x + 1.1}] 65.5
     } else {
         set xo [expr {$net eq "outp" ? 129.0 : 135.0}]
-        rect via1 [expr {$x - 0.13}] 59.52 [expr {$x + 0.13}] 59.78
-        rect m2 [expr {min($x, $xo) - 0.3}] 59.4 [expr {max($x, $xo) + 0.3}] 59.9
-        rect via2 [expr {$xo - 0.14}] 59.51 [expr {$xo + 0.14}] 59.79
+        rect via1 [expr {$x - 1.1}] [expr {$y - 0.6}] [expr {$x + 1.1}] [expr {$y + 0.6}]
+        rect m2 [expr {min($x, $xo) - 1.2}] [expr {$y - 0.7}] [expr {max($x, $xo) + 0.6}] [expr {$y + 0.7}]
+        rect m3 [expr {$xo - 0.6}] [expr {$y - 0.7}] [expr {$xo + 0.6}] [expr {$y + 0.7}]
+        rect via2 [expr {$xo - 0.55}] [expr {$y - 0.65}] [expr {$xo + 0.55}] [expr {$y + 0.65}]
     }
 }
 foreach name {Rl_0 Rl_1} {
@@ -537,43 +670,113 @@ foreach name {Rl_0 Rl_1} {
     rect m1 [expr {$x - 0.3}] [lindex [head $name 0 b] 1] [expr {$x + 0.3}] [lindex [head $name 0 t] 1]
 }
 set yb [lindex [head R9_0 0 b] 1]
-rect m1 [lookup R9_0 cx] [expr {$yb - 0.3}] [lookup R9_1 cx] [expr {$yb + 0.3}]
+rect m1 [lookup R9_0 cx] [expr {$yb - 0.5}] [lookup R9_1 cx] [expr {$yb + 0.5}]
 foreach name {R8_0 R8_1} {
     set x [lookup $name cx]
-    rect via1 [expr {$x - 0.13}] [expr {$yb - 0.13}] [expr {$x + 0.13}] [expr {$yb + 0.13}]
+    rect via1 [expr {$x - 1.1}] [expr {$yb - 0.4}] [expr {$x + 1.1}] [expr {$yb + 0.4}]
 }
-rect m2 [expr {[lookup R8_0 cx] - 0.3}] [expr {$yb - 0.3}] [expr {[lookup R8_1 cx] + 0.3}] [expr {$yb + 0.3}]
-rect m2 110 60.6 182 61.2
-rect m3 180.2 60.4 181.8 61.4
-rect via2 180.86 60.76 181.14 61.04
-rect via3 180.84 60.74 181.16 61.06
+rect m2 [expr {[lookup R8_0 cx] - 1.2}] [expr {$yb - 0.5}] [expr {[lookup R8_1 cx] + 1.2}] [expr {$yb + 0.5}]
+rect m2 110 64.6 182 65.6
+rect m2 180.2 63.6 181.8 65.6
+rect m3 180.2 63.6 181.8 65.6
+rect via2 180.3 63.7 181.7 65.5
+rect via3 180.3 63.7 181.7 65.5
+lassign [head R8_0 0 t] x y
+carry load_output $switch_current via1 [expr {$x - 1.1}] [expr {$y - 0.6}] [expr {$x + 1.1}] [expr {$y + 0.6}]
+carry load_output $switch_current via2 128.45 [expr {$y - 0.65}] 129.55 [expr {$y + 0.65}]
+set x [lookup R9_0 cx]
+carry load_supply $switch_current via1 [expr {$x - 1.1}] 64.7 [expr {$x + 1.1}] 65.5
+carry load_middle $switch_current via1 [expr {$x - 1.1}] [expr {$yb - 0.4}] [expr {$x + 1.1}] [expr {$yb + 0.4}]
+carry load_middle $switch_current m1 [lookup R9_0 cx] [expr {$yb - 0.5}] [lookup R9_1 cx] [expr {$yb + 0.5}]
+carry load_supply_line [expr {2 * $switch_current}] m2 110 64.6 182 65.6
+carry load_supply_line [expr {2 * $switch_current}] via2 180.3 63.7 181.7 65.5
+carry load_supply_line [expr {2 * $switch_current}] via3 180.3 63.7 181.7 65.5
 
 # second pole: C7 and C8 on OUTP and OUTN, R10 and R11 out to IFMP and IFMN, C9 across
-foreach {xo xa xr xs} {129.0 121.0 124 111 135.0 143.0 140 153} {
-    rect m3 [expr {min($xo, $xa) - 0.3}] 73.0 [expr {max($xo, $xa) + 0.3}] 74.0
-    rect via1 [expr {$xr - 0.13}] 72.17 [expr {$xr + 0.13}] 72.43
-    rect m2 [expr {$xr - 0.3}] 72.0 [expr {$xr + 0.3}] 73.9
-    rect via2 [expr {$xr - 0.14}] 73.46 [expr {$xr + 0.14}] 73.74
-    rect m4 [expr {$xs - 1}] 60.3 [expr {$xs + 1}] 64.5
-    rect m3 [expr {$xs - 0.7}] 60.3 [expr {$xs + 0.7}] 62.0
-    rect via3 [expr {$xs - 0.16}] 61.5 [expr {$xs + 0.16}] 61.82
-    rect via2 [expr {$xs - 0.14}] 60.76 [expr {$xs + 0.14}] 61.04
+# R10 and R11 carry the bleed currents, so their heads take via arrays
+foreach {xo xa name xs} {129.0 119.5 R10 111 135.0 144.6 R11 153} {
+    rect m3 [expr {min($xo, $xa) - 0.3}] 75.0 [expr {max($xo, $xa) + 0.3}] 76.0
+    lassign [head $name 0 t] xr y
+    rect via1 [expr {$xr - 0.6}] [expr {$y - 0.6}] [expr {$xr + 0.6}] [expr {$y + 0.6}]
+    rect m2 [expr {$xr - 0.65}] [expr {$y - 0.7}] [expr {$xr + 0.65}] 76.0
+    rect via2 [expr {$xr - 0.6}] 75.05 [expr {$xr + 0.6}] 75.95
+    rect m4 [expr {$xs - 1}] 64.5 [expr {$xs + 1}] 68.3
+    rect m3 [expr {$xs - 0.7}] 64.6 [expr {$xs + 0.7}] 65.6
+    rect via3 [expr {$xs - 0.5}] 64.7 [expr {$xs + 0.5}] 65.5
+    rect via2 [expr {$xs - 0.5}] 64.7 [expr {$xs + 0.5}] 65.5
 }
-rect via1 123.87 67.47 124.13 67.73
-rect m2 123.7 67.3 161.9 67.9
-rect m3 161.2 66.5 161.9 68.2
-rect via2 161.41 67.46 161.69 67.74
-rect via3 161.39 66.7 161.71 67.02
-rect m4 161.2 66.5 163.8 67.2
-box 123.7um 67.3um 125um 67.9um
+lassign [head R10 0 t] x y
+carry pole_resistor $bleed_current via1 [expr {$x - 0.6}] [expr {$y - 0.6}] [expr {$x + 0.6}] [expr {$y + 0.6}]
+carry pole_resistor $bleed_current via2 [expr {$x - 0.6}] 75.05 [expr {$x + 0.6}] 75.95
+rect via1 123.4 69.25 124.6 69.95
+rect m2 123.4 69.2 185 70.0
+rect m3 161.2 68.5 161.9 70.2
+rect via2 161.41 69.46 161.69 69.74
+rect via3 161.39 68.7 161.71 69.02
+rect m4 161.2 68.5 163.8 69.2
+box 184um 69.2um 185um 70um
 label IFMP c m2
-rect via1 139.87 66.47 140.13 66.73
-rect m2 139.7 64.4 140.3 66.8
-rect m2 139.7 64.4 186 65.0
-rect m3 165 64.2 170 66.0
-rect via2 167.36 64.56 167.64 64.84
-box 184um 64.4um 186um 65um
+rect via1 139.4 68.45 140.6 68.85
+rect m2 139.3 66.4 140.7 68.9
+rect m2 139.3 66.4 185 67.0
+rect m3 165 66.2 170 68.0
+rect via2 167.36 66.56 167.64 66.84
+box 184um 66.4um 185um 67um
 label IFMN c m2
+carry pole_resistor $bleed_current via1 123.4 69.25 124.6 69.95
+carry pole_resistor $bleed_current via1 139.4 68.45 140.6 68.85
+carry bleed_drain_line $bleed_current m2 139.3 66.4 185 67.0
+
+# bleeds: sources on the bottom band out to the VDD trunk, IFMN and IFMP on
+# the two top bands and up across the supply line on m3, gate to the BLEED
+# port on the right edge, ring tied to the source band on both sides
+set source {}
+set drain_a {}
+set drain_b {}
+for {set i 0} {$i <= [lookup MB nf]} {incr i} {
+    if {$i % 2 == 0} {
+        lappend source $i
+    } elseif {(($i - 1) / 2) % 4 == 0 || (($i - 1) / 2) % 4 == 3} {
+        lappend drain_a $i
+    } else {
+        lappend drain_b $i
+    }
+}
+band MB $source 52.15 55.9 149.5 182
+band MB $drain_b 56.2 58.9 149.9 170.1
+band MB $drain_a 59.2 61.85 149.9 170.1
+foreach x {149.83 170.17} {
+    rect via1 [expr {$x - 0.13}] 52.3 [expr {$x + 0.13}] 55.75
+}
+rect m3 180.2 52.15 181.8 55.9
+rect via2 180.3 52.25 181.7 55.8
+rect via3 180.3 52.25 181.7 55.8
+rect m3 157.5 56.2 158.7 67.0
+rect via2 157.55 56.3 158.65 58.8
+rect via2 157.55 66.45 158.65 66.95
+rect m3 160.0 59.2 161.2 70.0
+rect via2 160.05 59.3 161.15 61.75
+rect via2 160.05 69.25 161.15 69.95
+gatebar MB b [expr {[column MB 0.5] - 0.145}]
+gatebar MB t [expr {[column MB 0.5] - 0.145}]
+set x [column MB [expr {[lookup MB nf] - 1.5}]]
+foreach y {51.6 62.4} {
+    via $x $y
+    via 170.95 $y
+    rect m2 [expr {$x - 0.13}] [expr {$y - 0.18}] 171.08 [expr {$y + 0.18}]
+}
+rect m1 170.8 51.4 171.1 62.6
+rect m2 170.82 51.42 185 51.78
+box 184um 51.42um 185um 51.78um
+label BLEED c m2
+set x [column MB 2]
+carry bleed_stripe [expr {2 * $bleed_current / $bleed_fingers}] via1 [expr {$x - 0.13}] 52.2 [expr {$x + 0.13}] 55.85
+carry bleed_source [expr {2 * $bleed_current}] m2 170.1 52.15 182 55.9
+carry bleed_source [expr {2 * $bleed_current}] via2 180.3 52.25 181.7 55.8
+carry bleed_source [expr {2 * $bleed_current}] via3 180.3 52.25 181.7 55.8
+carry bleed_drain $bleed_current m2 149.9 56.2 170.1 58.9
+carry bleed_drain $bleed_current via2 157.55 66.45 158.65 66.95
+carry bleed_drain $bleed_current m3 157.5 56.2 158.7 67.0
 
 # labelled rails
 box -4um 0um 0um 2um
