@@ -51,7 +51,7 @@ C {devices/lab_pin.sym} 260 230 0 0 {name=l_R3_P lab=REFSRC}
 C {devices/lab_pin.sym} 260 290 0 0 {name=l_R3_M lab=VSS}
 C {devices/lab_pin.sym} 240 260 0 1 {name=l_R3_B lab=VSS}
 T {58 times R1 with R12} 200 330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 520 260 0 0 {name=M10 W=36 L=0.18 nf=12 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 520 260 0 0 {name=M10 W=36 L=0.18 nf=6 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
 C {devices/lab_pin.sym} 540 290 0 0 {name=l_M10_D lab=GREF}
 C {devices/lab_pin.sym} 500 260 0 1 {name=l_M10_G lab=PREF}
 C {devices/lab_pin.sym} 540 230 0 0 {name=l_M10_S lab=VDD}
@@ -78,7 +78,7 @@ C {devices/lab_pin.sym} 500 520 0 1 {name=l_M3_G lab=IREF}
 C {devices/lab_pin.sym} 540 550 0 0 {name=l_M3_S lab=VSS}
 C {devices/lab_pin.sym} 540 520 0 0 {name=l_M3_B lab=VSS}
 T {twice M11, 100 uA} 460 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 780 520 0 0 {name=M4 W=72 L=0.18 nf=18 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 780 520 0 0 {name=M4 W=72 L=0.18 nf=12 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
 C {devices/lab_pin.sym} 800 550 0 0 {name=l_M4_D lab=PREF}
 C {devices/lab_pin.sym} 760 520 0 1 {name=l_M4_G lab=PREF}
 C {devices/lab_pin.sym} 800 490 0 0 {name=l_M4_S lab=VDD}
@@ -89,23 +89,23 @@ C {devices/lab_pin.sym} 1040 490 0 0 {name=l_C3_c0 lab=PREF}
 C {devices/lab_pin.sym} 1040 550 0 0 {name=l_C3_c1 lab=VDD}
 T {0.8p mirror filter} 980 590 0 0 0.2 0.2 {}
 T {gm load, AC-coupled to the switches} -60 660 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 780 0 0 {name=M5a W=130 L=0.15 nf=20 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 0 780 0 0 {name=M5a W=130 L=0.15 nf=10 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
 C {devices/lab_pin.sym} 20 810 0 0 {name=l_M5a_D lab=GMD}
 C {devices/lab_pin.sym} -20 780 0 1 {name=l_M5a_G lab=PGATE}
 C {devices/lab_pin.sym} 20 750 0 0 {name=l_M5a_S lab=VDD}
 C {devices/lab_pin.sym} 20 780 0 0 {name=l_M5a_B lab=VDD}
-T {4 x 130u carry all of M1's current, wide so that M1 keeps its drain room with BIAS_HI = 1} -60 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 260 780 0 0 {name=M5b W=130 L=0.15 nf=20 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
+T {4 x 130u carry all of M1's current, wide so that M1 keeps its drain room with BIAS_HI = 1; 13u fingers keep the Gm drain's wiring short} -60 850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 260 780 0 0 {name=M5b W=130 L=0.15 nf=10 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
 C {devices/lab_pin.sym} 280 810 0 0 {name=l_M5b_D lab=GMD}
 C {devices/lab_pin.sym} 240 780 0 1 {name=l_M5b_G lab=PGATE}
 C {devices/lab_pin.sym} 280 750 0 0 {name=l_M5b_S lab=VDD}
 C {devices/lab_pin.sym} 280 780 0 0 {name=l_M5b_B lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 520 780 0 0 {name=M5c W=130 L=0.15 nf=20 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 520 780 0 0 {name=M5c W=130 L=0.15 nf=10 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
 C {devices/lab_pin.sym} 540 810 0 0 {name=l_M5c_D lab=GMD}
 C {devices/lab_pin.sym} 500 780 0 1 {name=l_M5c_G lab=PGATE}
 C {devices/lab_pin.sym} 540 750 0 0 {name=l_M5c_S lab=VDD}
 C {devices/lab_pin.sym} 540 780 0 0 {name=l_M5c_B lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 780 780 0 0 {name=M5d W=130 L=0.15 nf=20 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 780 780 0 0 {name=M5d W=130 L=0.15 nf=10 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
 C {devices/lab_pin.sym} 800 810 0 0 {name=l_M5d_D lab=GMD}
 C {devices/lab_pin.sym} 760 780 0 1 {name=l_M5d_G lab=PGATE}
 C {devices/lab_pin.sym} 800 750 0 0 {name=l_M5d_S lab=VDD}
@@ -137,7 +137,7 @@ C {devices/lab_pin.sym} 240 1040 0 1 {name=l_M12b_G lab=IREF}
 C {devices/lab_pin.sym} 280 1070 0 0 {name=l_M12b_S lab=VSS}
 C {devices/lab_pin.sym} 280 1040 0 0 {name=l_M12b_B lab=VSS}
 T {same as M12a} 200 1110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 780 1040 0 0 {name=M6 W=36 L=0.18 nf=12 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 780 1040 0 0 {name=M6 W=36 L=0.18 nf=6 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
 C {devices/lab_pin.sym} 800 1070 0 0 {name=l_M6_D lab=SWBIAS}
 C {devices/lab_pin.sym} 760 1040 0 1 {name=l_M6_G lab=PREF}
 C {devices/lab_pin.sym} 800 1010 0 0 {name=l_M6_S lab=VDD}
