@@ -7,7 +7,7 @@ PACKAGES = numpy pytest spicelib scikit-rf
 # the post scripts that signoff runs, and pytest, take the setup's Python first
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup netlist layout model pictures budget test chain crossings schematic-figures curves model-fits model-sweeps transistor-sweep clean
+.PHONY: setup netlist layout model pictures budget test chain crossings schematic-figures curves mixer-terms model-fits model-sweeps transistor-sweep clean
 
 # the Python environment of the post scripts, from PyPI
 setup: $(VENV)/installed
@@ -81,6 +81,10 @@ schematic-figures: netlist
 	for bench in $(SCHEMATIC_BENCHES); do \
 		signoff sim signoff/rx_frontend.toml $$bench --schematic --out build/schematic/$$bench; \
 	done | tee build/schematic/figures.log
+
+# once outside CI: the mixer's conversion as the budget's terms, at tt on the extracted cells
+mixer-terms: netlist layout
+	signoff sim records/records.toml mixer_terms --corner tt --out build/records/mixer_terms
 
 # once outside CI: the datasheet's S11 curve on the extracted LNA and mixer
 CURVE_CORNERS = tt,ss_cold,ff_cold

@@ -19,7 +19,7 @@ LOW_TONE_HZ = 2.450e9
 HIGH_TONE_HZ = 2.470e9
 BAND_HZ = (2.40e9, 2.48e9)
 STABILITY_SWEEPS_HZ = ((0.1e9, 10e9), (10e9, 30e9))
-DRIVEN = ("chain", "powerup", "twotone", "noise", "mixer_gain")
+DRIVEN = ("chain", "powerup", "twotone", "noise", "mixer_gain", "mixer_terms")
 PROBED = ("headroom", "noise")
 SUPPLIES = ("lna", "mix", "lo", "if", "bias")
 CONDUCTING_A = 50e-6
@@ -391,6 +391,47 @@ def supply(plots, options):
     yield "z_peak_ohm", worst_peak
 
 
+def mixer_terms(plots, options):
+    """The mixer's gain from LNAOUT to the follower gates as the budget's product of terms.
+
+    The Gm device's RF current over LNAOUT's RF voltage, the share of it that
+    enters the switch pair, the pair's differential IF current over that RF
+    current, the load's IF voltage over the differential IF current, and the
+    residue filter's ratio at the follower gates multiply to the gain exactly.
+    """
+    operating = find_plot(plots, "operating point")
+    drop = float(operating["load_drop"][0])
+    current = float(operating["load_current"][0])
+    if current <= 0 or drop <= 0:
+        raise measure.MeasureError(f"the load carries {current:g} A over {drop:g} V")
+    plot = find_plot(plots, "transient")
+    time = plot["time"]
+    start, stop = window(plot, options)
+
+    def phasor(signal, hertz):
+        return Spectrum(time, signal, start, stop).phasor(hertz)
+
+    emf = tone_at(options.tones, RF_HZ)
+    measure.check_source(time, plot["v(rf_emf)"], emf, RF_HZ, start, stop)
+    lnaout = abs(phasor(plot["v(lnaout)"], RF_HZ))
+    gm_current = abs(phasor(plot["i(gm_drain)"], RF_HZ))
+    pair_rf = abs(phasor(plot["i(switch_p)"] + plot["i(switch_n)"], RF_HZ))
+    pair_if = abs(phasor(plot["i(switch_p)"] - plot["i(switch_n)"], IF_HZ))
+    loads = abs(phasor(differential(plot, "v(xdut.xmix.outp)", "v(xdut.xmix.outn)"), IF_HZ))
+    gates = abs(phasor(differential(plot, "v(xdut.ifmp)", "v(xdut.ifmn)"), IF_HZ))
+    for name, value in (("LNAOUT", lnaout), ("Gm current", gm_current), ("pair current", pair_rf),
+                        ("IF current", pair_if), ("load voltage", loads)):
+        if not value > 0:
+            raise measure.MeasureError(f"no {name} at its frequency")
+    yield "gm_ms", 1e3 * gm_current / lnaout
+    yield "switch_share", pair_rf / gm_current
+    yield "switching", pair_if / pair_rf
+    yield "load_dc_ohm", drop / current
+    yield "load_if_ohm", loads / pair_if
+    yield "gate_ratio", gates / loads
+    yield "mixer_gain_db", measure.db20(gates / lnaout)
+
+
 # amplitude of the loop bench's current injection, as its deck sets it
 LOOP_INJECTION_A = 1.0
 
@@ -440,7 +481,7 @@ BENCHES = {
     "chain": chain, "powerup": powerup, "twotone": twotone, "sparam": sparam, "lna_s11": sparam,
     "s11_curve": sparam, "stability": stability, "noise": noise, "loleak": loleak, "power": power,
     "startup": startup, "headroom": headroom, "supply": supply, "mixer_gain": mixer_gain,
-    "cm_loop": cm_loop,
+    "cm_loop": cm_loop, "mixer_terms": mixer_terms,
 }
 
 

@@ -61,6 +61,7 @@ ROLES = {
     "switch_p": ("mixer", "gatep", ("outp", "com")),
     "switch_n": ("mixer", "gaten", ("outn", "com")),
     "mixer_gm": ("mixer", "gate", ("gmd", "src")),
+    "bleed_p": ("mixer", "bleed", ("ifmp", "vdd")),
     "follower_p": ("if_buffer", "ifmp", ("vdd", "ifp")),
     "follower_n": ("if_buffer", "ifmn", ("vdd", "ifn")),
 }
