@@ -32,7 +32,7 @@ N -150 -150 -150 -120 {lab=sense}
 N -150 -60 -150 -20 {lab=VSS}
 C {devices/lab_pin.sym} -150 -20 0 0 {name=l5 sig_type=std_logic lab=VSS}
 T {100k, same units as the target's} -130 -40 0 0 0.2 0.2 {}
-T {target, the same divider with RT for 0.9 of VCM} -420 330 0 0 0.3 0.3 {}
+T {target, the same divider units, with RT so that the loop holds IFM at 0.9 of VCM} -420 330 0 0 0.3 0.3 {}
 N -400 400 -200 400 {lab=VCM}
 N -200 400 -200 430 {lab=VCM}
 C {sky130_fd_pr/res_high_po.sym} -200 460 0 0 {name=RT W=0.35 L=37 model=res_high_po spiceprefix=X mult=1}
