@@ -31,7 +31,7 @@ N 820 -350 820 -400 {lab=VDD}
 N 820 -290 820 -240 {lab=LNAOUT}
 C {devices/lab_pin.sym} 800 -320 0 1 {name=l10 lab=VSS}
 T {three in parallel, 55 ohm for chain gain on the extracted mixer} 560 -480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 960 -320 0 0 {name=Mlow W=200 L=0.15 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8}
+C {sky130_fd_pr/pfet_01v8.sym} 960 -320 0 0 {name=Mlow W=400 L=0.15 nf=40 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8}
 N 980 -350 980 -400 {lab=VDD}
 N 980 -290 980 -240 {lab=LNAOUT}
 N 980 -320 1000 -320 {lab=VDD}
@@ -39,7 +39,7 @@ C {devices/lab_pin.sym} 1000 -320 2 0 {name=l11 lab=VDD}
 C {devices/lab_pin.sym} 940 -320 0 0 {name=l12 lab=GAIN_HI}
 N 760 -440 800 -440 {lab=GAIN_HI}
 C {devices/lab_pin.sym} 800 -440 2 0 {name=l15 lab=GAIN_HI}
-T {200u shunts the load for 8.5 dB less gain, one device in its own n-well} 900 -480 0 0 0.2 0.2 {}
+T {400u in its own n-well, low enough on resistance at ss_hot_lowrc (1.62 V, 105 C) for the low-gain intercept} 900 -480 0 0 0.2 0.2 {}
 N 480 -240 620 -240 {lab=LNAOUT}
 N 620 -240 720 -240 {lab=LNAOUT}
 N 720 -240 820 -240 {lab=LNAOUT}
