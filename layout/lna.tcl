@@ -37,10 +37,10 @@ proc place {x y args} {
     select clear
 }
 
-# via1 on the 21 source and drain stripes of a 20-finger device at (x, y):
+# via1 on the source and drain stripes of a device of `fingers` at (x, y):
 # even stripes over the span `even` above y, odd ones over `odd`
-proc stripes {x y even odd} {
-    for {set k 0} {$k <= 20} {incr k} {
+proc stripes {x y fingers even odd} {
+    for {set k 0} {$k <= $fingers} {incr k} {
         set xc [expr {$x + 0.835 + 0.48 * $k}]
         lassign [expr {$k % 2 ? $odd : $even}] low high
         set low [expr {$y + $low}]
@@ -118,7 +118,7 @@ place $cx $cy sky130::sky130_fd_pr__nfet_01v8 xm2 w 10 l 0.15 nf 20 guard 1
 rect m1 [expr {$cx + 0.93}] [expr {$cy + 0.66}] [expr {$cx + 12.5}] [expr {$cy + 0.89}]
 rect m1 [expr {$cx + 0.93}] [expr {$cy + 11.21}] [expr {$cx + 12.5}] [expr {$cy + 11.44}]
 rect m1 [expr {$cx + 11.8}] [expr {$cy + 0.66}] [expr {$cx + 12.5}] [expr {$cy + 11.44}]
-stripes $cx $cy {1.3 5.8} {6.25 10.8}
+stripes $cx $cy 20 {1.3 5.8} {6.25 10.8}
 
 # cascode node between the two
 rect m2 $bx $drain_bottom [expr {$bx + $strap_width}] [expr {$by + 10.8}]
@@ -136,29 +136,49 @@ foreach offset {0.85 7.06 13.27} {
     rect via1 [expr {$x0 + 0.1}] [expr {$lt + 3.885}] [expr {$x0 + 5.59}] [expr {$lt + 5.73}]
 }
 
-# GAIN_HI shunt in its own n-well
+# GAIN_HI shunt in its own n-well, 40 fingers: drains on the 20 odd stripes
+# to LNAOUT below, sources on the even ones to VDD above
 set px 106.0
-set py 20.3
-place $px $py sky130::sky130_fd_pr__pfet_01v8 xmlow w 10 l 0.15 nf 20 guard 1
-rect m1 [expr {$px + 0.93}] [expr {$py + 0.66}] [expr {$px + 12.5}] [expr {$py + 0.89}]
-rect m1 [expr {$px + 0.93}] [expr {$py + 11.3}] [expr {$px + 12.5}] [expr {$py + 11.53}]
-rect m1 [expr {$px + 11.8}] [expr {$py + 0.66}] [expr {$px + 12.5}] [expr {$py + 11.53}]
-tag GAIN_HI m1 [expr {$px + 11.8}] [expr {$py + 5}] [expr {$px + 12.5}] [expr {$py + 6}]
-stripes $px $py {1.35 5.8} {6.3 10.85}
-# well tie on the top side of the ring
-rect mcon [expr {$px + 2.0}] [expr {$py + 11.84}] [expr {$px + 9.0}] [expr {$py + 12.01}]
-rect m1 [expr {$px + 1.9}] [expr {$py + 11.78}] [expr {$px + 9.1}] [expr {$py + 12.1}]
-rect via1 [expr {$px + 1.9}] [expr {$py + 11.81}] [expr {$px + 9.1}] [expr {$py + 12.07}]
+set py 23.5
+set shunt_fingers 40
+set shunt_edge [expr {$px + 0.48 * $shunt_fingers + 1.67}]
+place $px $py sky130::sky130_fd_pr__pfet_01v8 xmlow w 10 l 0.15 nf $shunt_fingers guard 1
+rect m1 [expr {$px + 0.93}] [expr {$py + 0.66}] [expr {$shunt_edge + 1.23}] [expr {$py + 0.89}]
+rect m1 [expr {$px + 0.93}] [expr {$py + 11.3}] [expr {$shunt_edge + 1.23}] [expr {$py + 11.53}]
+rect m1 [expr {$shunt_edge + 0.53}] [expr {$py + 0.66}] [expr {$shunt_edge + 1.23}] [expr {$py + 11.53}]
+tag GAIN_HI m1 [expr {$shunt_edge + 0.53}] [expr {$py + 5}] [expr {$shunt_edge + 1.23}] [expr {$py + 6}]
+stripes $px $py $shunt_fingers {6.3 10.85} {1.35 5.8}
 
-# LNAOUT: M2 drains, load bottoms, shunt drains
+# well tie: contacts and metal on the left, bottom and top of the ring, and on
+# its right side between the two gate bars that cross it
+set ring_left [expr {$px + 0.265}]
+set ring_right [expr {$shunt_edge - 0.265}]
+set ring_bottom [expr {$py + 0.265}]
+set ring_top [expr {$py + 11.925}]
+rect mcon [expr {$ring_left - 0.085}] [expr {$ring_bottom + 0.4}] [expr {$ring_left + 0.085}] [expr {$ring_top - 0.4}]
+rect m1 [expr {$ring_left - 0.145}] [expr {$ring_bottom - 0.145}] [expr {$ring_left + 0.145}] [expr {$ring_top + 0.145}]
+rect mcon [expr {$ring_left + 0.4}] [expr {$ring_bottom - 0.085}] [expr {$ring_right - 0.4}] [expr {$ring_bottom + 0.085}]
+rect m1 [expr {$ring_left - 0.145}] [expr {$ring_bottom - 0.145}] [expr {$ring_right + 0.145}] [expr {$ring_bottom + 0.145}]
+rect mcon [expr {$ring_left + 0.4}] [expr {$ring_top - 0.085}] [expr {$ring_right - 0.4}] [expr {$ring_top + 0.085}]
+rect m1 [expr {$ring_left - 0.145}] [expr {$ring_top - 0.145}] [expr {$ring_right + 0.145}] [expr {$ring_top + 0.175}]
+rect via1 [expr {$ring_left + 0.4}] [expr {$ring_top - 0.115}] [expr {$ring_right - 0.4}] [expr {$ring_top + 0.145}]
+rect mcon [expr {$ring_right - 0.085}] [expr {$py + 1.3}] [expr {$ring_right + 0.085}] [expr {$py + 10.9}]
+rect m1 [expr {$ring_right - 0.16}] [expr {$py + 1.1}] [expr {$ring_right + 0.16}] [expr {$py + 11.1}]
+rect via1 [expr {$ring_right - 0.13}] [expr {$py + 6.5}] [expr {$ring_right + 0.13}] [expr {$py + 10.9}]
+
+# LNAOUT: M2 drains, load bottoms, shunt drains. At low gain the shunt feeds
+# 8.8 mA into M2 (ss_hot_lowrc), so its strap is 6.5 um of metal 2, good for
+# 10.9 mA at 105 C, and every drain stripe has its own column of vias.
 rect m2 [expr {$cx + 0.6}] [expr {$cy + 6.15}] [expr {$lx + 19.0}] [expr {$ly + 3.0}]
 rect m2 [expr {$lx + 0.7}] [expr {$ly + 0.8}] [expr {$lx + 19.0}] [expr {$ly + 3.0}]
-rect m2 [expr {$cx + 0.6}] [expr {$py + 1.2}] [expr {$px + 10.9}] [expr {$py + 5.9}]
+rect m2 [expr {$cx + 0.6}] [expr {$py - 0.6}] [expr {$ring_right - 0.6}] [expr {$py + 5.9}]
 tag LNAOUT m2 [expr {$px + 1}] [expr {$py + 2}] [expr {$px + 10}] [expr {$py + 5}]
 
-# VDD: load tops, shunt sources and well, up to the supply bus
-rect m2 [expr {$lx + 0.7}] [expr {$lt + 3.7}] [expr {$px + 10.9}] [expr {$lt + 5.9}]
-rect m2 [expr {$px + 0.6}] [expr {$py + 6.2}] [expr {$px + 10.9}] [expr {$lt + 5.9}]
+# VDD: load tops, then the shunt sources and well straight up to the supply
+# bus on their own metal 4 strap
+rect m2 [expr {$lx + 0.7}] [expr {$lt + 3.7}] [expr {$px + 1.0}] [expr {$lt + 5.9}]
+stack [expr {$px + 0.6}] [expr {$py + 6.2}] [expr {$ring_right + 0.35}] [expr {$py + 12.2}] 2 4
+rect m4 [expr {$px + 6.0}] [expr {$py + 6.2}] [expr {$px + 14.0}] 76.0
 stack 90.0 [expr {$lt + 3.7}] 98.0 [expr {$lt + 5.9}] 2 4
 rect m4 90.0 [expr {$lt + 3.7}] 98.0 76.0
 
