@@ -120,7 +120,7 @@ and match their schematics in netgen (`signoff run signoff/lna.toml` and
 
 | cell | placement and matching | own row, worst of tt, ss_cold and ff_cold (LNA) or tt, ss_hot and ff_cold (mixer) |
 |---|---|---|
-| lna | M1 as one 40-finger device contacted at both ends of every finger, with a 19.5 um source strap to the SRC edge; M2 beside it; loads, GAIN_HI shunt in its own n-well, Rf and Cf at LNAOUT; Cin at RFG; bias mirror beside M1; decoupling rows along the top | S11 of the LNA with its coils and the mixer's input as load: -12.42 dB at ss_cold (limit -8 dB, lna_s11 bench) |
+| lna | M1 as one 40-finger device contacted at both ends of every finger, with a 19.5 um source strap to the SRC edge; M2 beside it; loads, Rf and Cf at LNAOUT; GAIN_HI shunt beside the loads as one 40-finger device in its own n-well, its ring tied on metal 1, with a 6.5 um LNAOUT strap and its own metal 4 strap to VDD; Cin at RFG; bias mirror beside M1; decoupling rows along the top | S11 of the LNA with its coils and the mixer's input as load: -11.90 dB at ss_cold (limit -8 dB, lna_s11 bench) |
 | mixer | switch pair as one 18-finger device on one COM diffusion, dummy ABBAABBA dummy; loads as interdigitated halves with dummies; bleed PMOS in its own n-well; LOP and LON enter as a mirrored pair on metal 4 and never cross LNAOUT | conversion gain from 55 ohm into the IF buffer's input, LO from 326 ohm at 0.8 V peak differential: -2.38 dB at ss_hot (limit -2.5 dB, mixer_gain bench) |
 
 The mixer's own limit is what it may lose and still let the chain keep
