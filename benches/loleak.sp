@@ -15,7 +15,7 @@ Rlo lo_emf loin 50
 
 .control
 save v(rf_emf) v(rfin)
-tran 20p 150n 0 20p
+tran 40p 150n 0 40p
 write loleak.raw v(rf_emf) v(rfin)
 .endc
 .end
