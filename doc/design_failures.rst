@@ -543,3 +543,117 @@ deck (model_twotone, fitted at ss_cold) gives an IIP3 of -10.82 dBm at 5 ps
 and the default reltol, -11.19 dBm at 2.5 ps, -11.07 dBm at reltol 1e-4 and
 -11.13 dBm at 1e-6, so the model decks keep reltol 1e-6, which costs a few
 seconds.
+
+IF common-mode loop out of its input range
+------------------------------------------
+
+The first common-mode amplifier was an NMOS pair with a PMOS mirror load that
+compared the mean of IFMP and IFMN (1.35 to 1.46 V) directly with the target.
+At 1.62 V its mirror diode needed 1.06 V of source-gate voltage at
+ss_hot_lowrc, so the sense device sat in triode with 27 mV across it, and the
+loop settled with the bleeds fully on and IFM at 1.56 V, 0.21 V above the
+target (chain deck, operating point, schematic). The sense and the target
+now reach the pair through matched res_high_po dividers (4/5 of the mean of
+IFMP and IFMN, about 0.73 of VCM), which puts the pair's inputs near 1.05 V.
+
+Common-mode target that rose at cold
+------------------------------------
+
+A target made of two stacked NMOS diodes carries two threshold voltages
+against the followers' one, so the IF common mode read 0.50 V at ss_hot and
+0.60 V at ss_cold (chain deck, operating point, schematic), and the cold
+corners at 1.62 V left the bleeds too little drain voltage. VCM is now a
+follower replica over a diode at the bias core's current density, whose
+Vgs hardly moves with temperature, and the loop holds IFM at 0.9 of VCM.
+The operating point then gives 0.50 to 0.53 V at the 1.62 V corners and
+at tt.
+
+Output bleed in triode under the LO
+-----------------------------------
+
+With the bleeds at the switch drains, their drain voltage carried the LO's
+commutation ripple and the IF, about 0.14 V peak, and their margin over
+saturation fell to -15 mV at ss_hot_lowrc with BIAS_HI = 1 (headroom deck
+with a probe of the bleeds, schematic). A smaller ripple needs more
+capacitance at the switch drains, which costs IF gain (2.6 dB more gain at
+ss_hot without C7 and C8, and -15 mV of bleed margin). The bleeds now feed
+IFMP and IFMN behind the second-pole resistors, where the LO is filtered,
+and their margin is 0.17 V there.
+
+Bias sources in triode with BIAS_HI = 1
+---------------------------------------
+
+With BIAS_HI = 1 at ss_hot_lowrc the mixer's replica sources M6 and M10 kept
+10 and 18 mV of margin, and the new target source M18 sat 22 mV in triode
+under VCM (headroom bench, schematic). The PMOS mirror M4, M6 and M10 now
+runs at a third of its former current density, R5 is 6 kohm, the Gm load is
+wider, and M18 mirrors a separate low-density diode. The smallest margin at
+that corner is then 74 mV (M10, transient).
+
+Intercept against LO residue
+----------------------------
+
+The larger mixer loads raise the gain after the Gm device, and the
+intercept fell: -11.74 dBm at tt and -14.54 dBm at ss_cold in the twotone
+bench on the schematic (5 ps), against -10.41 and -13.15 dBm before. These
+attempts were run with the project's twotone and chain decks on modified
+schematic netlists:
+
+.. list-table::
+   :header-rows: 1
+
+   * - change
+     - IIP3 at ss_cold
+     - result elsewhere
+   * - switch sinks back to 50 um
+     - -13.16 dBm
+     - not kept, see the next row
+   * - switch sinks at 50 um and the degeneration back to 1.22 um
+     - -12.82 dBm
+     - LO residue 0.103 V at ss_hot_lowrc and follower ratio 0.33 at
+       ff_cold with BIAS_HI = 1, both rows missed
+   * - degeneration back to 1.22 um alone
+     - -14.14 dBm
+     - not kept
+
+The commutated current sets both the intercept at cold, where the RF current
+approaches the switch current, and the LO residue at hot, where the
+constant-gm reference raises it 2.2 times, so the design keeps the narrower
+sinks and relies on the extraction's extra filtering for margin. A switch
+sink whose current does not spread with the reference would remove this
+trade and has not been built.
+
+BIAS_HI intercept at ss_hot_lowrc
+---------------------------------
+
+BIAS_HI = 1 raised the IIP3 at ss_hot by 1.9 to 2.3 dB but at ss_hot_lowrc
+by only 0.07 dB (twotone deck, schematic). The Gm device's boost raises the
+gain ahead of the switching core as much as the sinks' boost raises its
+linearity. Three changes were tried there, each on the schematic with both
+settings in one run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - change
+     - rise at ss_hot_lowrc
+   * - Gm load 130 um instead of 100 um
+     - 0.25 dB
+   * - output bleeds at L 0.3 um and 400 um
+     - 0.19 dB
+   * - switch sinks at 50 um with the wider Gm load
+     - -1.61 dB
+   * - larger LO buffer loads (more LO swing) on top
+     - -2.19 dB
+
+With the replica mirror at its lower density and R5 at 6 kohm, the rise is
+0.55 dB in the twotone bench on the schematic.
+
+GAIN_HI = 0 intercept at ss_hot_lowrc
+-------------------------------------
+
+The 200 um shunt across the LNA load lowered the gain at ss_hot_lowrc by only
+about 5 dB at 1.62 V and 105 C, and the low-gain setting raised the IIP3 by
+4.78 dB there (twotone, schematic). A 400 um shunt raises it by 6.3 dB on the
+schematic and by 7.07 dB with the LNA extracted, and keeps S11 at -12.05 dB
+and mu at 1.095 at low gain.
