@@ -2,9 +2,13 @@
 set gm_width 58
 set gm_fingers 4
 set degeneration_length 0.98
-set gm_load_width 100
-set gm_load_fingers 16
+set gm_load_width 130
+set gm_load_fingers 10
 set gm_load_count 4
+set diode_width 72
+set diode_fingers 12
+set replica_source_width 36
+set replica_source_fingers 6
 set sink_width 38
 set sink_fingers 16
 set sink_count 2
@@ -14,6 +18,7 @@ set bleed_width 200
 set bleed_fingers 20
 set load_length 7.4
 set pole_cap 10
+set replica_resistor_length 6.0
 
 # worst DC currents in mA, at ss_hot_lowrc with BIAS_HI = 1 (mixer_gain circuit,
 # schematic, averaged over the LO); the bleed is held to its 0.5 mA ceiling
@@ -173,11 +178,16 @@ foreach {name c r} {Cdec_0 0 0 Cdec_1 1 0 Cdec_2 2 0 Cdec_3 0 1 Cdamp_0 1 1 Cdam
 # bias mirror under the decoupling
 fet M11 n 6 9 5 0.3 1
 fet M3 n 14 9 5 0.3 2
-fet M4 p 8 45 4 0.18 6
-fet M10 p 20 45 3 0.18 4
+fet M4 p 9.5 45 [expr {double($diode_width) / $diode_fingers}] 0.18 $diode_fingers
+fet M10 p 19.5 45 [expr {double($replica_source_width) / $replica_source_fingers}] 0.18 $replica_source_fingers
 
-# gm load M5a to M5d as one row of fingers under C11, with its feedback resistor above
-fet M5 p 82.9 73.7 [expr {double($gm_load_width) / $gm_load_fingers}] 0.15 [expr {$gm_load_fingers * $gm_load_count}]
+# gm load M5a to M5d as one row of fingers across the gap between C11 and C12,
+# sources under C11's VDD plate and drains under C12's COM plate, with its
+# feedback resistor under C11; metal 1 covers only the source half of the source
+# strips and the drain half of the drain strips, which keeps drain metal from
+# running beside source metal
+fet M5 p 87 100.5 [expr {double($gm_load_width) / $gm_load_fingers}] 0.15 [expr {$gm_load_fingers * $gm_load_count}] \
+    viadrn +50 viasrc -50
 res R13 71.5 90 0.35 12.25 4
 
 # damping resistor under Cdamp
@@ -211,16 +221,20 @@ res R11 140 72 1.41 3.21
 mim C9 168 72 8 8
 
 # output bleeds MB1 and MB2 as one device in their own n-well by IFMP and IFMN,
-# drains in pairs A B B A, ring contacted and strapped on all four sides
+# drains in pairs A B B A, ring contacted and strapped on all four sides; metal 1
+# on the source strips stops below the drain bands and on the drain strips above
+# the source band
 fet MB p 160 57 [expr {double($bleed_width) / $bleed_fingers}] 0.15 [expr {2 * $bleed_fingers}] \
-    viagb 80 viagt 80 viagl 100 viagr 100
+    viagb 80 viagt 80 viagl 100 viagr 100 viasrc -40 viadrn +58
 
-# switch pair on one COM diffusion, sinks left, replica right
+# switch pair on one COM diffusion, sinks left with metal 1 on the lower part
+# of their COM strips and the upper part of their VSS strips, replica right
 fet Mpair n $ax 90 [expr {double($switch_width) / $switch_fingers}] 0.15 [expr {2 * $switch_fingers + 2}]
-fet M12 n 114.46 88.9 [expr {double($sink_width) / $sink_fingers}] 0.3 [expr {$sink_fingers * $sink_count}]
-fet M6 p 148 90 3 0.18 4
+fet M12 n 114.46 88.9 [expr {double($sink_width) / $sink_fingers}] 0.3 [expr {$sink_fingers * $sink_count}] \
+    viadrn -45 viasrc +45
+fet M6 p 148 90 [expr {double($replica_source_width) / $replica_source_fingers}] 0.18 $replica_source_fingers
 fet M7 n 154 90 4 0.15 1
-res R5 159 90 0.35 7.2
+res R5 159 89.4 0.35 $replica_resistor_length
 
 # lo coupling and gate bias, mirrored about the switch axis
 mim C5 122 118 16 16
@@ -293,26 +307,27 @@ rect via1 16.37 28.07 16.63 28.33
 rect m2 16.2 0 16.8 7.4
 
 # M4 diode and M10, VDD from the left trunk
-rect m2 -4 43.3 21.9 44.4
-foreach i {0 2 4 6} {via [column M4 $i] 43.6}
-foreach i {0 2 4} {via [column M10 $i] 44.1}
-strap M4 46.1 46.7 {1 3 5} 4.9 9.6
+rect m2 -4 42.6 21.9 43.6
+foreach i {0 2 4 6 8 10 12} {via [column M4 $i] 43.1}
+foreach i {0 2 4 6} {via [column M10 $i] 43.1}
+strap M4 46.5 47.1 {1 3 5 7 9 11} 4.9 [expr {[column M4 11] + 0.3}]
 gatebar M4 b 5.05
 gatebar M4 t 5.05
-rect m1 5.05 28.0 5.35 47.435
-rect via1 5.07 46.27 5.33 46.53
+rect m1 5.05 28.0 5.35 [expr {[lookup M4 cy] + [lookup M4 pad] + 0.115}]
+rect via1 5.07 46.67 5.33 46.93
 rect via1 5.07 28.07 5.33 28.33
 ring M4 r
 ring M10 r
-rect via1 [expr {[lookup M4 cx] + [lookup M4 hw] - 0.13}] 43.6 [expr {[lookup M4 cx] + [lookup M4 hw] + 0.13}] 43.86
-rect via1 [expr {[lookup M10 cx] + [lookup M10 hw] - 0.13}] 43.97 [expr {[lookup M10 cx] + [lookup M10 hw] + 0.13}] 44.23
-strap M10 45.6 46.2 {1 3} 19.3 23.0
-gatebar M10 b 17.55
-gatebar M10 t 17.55
-rect m1 17.55 28.0 17.85 46.935
-rect via1 17.57 28.07 17.83 28.33
-rect m1 22.65 29.0 22.95 46.2
-rect via1 22.67 45.77 22.93 46.03
+foreach name {M4 M10} {
+    set x [expr {[lookup $name cx] + [lookup $name hw]}]
+    rect via1 [expr {$x - 0.13}] 42.97 [expr {$x + 0.13}] 43.23
+}
+strap M10 46.5 47.1 {1 3 5} [expr {[column M10 1] - 0.3}] 23.0
+gatebar M10 b 16.55
+gatebar M10 t 16.55
+rect m1 16.55 28.0 16.85 [expr {[lookup M10 cy] + [lookup M10 pad] + 0.115}]
+rect m1 22.65 29.0 22.95 47.1
+rect via1 22.67 46.67 22.93 46.93
 rect via1 22.67 29.07 22.93 29.33
 
 # damping resistor: damp ends up into the Cdamp plate, VSS ends into the Cdec plate
@@ -333,62 +348,75 @@ foreach {name yd yv} {Rdamp_0 t b Rdamp_1 b t} {
     }
 }
 
-# gm load: sources on a band down to the VDD line between the cap rows,
-# drains on a band out to the GMD trunk, ring tied along its bottom
+# gm load: sources on a band out to C11's VDD plate beside its MIM layer, the
+# plate down to the VDD line in the row gap, drains on a band out to the GMD
+# trunk, ring tied along its bottom
 set even {}
 set odd {}
 for {set i 0} {$i <= [lookup M5 nf]} {incr i} {if {$i % 2} {lappend odd $i} else {lappend even $i}}
-band M5 $even 70.7 73.55 66.9 98.9
-rect m2 66.9 66.6 98.9 70.7
-rect m2 -1 66.6 66.9 69.6
-band M5 $odd 73.85 76.7 66.9 103.5
+set cy [lookup M5 cy]
+set source_left [expr {[column M5 0] - 0.3}]
+set source_right [expr {[column M5 [lookup M5 nf]] + 0.3}]
+set drain_left [expr {[column M5 1] - 0.3}]
+band M5 $even [expr {$cy - 6.4}] [expr {$cy - 0.6}] $source_left 100.85
+band M5 $odd [expr {$cy + 0.6}] [expr {$cy + 6.4}] $drain_left 103.3
 ring M5 b
-rect via1 67.5 69.615 98.3 69.875
-rect via2 101.95 73.9 103.45 76.65
+set y [expr {$cy - [lookup M5 hh]}]
+rect via1 [expr {$source_left + 0.5}] [expr {$y - 0.13}] [expr {$source_right - 0.5}] [expr {$y + 0.13}]
+rect m2 $source_left [expr {$y - 0.2}] $source_right [expr {$cy - 6.4}]
+rect via2 99.4 [expr {$cy - 6.1}] 100.8 98.8
+rect m3 70 67.4 100.93 69.0
+rect via3 70.3 67.5 100.3 68.3
+rect via2 102.0 [expr {$cy + 0.7}] 103.2 [expr {$cy + 6.3}]
 set finger_current [expr {$gm_current / [lookup M5 nf]}]
 set x [column M5 2]
-carry gm_load_stripe [expr {2 * $finger_current}] via1 [expr {$x - 0.13}] 70.75 [expr {$x + 0.13}] 73.5
-carry gm_load_source_band $gm_current m2 66.9 66.6 98.9 73.55
-carry gm_load_drain_band $gm_current m2 98.9 73.85 103.5 76.7
-carry gm_load_supply $gm_current m2 -1 66.6 66.9 69.6
-carry gm_load_drain $gm_current via2 101.95 73.9 103.45 76.65
-gatebar M5 b 66.1
-gatebar M5 t 66.1
-rect m1 66.1 70.14 66.4 89.25
-rect via1 66.12 88.87 66.38 89.13
-rect m4 67.33 95.6 69.7 97.7
+carry gm_load_stripe [expr {2 * $finger_current}] via1 [expr {$x - 0.13}] [expr {$cy - 6.35}] [expr {$x + 0.13}] [expr {$cy - 0.65}]
+carry gm_load_source_band $gm_current m2 $source_left [expr {$cy - 6.4}] $source_right [expr {$cy - 0.6}]
+carry gm_load_source_band $gm_current via2 99.4 [expr {$cy - 6.1}] 100.8 98.8
+carry gm_load_supply $gm_current via3 70.3 67.5 100.3 68.3
+carry gm_load_supply $gm_current m4 -4 66.6 100.9 68.4
+carry gm_load_drain_band $gm_current m2 $drain_left [expr {$cy + 0.6}] 103.3 [expr {$cy + 6.4}]
+carry gm_load_drain $gm_current via2 102.0 [expr {$cy + 0.7}] 103.2 [expr {$cy + 6.3}]
+
+# gm load gates from the left, down to the PGATE stack in the column gap
+set x [expr {[lookup M5 cx] - [lookup M5 hw] - 0.87}]
+gatebar M5 b $x
+gatebar M5 t $x
+rect m1 $x 91.75 [expr {$x + 0.3}] [expr {$cy + [lookup M5 pad] + 0.115}]
+rect via1 [expr {$x + 0.02}] 91.87 [expr {$x + 0.28}] 92.13
+rect m2 67.33 91.75 [expr {$x + 0.3}] 92.25
+rect m4 67.33 95.6 70.6 97.7
 rect via3 67.47 95.8 67.79 96.12
-rect m3 67.33 88.6 67.93 97.7
-rect via2 67.49 88.86 67.77 89.14
+rect m3 67.33 91.6 67.93 97.7
+rect via2 67.49 91.86 67.77 92.14
 rect via2 67.49 96.96 67.77 97.24
-rect m2 66.1 88.75 67.93 89.25
 rect m2 67.33 96.85 70.5 97.35
 
-# R13 folded in four, PGATE at column 0, GMD at column 3
+# R13 folded in four, PGATE at column 0, GMD at column 3 over to the drain band
 foreach {a b side} {0 1 b 1 2 t 2 3 b} {
     set y [lindex [head R13 $a $side] 1]
     rect m1 [expr {[column R13 $a] - 0.125}] [expr {$y - 0.5}] [expr {[column R13 $b] + 0.125}] [expr {$y + 0.5}]
 }
-foreach {i net} {0 pgate 3 gmd} {
+foreach i {0 3} {
     lassign [head R13 $i t] x y
     via $x $y
 }
-rect m2 72.4 96.85 103.5 97.35
+rect m2 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$cy + 1.1}]
+rect m2 [expr {$x - 0.3}] [expr {$cy + 0.6}] [expr {$drain_left + 0.3}] [expr {$cy + 1.1}]
 
-# GMD trunk, with C12's plates brought down between the rows
-rect m2 102 73.85 103.5 100.8
-rect m3 101.9 47.6 103.5 100.8
-carry gmd_trunk $gm_current m3 101.9 47.6 103.5 100.8
-rect m4 80 99.6 84 102.6
-rect m4 80 99.6 102.3 100.6
-rect m3 101.6 99.4 104.0 100.8
-rect via3 101.75 99.95 102.07 100.27
-rect via2 103.1 99.96 103.38 100.24
+# GMD trunk from the gm device up to the drain band, C12's plates down to it on m4
+rect m3 101.9 47.6 103.3 107.0
+carry gmd_trunk $gm_current m3 101.9 47.6 103.3 107.0
+rect m4 96.0 100.2 103.3 101.5
+rect m4 96.0 100.2 99.0 102.6
+rect via3 102.0 100.35 103.2 101.35
 
-# COM from the C12 plates to the sinks and the pair
-rect m3 100.5 103.2 119.8 104.6
-rect m3 119.0 88.0 119.8 104.6
-rect via2 119.26 88.06 119.54 88.34
+# COM from C12's tab over to the strap of the sinks and the pair on m4
+rect m4 100.43 108.0 120.0 109.5
+rect m4 118.5 87.8 120.0 109.5
+rect m3 118.5 87.8 120.0 88.6
+rect via3 118.65 87.95 119.85 88.45
+rect via2 118.65 87.95 119.85 88.45
 
 # gm device: six bands across the fingers, drains and sources in turn, so
 # that no finger stripe carries more than a sixth of its current lengthwise;
@@ -584,21 +612,22 @@ carry switch_drain $switch_current via2 128.35 89.65 129.45 90.35
 carry switch_drain $switch_current m3 128.7 62.4 129.3 90.4
 
 # replica: M6 from PREF, M7 diode, R5 to VSS
-gatebar M6 b 145.52
-gatebar M6 t 145.52
-rect m1 145.52 86.2 145.82 91.935
-rect via1 145.54 86.27 145.8 86.53
-rect m2 145.4 86.2 177.3 86.6
+gatebar M6 b 145.1
+gatebar M6 t 145.1
+rect m1 145.1 86.2 145.4 [expr {[lookup M6 cy] + [lookup M6 pad] + 0.115}]
+rect via1 145.12 86.27 145.38 86.53
+rect m2 145.0 86.2 177.3 86.6
 rect m3 176.5 28.0 177.3 86.6
 rect via2 176.76 28.06 177.04 28.34
 rect via2 176.76 86.26 177.04 86.54
-strap M6 88.8 89.4 {0 2 4} 146.0 149.2
-strap M6 90.6 91.2 {1 3} 147.3 154.3
-rect m2 146.0 88.8 146.4 97.6
+strap M6 88.3 88.9 {0 2 4 6} 145.6 [expr {[column M6 6] + 0.3}]
+strap M6 90.6 91.2 {1 3 5} [expr {[column M6 1] - 0.3}] 154.3
+rect m2 145.6 88.3 146.0 97.6
 ring M6 t
-rect m2 146.0 92.2 147.4 92.46
-rect via1 147.07 92.2 147.33 92.46
-rect m2 146.0 97.0 182 97.6
+set y [expr {[lookup M6 cy] + [lookup M6 hh]}]
+rect m2 145.6 [expr {$y - 0.18}] 146.9 [expr {$y + 0.18}]
+rect via1 146.5 [expr {$y - 0.13}] 146.76 [expr {$y + 0.13}]
+rect m2 145.6 97.0 182 97.6
 rect m3 180.2 96.8 181.8 97.8
 rect via2 180.86 97.16 181.14 97.44
 rect via3 180.84 97.14 181.16 97.46
@@ -608,8 +637,8 @@ gatebar M7 b 152.26
 gatebar M7 t 153.6 154.4
 rect m1 152.26 87.61 152.56 91.7
 rect via1 152.28 91.27 152.54 91.53
-rect m2 155.9 88.3 156.5 94.9
 lassign [head R5 0 t] x y
+rect m2 155.9 88.3 156.5 [expr {$y + 0.3}]
 rect m2 155.9 [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
 via $x $y
 lassign [head R5 0 b] x y
