@@ -220,12 +220,16 @@ res R10 124 72 1.41 3.21
 res R11 140 72 1.41 3.21
 mim C9 168 72 8 8
 
-# output bleeds MB1 and MB2 as one device in their own n-well by IFMP and IFMN,
-# drains in pairs A B B A, ring contacted and strapped on all four sides; metal 1
-# on the source strips stops below the drain bands and on the drain strips above
-# the source band
-fet MB p 160 57 [expr {double($bleed_width) / $bleed_fingers}] 0.15 [expr {2 * $bleed_fingers}] \
-    viagb 80 viagt 80 viagl 100 viagr 100 viasrc -40 viadrn +58
+# output bleeds side by side in one n-well by IFMP and IFMN, MB2 (IFMN) left and
+# MB1 (IFMP) right, rings contacted and strapped on all four sides; they are not
+# interleaved, because interleaved drains put about 9 fF across IFMP and IFMN;
+# metal 1 on the source strips stops below the drain band and on the drain
+# strips above the source band
+foreach {name x} {MB2 154.2 MB1 165.4} {
+    fet $name p $x 57 [expr {double($bleed_width) / $bleed_fingers}] 0.15 $bleed_fingers \
+        viagb 80 viagt 80 viagl 100 viagr 100 viasrc -40 viadrn +58
+}
+rect nwell 159.4 50.99 160.2 63.01
 
 # switch pair on one COM diffusion, sinks left with metal 1 on the lower part
 # of their COM strips and the upper part of their VSS strips, replica right
@@ -756,54 +760,56 @@ carry pole_resistor $bleed_current via1 123.4 69.25 124.6 69.95
 carry pole_resistor $bleed_current via1 139.4 68.45 140.6 68.85
 carry bleed_drain_line $bleed_current m2 139.3 66.4 185 67.0
 
-# bleeds: sources on the bottom band out to the VDD trunk, IFMN and IFMP on
-# the two top bands and up across the supply line on m3, gate to the BLEED
-# port on the right edge, ring tied to the source band on both sides
+# bleeds: sources on the bottom band out to the VDD trunk, drains on the top
+# band and up across the supply line on m3, gates to the BLEED port on the
+# right edge, rings tied to the source band on both sides
 set source {}
-set drain_a {}
-set drain_b {}
-for {set i 0} {$i <= [lookup MB nf]} {incr i} {
-    if {$i % 2 == 0} {
-        lappend source $i
-    } elseif {(($i - 1) / 2) % 4 == 0 || (($i - 1) / 2) % 4 == 3} {
-        lappend drain_a $i
-    } else {
-        lappend drain_b $i
+set drain {}
+for {set i 0} {$i <= $bleed_fingers} {incr i} {
+    if {$i % 2} {lappend drain $i} else {lappend source $i}
+}
+foreach name {MB2 MB1} {
+    band $name $source 52.2 55.9 [expr {[column $name 0] - 0.3}] [expr {[column $name $bleed_fingers] + 0.3}]
+    band $name $drain 56.2 61.8 [expr {[column $name 1] - 0.3}] [expr {[column $name [expr {$bleed_fingers - 1}]] + 0.3}]
+    foreach side {-1 1} {
+        set x [expr {[lookup $name cx] + $side * [lookup $name hw]}]
+        rect via1 [expr {$x - 0.13}] 52.3 [expr {$x + 0.13}] 55.75
+    }
+    gatebar $name b [expr {[column $name 0.5] - 0.145}]
+    gatebar $name t [expr {[column $name 0.5] - 0.145}]
+    set x [column $name [expr {$bleed_fingers - 1.5}]]
+    foreach y {51.68 62.32} {
+        rect m1 [expr {$x - 0.2}] [expr {$y - 0.16}] [expr {$x + 0.2}] [expr {$y + 0.16}]
+        rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
     }
 }
-band MB $source 52.15 55.9 149.5 182
-band MB $drain_b 56.2 58.9 149.9 170.1
-band MB $drain_a 59.2 61.85 149.9 170.1
-foreach x {149.83 170.17} {
-    rect via1 [expr {$x - 0.13}] 52.3 [expr {$x + 0.13}] 55.75
-}
+rect m2 148.6 52.2 182 55.9
 rect m3 180.2 52.15 181.8 55.9
 rect via2 180.3 52.25 181.7 55.8
 rect via3 180.3 52.25 181.7 55.8
 rect m3 157.5 56.2 158.7 67.0
-rect via2 157.55 56.3 158.65 58.8
+rect via2 157.55 56.3 158.65 61.75
 rect via2 157.55 66.45 158.65 66.95
-rect m3 160.0 59.2 161.2 70.0
-rect via2 160.05 59.3 161.15 61.75
-rect via2 160.05 69.25 161.15 69.95
-gatebar MB b [expr {[column MB 0.5] - 0.145}]
-gatebar MB t [expr {[column MB 0.5] - 0.145}]
-set x [column MB [expr {[lookup MB nf] - 1.5}]]
-foreach y {51.6 62.4} {
-    via $x $y
-    via 170.95 $y
-    rect m2 [expr {$x - 0.13}] [expr {$y - 0.18}] 171.08 [expr {$y + 0.18}]
+rect m3 160.8 56.2 161.9 70.2
+rect via2 160.85 56.3 161.85 61.7
+rect via2 160.85 69.25 161.85 69.95
+set x [column MB2 [expr {$bleed_fingers - 1.5}]]
+foreach {y1 y2} {51.44 51.87 62.12 62.52} {
+    set y [expr {($y1 + $y2) / 2.0}]
+    via 171.55 $y
+    rect m2 [expr {$x - 0.2}] $y1 171.7 $y2
 }
-rect m1 170.8 51.4 171.1 62.6
-rect m2 170.82 51.42 185 51.78
-box 184um 51.42um 185um 51.78um
+rect m1 171.4 51.4 171.7 62.6
+rect m2 171.42 51.44 185 51.87
+box 184um 51.44um 185um 51.87um
 label BLEED c m2
-set x [column MB 2]
+set x [column MB1 2]
 carry bleed_stripe [expr {2 * $bleed_current / $bleed_fingers}] via1 [expr {$x - 0.13}] 52.2 [expr {$x + 0.13}] 55.85
-carry bleed_source [expr {2 * $bleed_current}] m2 170.1 52.15 182 55.9
+set x [expr {[lookup MB1 cx] + [lookup MB1 hw]}]
+carry bleed_source [expr {2 * $bleed_current}] m2 $x 52.2 182 55.9
 carry bleed_source [expr {2 * $bleed_current}] via2 180.3 52.25 181.7 55.8
 carry bleed_source [expr {2 * $bleed_current}] via3 180.3 52.25 181.7 55.8
-carry bleed_drain $bleed_current m2 149.9 56.2 170.1 58.9
+carry bleed_drain $bleed_current m2 [expr {[column MB2 1] - 0.3}] 56.2 [expr {[column MB2 [expr {$bleed_fingers - 1}]] + 0.3}] 61.8
 carry bleed_drain $bleed_current via2 157.55 66.45 158.65 66.95
 carry bleed_drain $bleed_current m3 157.5 56.2 158.7 67.0
 
