@@ -21,9 +21,9 @@ set pole_cap 10
 set replica_resistor_length 6.0
 
 # worst DC currents in mA, at ss_hot_lowrc with BIAS_HI = 1 (mixer_gain circuit,
-# schematic, averaged over the LO); the bleed is held to its 0.5 mA ceiling
-set gm_current 4.65
-set gm_load_current 1.16
+# schematic, averaged over the LO, rounded up); the bleed is held to its 0.5 mA ceiling
+set gm_current 4.66
+set gm_load_current 1.17
 set sink_current 1.19
 set switch_current 0.6
 set bleed_current 0.5
@@ -377,6 +377,7 @@ set x [column M5 2]
 carry gm_load_stripe [expr {2 * $finger_current}] via1 [expr {$x - 0.13}] [expr {$cy - 6.35}] [expr {$x + 0.13}] [expr {$cy - 0.65}]
 carry gm_load_source_band $gm_current m2 $source_left [expr {$cy - 6.4}] $source_right [expr {$cy - 0.6}]
 carry gm_load_source_band $gm_current via2 99.4 [expr {$cy - 6.1}] 100.8 98.8
+carry gm_load_supply $gm_current m3 69.07 67.4 100.93 99.2
 carry gm_load_supply $gm_current via3 70.3 67.5 100.3 68.3
 carry gm_load_supply $gm_current m4 -4 66.6 100.9 68.4
 carry gm_load_drain_band $gm_current m2 $drain_left [expr {$cy + 0.6}] 103.3 [expr {$cy + 6.4}]

@@ -65,7 +65,7 @@ def test_no_path_is_over(currents):
 
 def test_gm_current_is_the_worst_corner(currents):
     rated = {(name, layer): current for name, layer, current, _ in currents}
-    assert rated[("gmd_trunk", "m3")] == pytest.approx(4.65, abs=0.005)
+    assert rated[("gmd_trunk", "m3")] == pytest.approx(4.66, abs=0.005)
     assert rated[("bleed_drain", "m2")] == pytest.approx(0.5, abs=0.005)
 
 
