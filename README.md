@@ -121,7 +121,7 @@ and match their schematics in netgen (`signoff run signoff/lna.toml` and
 | cell | placement and matching | own row, worst of tt, ss_cold and ff_cold (LNA) or tt, ss_hot and ff_cold (mixer) |
 |---|---|---|
 | lna | M1 as one 40-finger device contacted at both ends of every finger, with a 19.5 um source strap to the SRC edge; M2 beside it; loads, GAIN_HI shunt in its own n-well, Rf and Cf at LNAOUT; Cin at RFG; bias mirror beside M1; decoupling rows along the top | S11 of the LNA with its coils and the mixer's input as load: -12.42 dB at ss_cold (limit -8 dB, lna_s11 bench) |
-| mixer | Gm device in six alternating source and drain bands between R1 and R12, Gm load M5a to M5d as one row of 64 fingers of 6.25 um under C11, switch pair as one 18-finger device on one COM diffusion (dummy ABBAABBA dummy) beside the 32-finger sink, loads as interdigitated halves with dummies, output bleeds as one 40-finger device in its own n-well with drains paired ABBA and its ring contacted and strapped on every side, BLEED, IFMP and IFMN on the right edge, LOP and LON as a mirrored pair on metal 4 that never crosses LNAOUT. 189 x 136 um (25,704 um2) | conversion gain from 55 ohm into the IF buffer's input, LO from 326 ohm at 0.8 V peak differential: -2.79 dB at ss_hot, missed (limit -2.5 dB, 0.48 dB on the schematic), -0.54 dB at tt, 1.54 dB at ff_cold (mixer_gain bench) |
+| mixer | Gm device in six alternating source and drain bands between R1 and R12, Gm load M5a to M5d as one row of 40 fingers of 13 um across the gap between C11 and C12, its sources tied into C11's VDD plate and its drains under C12's COM plate and straight into a 1.4 um GMD trunk, metal 1 only on the source half of its source strips and the drain half of its drain strips, switch pair as one 18-finger device on one COM diffusion (dummy ABBAABBA dummy) beside the 32-finger sink, COM from C12's tab on metal 4, loads as interdigitated halves with dummies, output bleeds as two 20-finger devices side by side in one n-well with their rings contacted and strapped on every side, BLEED, IFMP and IFMN on the right edge, LOP and LON as a mirrored pair on metal 4 that never crosses LNAOUT. 189 x 136 um (25,704 um2) | conversion gain from 55 ohm into the IF buffer's input, LO from 326 ohm at 0.8 V peak differential: -2.39 dB at ss_hot (limit -2.5 dB, 0.14 dB on the schematic), -0.21 dB at tt, 2.01 dB at ff_cold (mixer_gain bench, extracted, `signoff run signoff/mixer.toml`, SIGNOFF PASS) |
 
 The mixer's own limit is what it may lose and still let the chain keep
 10 dB with the LNA at 15 dB and the IF buffer at -2.5 dB. The budget's 4 dB
