@@ -63,3 +63,32 @@ supply ties. The netlist before the redraw and the netlist of the redrawn
 schematic were compared with the same netgen command, and netgen reports that
 the circuits match uniquely. The two netlists are also identical line for
 line.
+
+mixer
+-----
+
+The mixer is drawn in blocks from left to right. The reference and PMOS
+mirror (M11 and C10, M3 under M4, C3) and the Gm replica (M2 under M10, R3,
+C2) stand at the left. The Gm stage follows, with LNAOUT entering through C1
+to M1, R2 from GREF on the gate, R1 and R12 under the source, and the four
+load devices M5a to M5d in a row between the PGATE and GMD buses, with R13
+and C11 at the end of the PGATE bus and C12 hanging from the GMD bus. C12
+feeds COM, which runs to the switch pair M8 and M9 (drawn mirrored) and down
+to the sinks M12a and M12b. The loads R8a over R8b and R9a over R9b stand on
+the pair's drains with C7 and C8 between them, and C5, R6 and C6, R7 couple
+the LO to the gates from either side. R10, R11, C9 and the output bleeds MB1
+and MB2 form the second pole at the right, the switch gate bias replica (M6
+over M7 over R5, with C4) stands under them, and the decoupling is placed
+apart. Each device keeps its size comment, gathered under its block. Labels
+are kept for the ports, for the supplies and bodies, for the nets that cross
+between blocks (IREF, PREF, GREF, SWBIAS, OUTP, OUTN) and for every net that
+the benches probe by name, so the netlist keeps the names of the grid
+drawing. R13, R6, R7, R10 and R11 are rotated by 180 degrees, so that each
+terminal keeps its net.
+
+The netlist that ``make netlist`` wrote from the last grid drawing was
+compared with the netlist of the redrawn schematic with the same netgen
+command. Both hold 40 devices and 24 nets after netgen merges the parallel
+and series devices, and netgen reports that the circuits match uniquely. The
+two netlists hold the same lines in a different order, so every device keeps
+its nets, W, L, nf, mult and MF.
