@@ -134,13 +134,13 @@ def lna_response(point, frequency=RF_HZ, temperature=KELVIN):
     }
 
 
-# mixer measured apart, extracted first cut at tt
-MIXER_GM_SIEMENS = 6.6e-3
-MIXER_SWITCH_SHARE = 0.56
-MIXER_SWITCHING = 0.68
-MIXER_LOAD_DC_OHMS = 880.0
-MIXER_LOAD_IF_OHMS = 486.0
-MIXER_GATE_RATIO = 0.8
+# mixer taken apart inside the chain at tt, LNA and mixer extracted (make mixer-terms)
+MIXER_GM_SIEMENS = 7.14e-3
+MIXER_SWITCH_SHARE = 0.466
+MIXER_SWITCHING = 0.703
+MIXER_LOAD_DC_OHMS = 1721.0
+MIXER_LOAD_IF_OHMS = 673.0
+MIXER_GATE_RATIO = 0.645
 
 
 @dataclass
@@ -190,7 +190,7 @@ def plan_stages(lna_nf_db=3.0, lna_iip3_dbm=-3.0, mixer=None):
 def mixer_report(point):
     filter_db = 20 * math.log10(point.load_if_ohms / point.load_dc_ohms)
     return [
-        "mixer as built (measured apart, extracted first cut at tt)",
+        "mixer as built (make mixer-terms, inside the chain at tt, extracted)",
         f"  Gm                   {point.gm * 1e3:.2f} mS",
         f"  to the switches      {point.switch_share:.2f} of the Gm current",
         f"  switching factor     {point.switching:.3f}",

@@ -135,8 +135,8 @@ def test_cascade_takes_the_mixer_as_built():
 
 
 def test_built_mixer_is_printed():
-    # the extracted first cut at tt: 6.6 mS, 56 %, 0.68, 880 and 486 ohm, 0.8, about -0.2 dB
+    # make mixer-terms at tt, extracted: 7.14 mS, 46.6 %, 0.703, 1721 and 673 ohm, 0.645, 0.13 dB
     text = budget.report(budget.LnaPoint())
-    for line in ("6.60 mS", "0.56 of the Gm current", "switching factor     0.680",
-                 "880 ohm at DC, 486 ohm at 340 MHz", "gates  0.80", "-0.20 dB from LNAOUT"):
+    for line in ("7.14 mS", "0.47 of the Gm current", "switching factor     0.703",
+                 "1721 ohm at DC, 673 ohm at 340 MHz", "gates  0.65", "0.13 dB from LNAOUT"):
         assert line in text
