@@ -7,7 +7,7 @@ PACKAGES = numpy pytest spicelib scikit-rf
 # the post scripts that signoff runs, and pytest, take the setup's Python first
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup netlist layout model pictures budget test chain crossings schematic-figures curves mixer-terms model-fits model-sweeps transistor-sweep clean
+.PHONY: setup netlist layout model pictures budget test chain crossings schematic-figures curves mixer-terms im3-slope model-fits model-sweeps transistor-sweep clean
 
 # the Python environment of the post scripts, from PyPI
 setup: $(VENV)/installed
@@ -85,6 +85,11 @@ schematic-figures: netlist
 # once outside CI: the mixer's conversion as the budget's terms, at tt on the extracted cells
 mixer-terms: netlist layout
 	signoff sim records/records.toml mixer_terms --corner tt --out build/records/mixer_terms
+
+# once outside CI: the two-tone record at two levels whose IM3 slope doc/records/im3_slope.rst gives
+im3-slope: netlist layout
+	signoff sim records/records.toml power_sweep --corner tt --at rf_dbm=-41,-35 -j 2 \
+		--out build/records/im3_slope
 
 # once outside CI: the datasheet's S11 curve on the extracted LNA and mixer
 CURVE_CORNERS = tt,ss_cold,ff_cold
