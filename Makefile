@@ -57,6 +57,7 @@ test: netlist layout model
 	signoff run signoff/lna.toml
 	signoff run signoff/mixer.toml
 	signoff run signoff/rx_frontend.toml
+	signoff run signoff/fast_hot.toml
 
 chain: netlist layout
 	signoff sim signoff/rx_frontend.toml chain --corner tt

@@ -657,3 +657,100 @@ about 5 dB at 1.62 V and 105 C, and the low-gain setting raised the IIP3 by
 4.78 dB there (twotone, schematic). A 400 um shunt raises it by 6.3 dB on the
 schematic and by 7.07 dB with the LNA extracted, and keeps S11 at -12.05 dB
 and mu at 1.095 at low gain.
+
+BIAS_HI gain at fast, hot, low-supply corners
+---------------------------------------------
+
+With BIAS_HI = 1 the conversion gain fell to 9.07 dB at fast transistors,
+1.62 V and 105 C with R and C low, and to 9.29 dB with R and C typical
+(chain bench, LNA and mixer extracted, signoff/fast_hot.toml), against
+10.51 and 10.05 dB in the nominal setting. The loss was in the mixer's
+output network. The switch sinks carry 31 % more current with BIAS_HI = 1
+(0.49 to 0.64 mA a side on the schematic at the R and C low case), so the
+common-mode loop sources more bleed current into IFMP and IFMN to hold them
+at its target (0.17 to 0.27 mA). The bleed drains are the only resistive
+load on those nodes, and at L = 0.15 um their output conductance followed
+the current (0.38 to 0.58 mS), which divided the IF against R10 and R11 and
+shunted the loads.
+
+The bleeds are now 200 um at L = 0.3 um. Their drain area, and so the IF
+node capacitance, is that of the 0.15 um device. On the schematic at the
+R and C low case, with both settings in one run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - bleeds
+     - BIAS_HI = 0
+     - BIAS_HI = 1
+     - headroom, ss_hot_lowrc, BIAS_HI = 1
+   * - 200 um, L 0.15 um
+     - 12.98 dB
+     - 11.44 dB
+     - 81.7 mV
+   * - 200 um, L 0.3 um (kept)
+     - 13.83 dB
+     - 13.01 dB
+     - 71.3 mV
+   * - 200 um, L 0.5 um
+     - 13.89 dB
+     - 13.10 dB
+     - 48.3 mV, below the 50 mV row
+   * - 200 um, L 1.0 um
+     - 13.87 dB
+     - 13.07 dB
+     - not run
+   * - 300 um, L 0.35 um
+     - 13.37 dB
+     - 12.56 dB
+     - 81.7 mV
+   * - 400 um, L 0.5 um
+     - 12.94 dB
+     - 12.16 dB
+     - 81.7 mV
+
+Longer channels gain no more, and wider ones load the IF nodes. At 0.5 um
+the bleed's Vdsat under the two-tone swing sets the headroom row's least
+figure. The kept size did not lower the schematic IIP3 at ss_cold
+(-14.46 dBm against -14.54 dBm, twotone bench at a 5 ps step).
+
+With the LNA and the mixer extracted, the 0.3 um bleeds lifted the BIAS_HI = 1
+gain at the failing case to 10.47 dB (R and C low) and 10.14 dB (typical),
+but the BIAS_HI intercept rise at tt fell from 0.62 to 0.47 dB, below its
+0.5 dB row (twotone, tt). The higher IF gain of the raised bias reaches the
+switch drains, and the intercept there is set by the switches' Vds, which
+BIAS_HI lowers: the switch sinks' current drops more across the loads, and
+the replica lifts COM by the same 30 % through R5. The IM3 at OUTP and OUTN
+is within 0.3 dB of the IF output's (schematic, tt). R5 at 5 um in place of
+6 um lowers COM by about 50 mV in both settings. On the schematic, twotone
+at tt and ss_cold with BIAS_HI = 1 and the nominal setting in one run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - R5 length
+     - rise at tt
+     - nominal IIP3 at tt
+     - nominal IIP3 at ss_cold
+   * - 4.5 um
+     - 1.30 dB
+     - -11.79 dBm
+     - -14.51 dBm
+   * - 5 um (kept)
+     - 1.18 dB
+     - -11.77 dBm
+     - -14.49 dBm
+   * - 6 um
+     - 0.80 dB
+     - -11.74 dBm
+     - -14.46 dBm
+   * - 7.5 um
+     - 0.20 dB
+     - -11.72 dBm
+     - -14.42 dBm
+
+With both changes, extracted, the gain with BIAS_HI = 1 at fast transistors,
+1.62 V and 105 C reads 10.85 dB with R and C low and 10.45 dB with them
+typical (10.56 and 11.39 dB with BIAS_HI = 0; fast_hot configuration), and
+the rise at tt 0.88 dB. The least headroom fell from 81.7 to 60.3 mV, in
+the bleed under the two tones at ss_hot_lowrc with BIAS_HI = 1.

@@ -14,8 +14,9 @@ corners of the limits file, with 10 mismatch samples per corner for LO
 leakage. Rows 1 to 23 and 27 were taken on the schematic netlists before the
 LNA and the mixer were drawn. Rows 24 to 26 are from runs with both cells
 extracted (capacitance only) and the other blocks on their schematics. Rows
-28 to 64 are from the sign-off of the present design, with the LNA and the
-mixer extracted and the other blocks on their schematics. A row marked open
+28 to 65 are from the sign-off of the present design, with the LNA and the
+mixer extracted and the other blocks on their schematics; row 65 is from
+``signoff run signoff/fast_hot.toml``. A row marked open
 has not been built yet and carries no figure of the present design.
 
 Review of the plan
@@ -764,3 +765,22 @@ Findings 60 to 64 come from small noise-fit benches on the schematic
      - minor
      - At least six impedances with the residual printed, and fT corrected.
      - Open: not yet built. A known-answer test of the fit will cover it.
+
+Review after sign-off
+---------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 65
+     - BIAS_HI = 1 gave 9.07 dB at ff, 1.62 V, 105 C: the bleeds' output
+       conductance rose with their current.
+     - serious
+     - Bleeds at L 0.3 um; R5 5 um.
+     - fast_hot rows, 10.45 dB worst.

@@ -16,9 +16,10 @@ set switch_width 40
 set switch_fingers 8
 set bleed_width 200
 set bleed_fingers 20
+set bleed_length 0.3
 set load_length 7.4
 set pole_cap 10
-set replica_resistor_length 6.0
+set replica_resistor_length 5.0
 
 # worst DC currents in mA, at ss_hot_lowrc with BIAS_HI = 1 (mixer_gain circuit,
 # schematic, averaged over the LO, rounded up); the bleed is held to its 0.5 mA ceiling
@@ -225,11 +226,11 @@ mim C9 168 72 8 8
 # interleaved, because interleaved drains put about 9 fF across IFMP and IFMN;
 # metal 1 on the source strips stops below the drain band and on the drain
 # strips above the source band
-foreach {name x} {MB2 154.2 MB1 165.4} {
-    fet $name p $x 57 [expr {double($bleed_width) / $bleed_fingers}] 0.15 $bleed_fingers \
+foreach {name x} {MB2 155.3 MB1 168.7} {
+    fet $name p $x 57 [expr {double($bleed_width) / $bleed_fingers}] $bleed_length $bleed_fingers \
         viagb 80 viagt 80 viagl 100 viagr 100 viasrc -40 viadrn +58
 }
-rect nwell 159.4 50.99 160.2 63.01
+rect nwell 161.6 50.99 162.4 63.01
 
 # switch pair on one COM diffusion, sinks left with metal 1 on the lower part
 # of their COM strips and the upper part of their VSS strips, replica right
@@ -238,7 +239,7 @@ fet M12 n 114.46 88.9 [expr {double($sink_width) / $sink_fingers}] 0.3 [expr {$s
     viadrn -45 viasrc +45
 fet M6 p 148 90 [expr {double($replica_source_width) / $replica_source_fingers}] 0.18 $replica_source_fingers
 fet M7 n 154 90 4 0.15 1
-res R5 159 89.4 0.35 $replica_resistor_length
+res R5 159 88.9 0.35 $replica_resistor_length
 
 # lo coupling and gate bias, mirrored about the switch axis
 mim C5 122 118 16 16
@@ -791,17 +792,17 @@ rect via3 180.3 52.25 181.7 55.8
 rect m3 157.5 56.2 158.7 67.0
 rect via2 157.55 56.3 158.65 61.75
 rect via2 157.55 66.45 158.65 66.95
-rect m3 160.8 56.2 161.9 70.2
-rect via2 160.85 56.3 161.85 61.7
-rect via2 160.85 69.25 161.85 69.95
+rect m3 173.35 56.2 174.25 70.2
+rect via2 173.4 56.3 174.2 61.7
+rect via2 173.4 69.25 174.2 69.95
 set x [column MB2 [expr {$bleed_fingers - 1.5}]]
 foreach {y1 y2} {51.44 51.87 62.12 62.52} {
     set y [expr {($y1 + $y2) / 2.0}]
-    via 171.55 $y
-    rect m2 [expr {$x - 0.2}] $y1 171.7 $y2
+    via 175.95 $y
+    rect m2 [expr {$x - 0.2}] $y1 176.1 $y2
 }
-rect m1 171.4 51.4 171.7 62.6
-rect m2 171.42 51.44 185 51.87
+rect m1 175.8 51.4 176.1 62.6
+rect m2 175.82 51.44 185 51.87
 box 184um 51.44um 185um 51.87um
 label BLEED c m2
 set x [column MB1 2]

@@ -149,9 +149,9 @@ T {R8b: 1.9k, so that with no bleed the drop still exceeds VDD less the target a
 T {    drawn as two interdigitated halves of 7.4} 700 1330 0 0 0.2 0.2 {}
 T {C7: 0.2p, with the bleed drains at IFM the first pole} 700 1350 0 0 0.2 0.2 {}
 T {second pole and output bleeds} 1980 180 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2020 460 0 0 {name=MB1 W=200 L=0.15 nf=20 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 2020 460 0 0 {name=MB1 W=200 L=0.3 nf=20 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
 C {sky130_fd_pr/res_high_po.sym} 2040 560 2 0 {name=R10 W=1.41 L=3.21 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/pfet_01v8.sym} 2180 460 0 0 {name=MB2 W=200 L=0.15 nf=20 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 2180 460 0 0 {name=MB2 W=200 L=0.3 nf=20 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
 C {sky130_fd_pr/res_high_po.sym} 2200 560 2 0 {name=R11 W=1.41 L=3.21 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2120 560 0 0 {name=C9 model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2120 510 0 0 {name=l70 lab=IFMP}
@@ -168,12 +168,14 @@ C {devices/lab_pin.sym} 2060 560 0 0 {name=l80 lab=VSS}
 C {devices/lab_pin.sym} 2220 560 0 0 {name=l81 lab=VSS}
 T {MB1: up to 0.5 mA at ss_hot_lowrc} 2280 420 0 0 0.2 0.2 {}
 T {    at IFM, past R10, so the LO at OUTP does not reach its drain} 2280 440 0 0 0.2 0.2 {}
-T {R10: 1k, second pole} 2280 460 0 0 0.2 0.2 {}
-T {C9: 0.13p across, second pole} 2280 480 0 0 0.2 0.2 {}
+T {    L=0.3: its drain is IFM's only resistive load, and at 0.15 its} 2280 460 0 0 0.2 0.2 {}
+T {    conductance grew with the bleed current, 2 dB at ff, hot, BIAS_HI=1} 2280 480 0 0 0.2 0.2 {}
+T {R10: 1k, second pole} 2280 500 0 0 0.2 0.2 {}
+T {C9: 0.13p across, second pole} 2280 520 0 0 0.2 0.2 {}
 T {switch gate bias replica} 1980 700 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2060 760 0 0 {name=M6 W=36 L=0.18 nf=6 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
 C {sky130_fd_pr/nfet_01v8.sym} 2060 880 0 0 {name=M7 W=4 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
-C {sky130_fd_pr/res_high_po.sym} 2080 970 0 0 {name=R5 W=0.35 L=6.0 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2080 970 0 0 {name=R5 W=0.35 L=5.0 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2160 850 0 0 {name=C4 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2160 820 0 0 {name=l82 lab=SWBIAS}
 C {devices/lab_pin.sym} 2080 940 0 0 {name=l83 lab=REPCOM}
@@ -186,7 +188,7 @@ C {devices/lab_pin.sym} 2060 970 0 1 {name=l89 lab=VSS}
 C {devices/lab_pin.sym} 2160 880 0 0 {name=l90 lab=VSS}
 T {M6: half of M4, 50 uA, at M4's low density} 2280 800 0 0 0.2 0.2 {}
 T {M7: 4u, near M8 current density} 2280 820 0 0 0.2 0.2 {}
-T {R5: 6.5k puts COM near 0.35 V, above the sinks' Vdsat and below the replica's limit} 2280 840 0 0 0.2 0.2 {}
+T {R5: 5.9k puts COM near 0.31 V at tt, above the sinks' Vdsat; 6 um long, it left the switches short of Vds with BIAS_HI=1} 2280 840 0 0 0.2 0.2 {}
 T {C4: 0.8p replica filter} 2280 860 0 0 0.2 0.2 {}
 N 2900 400 3020 400 {lab=VDD}
 N 2900 600 2990 600 {lab=VSS}
