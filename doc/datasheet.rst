@@ -31,15 +31,15 @@ gives each block its own reference current.
 Features
 --------
 
-The chain converts 2.45 GHz to 340 MHz with 13.67 dB of conversion gain at
-typical and at least 11.28 dB over the sign-off corners, with the LNA and
+The chain converts 2.45 GHz to 340 MHz with 13.64 dB of conversion gain at
+typical and at least 11.35 dB over the sign-off corners, with the LNA and
 the mixer simulated from their extracted layouts. The two-tone IIP3 is
--8.93 dBm at typical and at least -11.70 dBm at every corner. S11 stays
-below -12.5 dB across 2.40 to 2.48 GHz in both gain settings, and the LNA's
-noise figure is 2.68 dB at typical. The chain draws 32.67 mW at 1.8 V with
+-10.38 dBm at typical and at least -13.24 dBm at every corner. S11 stays
+below -12 dB across 2.40 to 2.48 GHz in both gain settings, and the LNA's
+noise figure is 2.68 dB at typical. The chain draws 32.31 mW at 1.8 V with
 the LO running. Each block has its own supply pin and the LO buffer has its
 own ground, so that the LO termination current returns through its own
-bond wire and not through the LNA's ground. GAIN_HI lowers the conversion gain by about 9 dB for strong signals
+bond wire and not through the LNA's ground. GAIN_HI lowers the conversion gain by about 12 dB at typical for strong signals
 with S11 still within its limit, and BIAS_HI raises the mixer and IF buffer
 currents for a higher intercept. Every device is nfet_01v8, pfet_01v8,
 res_high_po or cap_mim_m3_1. The figures of this section are extracted and
@@ -64,7 +64,7 @@ lumped models (see Application information).
    * - RFIN
      - input
      - RF input, board end of the gate coil Lg
-     - 50 ohm, S11 at most -12.56 dB from 2.40 to 2.48 GHz (sparam,
+     - 50 ohm, S11 at most -12.08 dB from 2.40 to 2.48 GHz (sparam,
        extracted, ss_cold). No DC path on chip, because the M1 gate is
        AC-coupled behind the RFG pad.
      - antenna or band filter through a 50 ohm line
@@ -82,8 +82,9 @@ lumped models (see Application information).
    * - IFP, IFN
      - output
      - differential 340 MHz IF
-     - source-follower outputs, DC common mode 0.59 V at tt, 0.31 V at
-       ss_hot_lowrc and 0.82 V at ff_cold (chain, extracted)
+     - source-follower outputs, DC common mode 0.53 V at tt and 0.48 to
+       0.66 V over the corners in both BIAS_HI settings, held by the
+       common-mode loop (chain, extracted)
      - 1 kohm in parallel with 1 pF across IFP and IFN
    * - GAIN_HI
      - static input
@@ -105,7 +106,7 @@ lumped models (see Application information).
    * - VDD_MIX
      - supply
      - mixer
-     - 1.62 to 1.98 V, 4.10 mA at tt
+     - 1.62 to 1.98 V, 3.89 mA at tt
      - board supply
    * - VDD_LO
      - supply
@@ -115,12 +116,12 @@ lumped models (see Application information).
    * - VDD_IF
      - supply
      - IF buffer
-     - 1.62 to 1.98 V, 2.28 mA at tt
+     - 1.62 to 1.98 V, 2.25 mA at tt
      - board supply
    * - VDD_BIAS
      - supply
      - bias cell
-     - 1.62 to 1.98 V, 0.30 mA at tt
+     - 1.62 to 1.98 V, 0.34 mA at tt
      - board supply
    * - VSS
      - ground
@@ -134,8 +135,8 @@ lumped models (see Application information).
        50 ohm, an estimate)
      - board ground through its own bond wire
 
-The supply currents are from the power bench at tt with the LO running
-(``signoff run signoff/rx_frontend.toml``, extracted). Only the two levels
+The supply currents are from the power bench at tt with the LO running, in
+the sign-off run of Electrical characteristics (extracted). Only the two levels
 listed are characterised for GAIN_HI and BIAS_HI, and each is tied on the
 board through one bond wire like the supplies.
 
@@ -188,7 +189,10 @@ with low resistors, so ss_hot_lowrc is the headroom corner, and ss_cold at
 corners set against the transistors) are recorded in the document "Crossings
 of the operating ranges". Those runs were made on the schematics before the
 LNA and the mixer were drawn and have not been repeated on the extracted
-cells.
+cells. The conversion gain at fast transistors, 1.62 V and 105 C, with
+resistors and capacitors typical and low, is held in both BIAS_HI settings by
+``signoff run signoff/fast_hot.toml`` on the extracted cells (see Static
+settings).
 
 Electrical characteristics
 --------------------------
@@ -197,19 +201,17 @@ GAIN_HI = 1 and BIAS_HI = 0 unless a row says otherwise. Every figure is
 taken on the bonded fixture of Application information, with the LNA and the
 mixer driven and loaded by their neighbours in the chain.
 
-Extracted figures are from ``signoff run signoff/rx_frontend.toml`` on the
-circuit as committed at 24d529f, which is the circuit of this release, except
-the IIP3 rows. Those are from ``signoff sim signoff/rx_frontend.toml
-twotone`` after every two-tone run was capped at a 5 ps step, because the
-earlier 20 ps step reads the simulator's own error as IM3 and lowers the
-intercept by about 2.5 dB. The schematic IIP3 row predates that change. That run simulates the LNA and the mixer
-from the capacitance-only extraction of their layouts and the LO buffer, IF
-buffer and bias cell from their schematics. Schematic figures are from
-``make schematic-figures``, which runs the same configuration and benches
-with every block on its schematic, and its record keeps tt and the worst
-corner only. The typical column is tt. The minimum and maximum name their
-corner, and LO leakage also its mismatch sample (10 at each corner). A limit
-marked "own" is a row of the project and not of the specification.
+Extracted figures are from ``signoff run signoff/rx_frontend.toml`` as
+``make test`` ran it on a clean clone of the present circuit. That run
+simulates the LNA and the mixer from the capacitance-only extraction of their
+layouts and the LO buffer, IF buffer, bias cell and common-mode loop from
+their schematics. Schematic figures are from ``signoff sim
+signoff/rx_frontend.toml BENCH --schematic`` of the same circuit, every block
+on its schematic; powerup and loleak were not run on the schematic. Every
+two-tone run steps at most 5 ps. The typical column is tt. The minimum and
+maximum name their corner, and LO leakage also its mismatch sample (10 at
+each corner). A limit marked "own" is a row of the project and not of the
+specification.
 
 .. list-table::
    :header-rows: 1
@@ -226,81 +228,81 @@ marked "own" is a row of the project and not of the specification.
    * - conversion gain, 2.45 GHz to 340 MHz
      - extracted
      - chain
-     - 11.28 at ss_hot
-     - 13.67
-     - 17.62 at ff_cold
+     - 11.35 at ss_hot
+     - 13.64
+     - 17.93 at ff_cold
      - at least 10
      - dB
    * - conversion gain, 2.45 GHz to 340 MHz
      - schematic
      - chain
-     - 13.74 at ss_hot
-     - 15.59
-     -
+     - 14.58 at ss_hot
+     - 16.44
+     - 19.92 at ff_cold
      - at least 10
+     - dB
+   * - conversion gain, 2.45 GHz to 340 MHz, BIAS_HI = 1
+     - extracted
+     - chain
+     - 11.41 at ss_hot
+     - 14.25
+     - 17.94 at ff_cold
+     - at least 10 (own)
      - dB
    * - conversion gain from a cold start
      - extracted
      - powerup
-     - 11.28 at ss_hot
-     - 13.67
-     - 17.61 at ff_cold
-     - at least 10
-     - dB
-   * - conversion gain from a cold start
-     - schematic
-     - powerup
-     - 13.74 at ss_hot
-     - 15.59
-     -
+     - 11.38 at ss_hot
+     - 13.60
+     - 17.88 at ff_cold
      - at least 10
      - dB
    * - IIP3, worse IM3 side
      - extracted
      - twotone
-     - -11.70 at ss_cold
-     - -8.93
-     - -8.37 at ss_hot_lowrc
+     - -13.24 at ss_cold
+     - -10.38
+     - -9.30 at ss_hot_lowrc
      - at least -15
      - dBm
    * - IIP3, worse IM3 side
-     - schematic, 20 ps step
+     - schematic
      - twotone
-     - -13.31 at ss_cold
-     - -10.49
-     -
+     - -14.49 at ss_cold
+     - -11.77
+     - -10.58 at ss_hot_lowrc
      - at least -15
      - dBm
    * - S11, 2.40 to 2.48 GHz, worse gain setting
      - extracted
      - sparam
-     - -14.78 at ff_cold
-     - -12.97
-     - -12.56 at ss_cold
+     - -13.91 at ff_cold
+     - -12.45
+     - -12.08 at ss_cold
      - at most -8
      - dB
    * - S11, 2.40 to 2.48 GHz, worse gain setting
      - schematic
      - sparam
-     -
-     - -12.82
-     - -12.38 at ss_hot
+     - -12.78 at ff_cold
+     - -12.29
+     - -11.90 at ss_hot
      - at most -8
      - dB
    * - S11 with 50 or 150 fF at RFG, worse gain setting
      - extracted
      - sparam
-     - -14.87 at ff_cold, 50 fF
-     - -10.59 (150 fF)
-     - -10.31 at ss_cold, 150 fF
+     - -14.13 at ff_cold, 50 fF
+     - -10.22 (150 fF)
+     - -9.96 at ss_cold, 150 fF
      - at most -8 (own)
      - dB
    * - S11 with 50 or 150 fF at RFG, worse gain setting
      - schematic
      - sparam
-     -
-     - -11.57 (50 fF)
-     - -11.03 at ss_hot_lowrc, 50 fF
+     - -13.30 at ff_cold, 150 fF
+     - -11.20 (50 fF)
+     - -10.69 at ss_hot_lowrc, 50 fF
      - at most -8 (own)
      - dB
    * - LNA noise figure at 2.45 GHz
@@ -314,48 +316,40 @@ marked "own" is a row of the project and not of the specification.
    * - LNA noise figure at 2.45 GHz
      - schematic
      - noise
-     -
-     - 2.61
+     - 1.94 at ff_cold
+     - 2.62
      - 3.27 at ss_hot_lowrc
      - at most 5
      - dB
    * - chain noise figure, estimate
      - extracted
      - noise
-     - 8.27 at ff_cold
-     - 10.76
-     - 13.09 at ss_hot_lowrc
+     - 7.74 at ff_cold
+     - 10.17
+     - 12.95 at ss_hot_lowrc
      - none
      - dB
    * - chain noise figure, estimate
      - schematic
      - noise
-     -
-     - 10.07
-     - 12.36 at ss_hot_lowrc
+     - 7.45 at ff_cold
+     - 9.45
+     - 12.19 at ss_hot_lowrc
      - none
      - dB
    * - LO leakage at RFIN, 0 dBm LO
      - extracted
      - loleak
-     - -63.35 at ss_cold, sample 3
-     - -62.50 (worst of 10)
-     - -62.27 at ff_cold, sample 9
-     - at most -50
-     - dBm
-   * - LO leakage at RFIN, 0 dBm LO
-     - schematic
-     - loleak
-     -
-     -
-     - -63.88 at ff_cold
+     - -63.46 at ss_cold, sample 10
+     - -62.49 (worst of 10)
+     - -62.19 at ff_cold, sample 5
      - at most -50
      - dBm
    * - supply power, LO running
      - extracted
      - power
      -
-     - 32.67
+     - 32.31
      -
      - at most 36 (tt)
      - mW
@@ -363,7 +357,7 @@ marked "own" is a row of the project and not of the specification.
      - schematic
      - power
      -
-     - 32.41
+     - 32.20
      -
      - at most 36 (tt)
      - mW
@@ -378,89 +372,121 @@ marked "own" is a row of the project and not of the specification.
    * - bias settling after a 1 us ramp
      - schematic
      - startup
-     -
+     - 0.05 at ff_cold
      - 0.50
      - 0.92 at ss_cold
      - at most 2
      - us
-   * - LNA stability factor mu, 0.1 to 10 GHz, worse gain setting
+   * - LNA stability factor mu, 0.1 to 30 GHz, worse gain setting
      - extracted
+     - stability
+     - 1.08 at ss_hot_lowrc
+     - 1.08
+     - 1.09 at ss_cold
+     - at least 1
+     -
+   * - LNA stability factor mu, 0.1 to 30 GHz, worse gain setting
+     - schematic
      - stability
      - 1.09 at ss_hot_lowrc
-     - 1.14
-     - 1.15 at ff_cold
-     - at least 1
-     -
-   * - LNA stability factor mu, 0.1 to 10 GHz, worse gain setting
-     - schematic
-     - stability
-     - 1.17 at ss_hot_lowrc
-     - 1.18
-     -
+     - 1.10
+     - 1.10 at ss_cold
      - at least 1
      -
    * - smallest Vds less Vdsat of the saturated devices
      - extracted
      - headroom
-     - 56 at ss_hot_lowrc
-     - 253
-     - 326 at ff_cold
+     - 64 at ss_hot_lowrc
+     - 161
+     - 224 at ff_cold
      - at least 50 (own)
      - mV
    * - smallest Vds less Vdsat of the saturated devices
      - schematic
      - headroom
-     - 102 at ss_hot_lowrc
-     - 261
-     -
+     - 75 at ss_hot_lowrc
+     - 160
+     - 223 at ff_cold
      - at least 50 (own)
      - mV
+   * - the same, BIAS_HI = 1
+     - extracted
+     - headroom
+     - 60 at ss_hot_lowrc
+     - 160
+     - 162 at ff_cold
+     - at least 50 (own)
+     - mV
+   * - IF common mode, both BIAS_HI settings
+     - extracted
+     - chain
+     - 0.48 at ss_hot, BIAS_HI = 1
+     - 0.53
+     - 0.66 at ff_cold
+     - 0.45 to 0.75 (own)
+     - V
+   * - IF common mode, both BIAS_HI settings
+     - schematic
+     - chain
+     - 0.48 at ss_hot, BIAS_HI = 1
+     - 0.53
+     - 0.68 at ff_cold
+     - 0.45 to 0.75 (own)
+     - V
+   * - common-mode loop phase margin, worse BIAS_HI setting
+     - extracted
+     - cm_loop
+     - 61 at ss_hot_lowrc
+     - 70
+     - 100 at ff_cold
+     - at least 45 (own)
+     - deg
    * - LO residue at the follower gates, peak differential
      - extracted
      - chain
-     - 0.025 at ss_cold
-     - 0.047
-     - 0.079 at ss_hot_lowrc
+     - 0.018 at ss_cold
+     - 0.033
+     - 0.055 at ss_hot_lowrc
      - at most 0.1 (own)
      - V
    * - LO residue at the follower gates, peak differential
      - schematic
      - chain
-     -
-     - 0.047
-     - 0.081 at ss_hot_lowrc
+     - 0.021 at ss_cold
+     - 0.040
+     - 0.067 at ss_hot_lowrc
      - at most 0.1 (own)
      - V
    * - follower current, minimum over mean
      - extracted
      - chain
-     - 0.51 at ff_cold
-     - 0.73
+     - 0.56 at ff_cold
+     - 0.74
      - 0.82 at ss_hot
      - at least 0.4 (own)
      -
    * - follower current, minimum over mean
      - schematic
      - chain
-     - 0.48 at ff_cold
-     - 0.72
-     -
+     - 0.49 at ff_cold
+     - 0.69
+     - 0.78 at ss_hot
      - at least 0.4 (own)
      -
    * - die supply impedance against the package, 0.1 to 10 GHz
      - extracted
      - supply
-     - 20.8 at ss_cold
-     - 22.1
-     - 25.8 at ff_cold
+     - 22.5 at ss_cold
+     - 23.0
+     - 25.5 at ff_cold
      - at most 30 (own)
      - ohm
    * - die supply impedance against the package, 0.1 to 10 GHz
      - schematic
      - supply
-     -
-     - 22.0
-     - 25.7 at ff_cold
+     - 21.5 at ss_cold
+     - 21.8
+     - 25.4 at ff_cold
      - at most 30 (own)
      - ohm
 
@@ -475,7 +501,8 @@ The conditions of each bench are:
    * - chain
      - transient, -40 dBm at 2.45 GHz from 50 ohm, 0 dBm LO at 2.11 GHz,
        IF over whole 100 ns periods across the 1 kohm, 1 pF load. The gain is
-       from the available voltage of the source to the differential IF.
+       from the available voltage of the source (half its open-circuit
+       voltage) to the differential IF.
    * - powerup
      - as chain, from a 1 us ramp of every supply from 0 V with LO and RF
        applied from 0 s, IF measured from 3.0 to 3.1 us
@@ -500,21 +527,27 @@ The conditions of each bench are:
      - 1 us ramp of every supply from 0 V, LO and RF idle, until every block
        current stays within 1 % of the conducting operating point
    * - stability
-     - two-port from RFIN to LNAOUT in the bonded fixture, 0.1 to 10 GHz,
+     - two-port from RFIN to LNAOUT in the bonded fixture, 0.1 to 30 GHz,
        both gain settings, Edwards-Sinsky mu
    * - headroom
      - operating point, then a transient with the 0 dBm LO and two -35 dBm
        tones, over the LNA's M1 and M2, the mixer's Gm device and replica,
-       the bias cell's core and outputs, the IF sinks and the LO tail
+       the bias cell's core and outputs, the IF sinks, the LO tail and the
+       mixer's output bleeds
    * - supply
      - AC impedance of each die supply node against its bond wire and the
        on-chip decoupling
+   * - cm_loop
+     - AC at the operating point, LO and RF idle, loop gain of the IF
+       common-mode loop broken at the bleed gates by double injection, both
+       BIAS_HI settings; a loop whose gain stays below unity reads 180 deg
 
 Every row of the specification in this table is met at every corner on the
-extracted netlists. The stretch IIP3 of -10 dBm is met at tt, ss_hot and
-ss_hot_lowrc and missed at ss_cold (-11.88 dBm) and ff_cold (-10.61 dBm). The stretch LNA noise figure of 3.5
-dB is met at every corner. The extraction costs about 1.9 dB of conversion
-gain at tt and 2.5 dB at ss_hot, most of it in the mixer's wiring.
+extracted netlists. The stretch IIP3 of -10 dBm is met only at ss_hot_lowrc
+on the extracted cells (-9.30 dBm) and is missed at every corner on the
+schematic. The stretch LNA noise figure of 3.5 dB is met at every corner.
+The extraction costs about 2.8 dB of conversion gain at tt and 3.2 dB at
+ss_hot, most of it in the mixer's wiring.
 
 Typical curves
 --------------
@@ -524,18 +557,18 @@ Typical curves
 
    S11 at RFIN against frequency, from ``make curves``, which runs
    ``signoff sim records/records.toml s11_curve`` at tt, ss_cold and
-   ff_cold. LNA and mixer extracted (capacitance only), LO buffer, IF buffer
-   and bias cell schematic, 100 fF at RFG, LO idle, BIAS_HI = 0. The shaded
+   ff_cold. LNA and mixer extracted (capacitance only), LO buffer, IF buffer,
+   bias cell and common-mode loop schematic, 100 fF at RFG, LO idle,
+   BIAS_HI = 0. The shaded
    band is 2.40 to 2.48 GHz and the dotted line the -8 dB limit.
 
 The s11_curve bench is the sparam bench swept from 1 to 4 GHz in 5 MHz
 steps. Its 17 points in 2.40 to 2.48 GHz fall on points of the sparam sweep,
 and at tt, ss_cold and ff_cold its largest in-band S11 equals the sign-off's
-sparam figure in both gain settings (for example -16.91 dB with GAIN_HI = 1
-and -12.97 dB with GAIN_HI = 0 at tt). The worst in-band point lies at a
-band edge in every case. Read at the 5 MHz steps, S11 stays below -8 dB from
-2.045 to 2.820 GHz on every curve, and the narrowest curve is ss_cold with
-GAIN_HI = 0.
+sparam figure in both gain settings (for example -16.80 dB with GAIN_HI = 1
+and -12.45 dB with GAIN_HI = 0 at tt). Read at the 5 MHz steps, S11 stays
+below -8 dB from 2.065 to 2.805 GHz on every curve, and the narrowest curve
+is ss_cold with GAIN_HI = 0.
 
 .. figure:: records/model_power_sweep.png
    :alt: IF output and IM3 against input power at tt, model and transistors, and conversion gain against input power at every corner
@@ -545,6 +578,7 @@ GAIN_HI = 0.
    (lines, ``make model-sweeps``) and from the transistors (points,
    ``make transistor-sweep``, LNA and mixer extracted). Right: the model's
    single-tone conversion gain at every corner. GAIN_HI = 1, BIAS_HI = 0.
+   Taken on an earlier circuit and not repeated on the present one.
 
 .. figure:: records/model_desense.png
    :alt: loss of the wanted signal's C/N0 against blocker power at 2.40, 2.50 and 2.60 GHz, every corner
@@ -552,7 +586,8 @@ GAIN_HI = 0.
    Loss of the C/N0 of a -70 dBm wanted tone at 2.45 GHz against the power
    of a CW blocker at 2.40, 2.50 and 2.60 GHz, from the model fitted at each
    corner (``make model-sweeps``), GAIN_HI = 1, BIAS_HI = 0. The grey lines
-   mark 1 and 3 dB.
+   mark 1 and 3 dB. Taken on an earlier circuit and not repeated on the
+   present one.
 
 .. figure:: layout_lna.png
    :alt: layout of the LNA
@@ -564,7 +599,7 @@ GAIN_HI = 0.
 .. figure:: layout_mixer.png
    :alt: layout of the mixer
 
-   Mixer layout, 190 x 136 um, drawn by ``make layout`` and pictured by
+   Mixer layout, 189 x 136 um, drawn by ``make layout`` and pictured by
    ``make pictures``. The switch pair shares one COM diffusion
    (dummy ABBAABBA dummy), and LOP and LON enter as a mirrored pair on
    metal 4.
@@ -572,14 +607,15 @@ GAIN_HI = 0.
 Static settings
 ---------------
 
-GAIN_HI = 0 turns on a 200 um pfet_01v8 shunt across the LNA load. The gain
-is lowered at the load and not by a second feedback path to the gate, which
-would detune the input. The match still moves, because the input impedance
-of the shunt feedback depends on the LNA's gain, and S11 and mu come closer
-to their limits. BIAS_HI = 1 raises the reference currents of the mixer and
-the IF buffer by about 30 % and leaves the LNA unchanged. The settings gate
-nothing in the sign-off and are printed as measured. All figures below are
-extracted, from ``signoff run signoff/rx_frontend.toml`` unless stated.
+GAIN_HI = 0 turns on a 400 um pfet_01v8 shunt, 40 fingers, across the LNA
+load. The gain is lowered at the load and not by a second feedback path to
+the gate, which would detune the input. The match still moves, because the
+input impedance of the shunt feedback depends on the LNA's gain, and S11 and
+mu come closer to their limits. BIAS_HI = 1 raises the reference currents of
+the mixer and the IF buffer by about 30 % and leaves the LNA unchanged. All
+figures below are extracted; the two-tone figures are from the record
+"Static settings, two-tone intercept" (5 ps step), the others from the
+sign-off run of Electrical characteristics unless stated.
 
 .. list-table::
    :header-rows: 1
@@ -591,58 +627,67 @@ extracted, from ``signoff run signoff/rx_frontend.toml`` unless stated.
      - nominal setting at tt
      - worst corner
    * - GAIN_HI = 0
-     - conversion gain (chain)
-     - 4.57 dB
-     - 13.67 dB
-     - 2.73 dB at ss_hot
+     - conversion gain of the 2.450 GHz tone under two -35 dBm tones
+       (twotone)
+     - 1.96 dB
+     - 13.72 dB
+     - -0.49 dB at ss_hot
+   * - GAIN_HI = 0
+     - IIP3, worse IM3 side (twotone)
+     - -2.66 dBm
+     - -10.38 dBm
+     - -5.30 dBm at ss_cold
    * - GAIN_HI = 0
      - S11, 2.40 to 2.48 GHz (sparam)
-     - -12.97 dB
-     - -16.91 dB
-     - -12.56 dB at ss_cold
+     - -12.45 dB
+     - -16.80 dB
+     - -12.08 dB at ss_cold
    * - GAIN_HI = 0
-     - mu, 0.1 to 10 GHz (stability)
-     - 1.14 at 9.4 GHz
-     - 1.66 at 0.1 GHz
-     - 1.09 at ss_hot_lowrc
+     - mu, 0.1 to 30 GHz (stability)
+     - 1.08 at 6.6 GHz
+     - 1.23 at 30 GHz
+     - 1.08 at ss_hot_lowrc
+   * - BIAS_HI = 1
+     - conversion gain (chain)
+     - 14.25 dB
+     - 13.64 dB
+     - 11.41 dB at ss_hot
    * - BIAS_HI = 1
      - IIP3, worse IM3 side (twotone)
-     - -7.96 dBm
-     - -8.87 dBm
-     - -10.97 dBm at ss_cold
+     - -9.50 dBm
+     - -10.38 dBm
+     - -12.00 dBm at ss_cold
+   * - BIAS_HI = 1
+     - smallest Vds less Vdsat (headroom)
+     - 160 mV
+     - 161 mV
+     - 60 mV at ss_hot_lowrc
    * - BIAS_HI = 1
      - supply power (power, tt only)
-     - 35.45 mW
-     - 32.67 mW
+     - 35.07 mW
+     - 32.31 mW
      - not run
 
-GAIN_HI = 0 costs 6.8 to 9.1 dB of conversion gain over the corners (6.8 dB
-at ss_hot_lowrc, 9.1 dB at tt), so the low-gain setting ends below the 10 dB
-limit at every corner, as intended for strong signals. The low-gain figure is
-the gain of the 2.450 GHz tone in the twotone bench, under both -35 dBm
-tones (4.75 dB at tt, 2.66 dB at ss_hot, extracted, Static settings record).
-GAIN_HI = 0 raises the IIP3 by 4.57 dB at ss_hot_lowrc and 5.50 to 5.94 dB at
-the other corners, against the own row's 5 dB, which is missed at
-ss_hot_lowrc. Its S11 and mu are
-held by the sign-off's own rows and are the worse of the two settings at
-every corner.
+GAIN_HI = 0 costs 9.8 to 11.8 dB of conversion gain over the corners (9.8 dB
+at ss_hot_lowrc, 11.8 dB at tt and ss_hot), so the low-gain setting ends
+below the 10 dB limit at every corner, as intended for strong signals. It
+raises the IIP3 by 6.11 dB at ss_hot_lowrc and 7.45 to 7.94 dB at the other
+corners, against the own row's 5 dB. Its S11 and mu are held by the
+sign-off's own rows and are the worse of the two settings at every corner.
 
-BIAS_HI = 1 gains 0.75 to 0.99 dB of IIP3 at tt, ss_hot and ss_cold and
-3.81 dB at ff_cold (-6.13 against -9.94 dBm), and loses 0.51 dB at
-ss_hot_lowrc, against the own row's 0.5 dB (twotone, extracted, 5 ps step,
-Static settings record). It costs 2.78 mW at
-tt, 1.61 mW in the mixer (22 % more) and 1.10 mW in the IF buffer (27 %
-more), which leaves 0.55 mW below the 36 mW limit. The power figure with
-BIAS_HI = 1 is from
-``signoff sim signoff/rx_frontend.toml power --corner tt --at bias_hi=1``
-(extracted). The transistor chain of the model bench (``make model-fits``,
-two -35 dBm tones, extracted) gives the conversion gain with BIAS_HI = 1 at
-every corner: 14.02 dB at tt, 10.35 dB at ss_hot, 9.78 dB at ss_hot_lowrc,
-12.52 dB at ss_cold and 17.67 dB at ff_cold. BIAS_HI = 1 therefore misses
-10 dB at ss_hot_lowrc, and should not be used at the hot, low-supply corner.
-The cause of the loss has not been analysed. The chain noise estimate with
-BIAS_HI = 1 is in the model bench's table under Behavioural model. Headroom with either setting changed has not
-been run.
+BIAS_HI = 1 raises the IIP3 by 0.76 dB at ss_hot_lowrc, 0.88 dB at tt,
+1.24 dB at ss_cold and 1.93 to 1.97 dB at ff_cold and ss_hot, against the own
+row's 0.5 dB. Its conversion gain is 14.25 dB at tt, 11.41 dB at ss_hot,
+13.08 dB at ss_hot_lowrc, 12.66 dB at ss_cold and 17.94 dB at ff_cold (chain,
+own row conversion_gain_bias_hi). At fast transistors, 1.62 V and 105 C it is
+10.45 dB with resistors and capacitors typical and 10.85 dB with them low,
+against 10.56 and 11.39 dB with BIAS_HI = 0 (chain, ``signoff run
+signoff/fast_hot.toml``, own rows at least 10 dB). It costs 2.76 mW at tt,
+1.48 mW in the mixer and 1.21 mW in the IF buffer, which leaves 0.93 mW below
+the 36 mW limit (``signoff sim signoff/rx_frontend.toml power --corner tt --at
+bias_hi=1``, extracted). The IF common mode,
+headroom, LO residue and follower rows hold in this setting too (Electrical
+characteristics).
 
 Application information
 -----------------------
@@ -676,7 +721,7 @@ Every figure assumes the die as bonded:
   60 um pad and its wiring
 
 S11 holds its limit with 50 to 150 fF at RFG (own row s11_pad, sparam,
-extracted, -10.31 dB at ss_cold with 150 fF).
+extracted, -9.96 dB at ss_cold with 150 fF).
 The estimated loads of the routes between the cells and to the pads (20 fF
 behind the gate resistance at RFG, 15 fF at LNAOUT, LOP and LON, 10 fF at
 each follower gate) are part of the subcircuit.
@@ -688,9 +733,10 @@ Each block closes its RF current loop on chip with MIM decoupling between
 its supply and its ground, 22 pF in the LNA and about 15 pF in each other
 block. Half of it is in series with a res_high_po damping resistor, about
 9 ohm in the LNA and 13 ohm in the others. The resonances of the bond wires
-with the decoupling then lie between 1.17 and 1.45 GHz and peak at no more
-than 25.8 ohm (supply bench, extracted, IF buffer at ff_cold). The LO buffer's supply, returned
-through VSS_LO, has no peak below 10 GHz and rises to 21 ohm there. The
+with the decoupling then lie between 1.15 and 1.45 GHz and peak at no more
+than 25.5 ohm (supply bench, extracted, IF buffer at ff_cold). The LO
+buffer's supply, returned through VSS_LO, peaks only at 8.7 to 9.1 GHz, at
+23.0 ohm at most. The
 testbench drives every bond wire from an ideal board supply, so the figures
 hold for a board whose supply impedance at each wire's far end is small
 against the wire's own 15 ohm at 2.45 GHz. The five supplies must be routed
@@ -705,8 +751,8 @@ LOIN takes a 2.11 GHz sine of 0 dBm available power from a 50 ohm source
 terminated on chip in 50 ohm to VSS_LO, whose own bond wire carries the
 6.3 mA peak of termination current away from the main ground. The LO buffer
 converts the single-ended drive to the differential LOP and LON at the
-switch gates. The LO leakage back to RFIN is at most -62.27 dBm at every
-corner and mismatch sample (loleak, extracted, ff_cold sample 9). Other LO levels have not been
+switch gates. The LO leakage back to RFIN is at most -62.19 dBm at every
+corner and mismatch sample (loleak, extracted, ff_cold sample 5). Other LO levels have not been
 characterised.
 
 IF load
@@ -714,12 +760,14 @@ IF load
 
 IFP and IFN are source-follower outputs, DC-coupled, rated into 1 kohm in
 parallel with 1 pF across the two pins on the board, behind their bond
-wires. The load in the testbench is floating, and the output common mode
-moves from 0.31 to 0.82 V over the corners, so a load that is returned to
-ground or to a fixed voltage must be AC-coupled. The followers stay in
-class A with at least 0.51 of their mean current (ff_cold), and the LO
-residue at their gates is at most 0.079 V peak differential (ss_hot_lowrc),
-both from the chain bench on the extracted netlists.
+wires. The load in the testbench is floating. The common-mode loop holds the
+output common mode at 0.48 to 0.66 V over the corners in both BIAS_HI
+settings (0.53 V at tt), so a floating or differential load may be
+DC-coupled, and a load that is returned to ground or to a fixed voltage must
+be AC-coupled. The followers stay in class A with at least 0.51 of their
+mean current (ff_cold, BIAS_HI = 1), and the LO residue at their gates is at
+most 0.068 V peak differential (ss_hot_lowrc, BIAS_HI = 1), both from the
+chain bench on the extracted netlists.
 
 Behavioural model
 -----------------
@@ -745,27 +793,27 @@ with 0 V where no noise is wanted.
 
    * - parameter
      - meaning
-     - tt, GAIN_HI = 1, BIAS_HI = 0
+     - tt, GAIN_HI = 1, BIAS_HI = 0 (sign-off run)
    * - lna_gain, lna_f0, lna_q
      - LNA gain from the available voltage, at the peak of a second-order
        band-pass of centre lna_f0 and quality lna_q
-     - 7.40, 1.825 GHz, 0.97
+     - 7.32, 1.821 GHz, 0.99
    * - lna_vsat
      - LNA saturation, 2 lna_vsat / gain is its input intercept
-     - 0.735 V
+     - 0.787 V
    * - mix_gain, lo_vk
      - multiplier gain and the LO voltage that sets the sharpness of the
        steering tanh(V(LOIN) / lo_vk)
-     - 2.11, 0.05 V
+     - 2.17, 0.05 V
    * - mix_vsat
      - mixer saturation at LNAOUT, 2 mix_vsat is its intercept
-     - 0.421 V
+     - 0.355 V
    * - if_pole
      - two equal poles of the mixer load ahead of the IF buffer
-     - 0.552 GHz
+     - 0.527 GHz
    * - if_gain, if_vsat
      - IF buffer gain and saturation at the follower gates
-     - 0.752, 1.58 V
+     - 0.768, 2.20 V
 
 The model bench fits the parameters at the corner under test from block
 benches on the extracted LNA and mixer (``signoff run
@@ -782,16 +830,15 @@ joined linearly (XSPICE filesource, 20 ps steps), whose densities the bench
 checks against their request, and the source's own noise is a fourth table
 in series with the 50 ohm.
 
-The model's conversion gain, IIP3 and NF beside the transistors', from
-``make model-fits`` (the model bench at every corner in each static
-setting, LNA and mixer extracted, model and transistor figures under the
+The model's conversion gain, IIP3 and NF beside the transistors', from the
+model bench of the sign-off run of Electrical characteristics (GAIN_HI = 1,
+BIAS_HI = 0, LNA and mixer extracted, model and transistor figures under the
 same two -35 dBm tones, transistor NF the chain estimate):
 
 .. list-table::
    :header-rows: 1
 
-   * - setting
-     - corner
+   * - corner
      - model gain
      - transistors
      - error
@@ -799,159 +846,65 @@ same two -35 dBm tones, transistor NF the chain estimate):
      - transistors
      - model NF
      - transistor estimate
-   * - nominal
-     - tt
-     - 13.26 dB
-     - 13.62 dB
-     - 0.36 dB
-     - -9.10 dBm
-     - -8.87 dBm
-     - 10.41 dB
-     - 10.76 dB
-   * - nominal
-     - ss_hot
-     - 10.87 dB
-     - 11.21 dB
-     - 0.34 dB
-     - -10.78 dBm
-     - -9.27 dBm
-     - 11.77 dB
-     - 12.38 dB
-   * - nominal
-     - ss_hot_lowrc
-     - 12.17 dB
-     - 12.60 dB
-     - 0.43 dB
-     - -8.53 dBm
-     - -8.64 dBm
-     - 12.57 dB
-     - 13.09 dB
-   * - nominal
-     - ss_cold
-     - 11.30 dB
-     - 11.74 dB
+   * - tt
+     - 13.28 dB
+     - 13.72 dB
      - 0.44 dB
-     - -10.52 dBm
-     - -11.88 dBm
-     - 9.90 dB
-     - 10.34 dB
-   * - nominal
-     - ff_cold
-     - 17.23 dB
-     - 17.57 dB
-     - 0.34 dB
-     - -10.22 dBm
-     - -10.61 dBm
-     - 8.43 dB
-     - 8.27 dB
-   * - gain_hi_0
-     - tt
-     - 3.47 dB
-     - 4.78 dB
-     - 1.31 dB
-     - -8.39 dBm
-     - -9.06 dBm
-     - 17.15 dB
-     - 17.79 dB
-   * - gain_hi_0
-     - ss_hot
-     - 1.53 dB
-     - 2.62 dB
-     - 1.09 dB
-     - -10.82 dBm
-     - -0.69 dBm
-     - 18.72 dB
-     - 19.53 dB
-   * - gain_hi_0
-     - ss_hot_lowrc
-     - 4.74 dB
-     - 5.82 dB
-     - 1.08 dB
-     - -8.98 dBm
-     - -6.72 dBm
-     - 18.08 dB
-     - 18.81 dB
-   * - gain_hi_0
-     - ss_cold
-     - 1.93 dB
-     - 3.33 dB
-     - 1.40 dB
-     - -8.80 dBm
-     - -9.39 dBm
-     - 16.49 dB
-     - 17.11 dB
-   * - gain_hi_0
-     - ff_cold
-     - 7.86 dB
-     - 9.19 dB
-     - 1.34 dB
-     - -10.13 dBm
-     - -8.29 dBm
-     - 13.79 dB
-     - 13.91 dB
-   * - bias_hi_1
-     - tt
-     - 13.68 dB
-     - 14.02 dB
-     - 0.34 dB
      - -9.88 dBm
-     - -7.96 dBm
-     - 10.38 dB
-     - 10.84 dB
-   * - bias_hi_1
-     - ss_hot
-     - 10.04 dB
-     - 10.35 dB
-     - 0.31 dB
-     - -7.26 dBm
-     - -8.69 dBm
-     - 12.12 dB
+     - -10.38 dBm
+     - 9.59 dB
+     - 10.17 dB
+   * - ss_hot
+     - 10.81 dB
+     - 11.25 dB
+     - 0.44 dB
+     - -10.19 dBm
+     - -10.31 dBm
+     - 10.81 dB
+     - 12.48 dB
+   * - ss_hot_lowrc
+     - 12.98 dB
+     - 13.49 dB
+     - 0.51 dB
+     - -8.98 dBm
+     - -9.30 dBm
+     - 11.13 dB
      - 12.95 dB
-   * - bias_hi_1
-     - ss_hot_lowrc
-     - 9.43 dB
-     - 9.78 dB
-     - 0.34 dB
-     - -10.48 dBm
-     - -8.96 dBm
-     - 14.22 dB
-     - 15.04 dB
-   * - bias_hi_1
-     - ss_cold
-     - 12.10 dB
-     - 12.52 dB
-     - 0.42 dB
-     - -10.32 dBm
-     - -10.97 dBm
-     - 9.69 dB
-     - 10.21 dB
-   * - bias_hi_1
-     - ff_cold
-     - 17.34 dB
-     - 17.67 dB
-     - 0.33 dB
-     - -7.72 dBm
-     - -7.27 dBm
-     - 8.52 dB
-     - 8.43 dB
+   * - ss_cold
+     - 11.10 dB
+     - 11.56 dB
+     - 0.45 dB
+     - -12.66 dBm
+     - -13.24 dBm
+     - 9.21 dB
+     - 10.09 dB
+   * - ff_cold
+     - 17.52 dB
+     - 17.94 dB
+     - 0.41 dB
+     - -11.16 dBm
+     - -11.61 dBm
+     - 7.83 dB
+     - 7.74 dB
 
-In the nominal setting the model reads 0.34 to 0.44 dB below the
-transistors, within the 1 dB of the model_agreement row at every corner,
-because the mixer converts about 0.4 dB less in its own bench than inside
-the chain, and its IIP3 lies within 1.5 dB of theirs. With BIAS_HI = 1 the
-gain error is 0.31 to 0.42 dB and the IIP3 error up to 1.9 dB. With
-GAIN_HI = 0 the gain error grows to 1.08 to 1.40 dB and the IIP3 error to
-0.6 to 10.1 dB. At ss_hot in that setting the chain's IIP3 (-0.69 dBm) lies
-above the LNA's own (-3.3 dBm) and the mixer's own (-6.8 dBm, referred to
-the input), which points to IM3 of the two that cancels, while the model
-adds every stage's IM3 in phase. The low-gain records below carry that
-error. The model has no LO phase noise, so reciprocal mixing is not in the
-desensitisation records, and it is fitted at a 0 dBm LO only.
+The model reads 0.41 to 0.51 dB below the transistors, within the 1 dB of the
+model_agreement row at every corner, because the mixer converts less in its
+own bench than inside the chain, and its IIP3 lies within 0.6 dB of theirs.
+Its NF reads up to 1.8 dB below the chain estimate at the hot corners: the
+model's mixer noise input carries the Gm stage, switch and LO drive shares of
+the estimate but not the common-mode loop's (0.45 of the noise factor at tt,
+5.3 at ss_hot_lowrc). The fits with GAIN_HI = 0 and with BIAS_HI = 1
+(``make model-fits``) were taken on an earlier circuit and have not been
+repeated on the present one. The model has no LO phase noise, so reciprocal
+mixing is not in the desensitisation records, and it is fitted at a 0 dBm LO
+only.
 
 Input-power sweeps and desensitisation
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``make model-sweeps`` runs the model, fitted at each corner and setting, from
+The records of this section were taken on the fits of an earlier circuit and
+have not been repeated on the present one. ``make model-sweeps`` runs the
+model, fitted at each corner and setting, from
 -60 to 0 dBm in 2 dB steps with one tone at 2.45 GHz and with two tones at
 2.450 and 2.470 GHz, and writes ``doc/records/model_power_sweep.csv`` and
 ``doc/records/model_summary.csv``. The small-signal gain is the mean of the
@@ -1223,10 +1176,10 @@ Area
      - printed by the LNA's layout script in ``make layout``, and the
        area_lna row of the sign-off
    * - mixer
-     - 190 x 136 um
-     - 25,840 um2
+     - 189 x 136 um
+     - 25,704 um2
      - area_mixer row of the sign-off
 
-The LO buffer, the IF buffer and the bias cell are not drawn, so they have
-no area yet. The coils, the pads and the routes between the cells lie
+The LO buffer, the IF buffer, the bias cell and the common-mode loop are not
+drawn, so they have no area yet. The coils, the pads and the routes between the cells lie
 outside these cells.

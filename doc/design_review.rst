@@ -14,7 +14,7 @@ corners of the limits file, with 10 mismatch samples per corner for LO
 leakage. Rows 1 to 23 and 27 were taken on the schematic netlists before the
 LNA and the mixer were drawn. Rows 24 to 26 are from runs with both cells
 extracted (capacitance only) and the other blocks on their schematics. Rows
-28 to 65 are from the sign-off of the present design, with the LNA and the
+28 to 66 are from the sign-off of the present design, with the LNA and the
 mixer extracted and the other blocks on their schematics; row 65 is from
 ``signoff run signoff/fast_hot.toml``. A row marked open
 has not been built yet and carries no figure of the present design.
@@ -352,10 +352,12 @@ Review of the first complete design
        together, and the IF common-mode loop (finding 29) takes up the
        extra drop across the loads.
      - Own rows with BIAS_HI = 1 at every corner on the chain and headroom
-       benches. conversion_gain_bias_hi reads FIGURE, headroom_bias_hi
-       FIGURE, lo_residue_bias_hi FIGURE and follower_class_a_bias_hi
-       FIGURE. The own row iip3_bias_hi (twotone bench, rise at least
-       0.5 dB) is held at ss_hot and ss_hot_lowrc and reads FIGURE. The
+       benches. conversion_gain_bias_hi reads 11.41 dB at ss_hot,
+       headroom_bias_hi 60.3 mV at ss_hot_lowrc, lo_residue_bias_hi
+       0.068 V at ss_hot_lowrc and follower_class_a_bias_hi 0.51 at
+       ff_cold. The own row iip3_bias_hi (twotone bench, rise at least
+       0.5 dB) is held at ss_hot_lowrc and tt and reads 0.76 dB at
+       ss_hot_lowrc. The
        other corners are in the record "Static settings, two-tone
        intercept".
    * - 29
@@ -369,7 +371,8 @@ Review of the first complete design
        at IFMN. VCM is a replica of the followers over a diode at the bias
        core's current density. The mixer loads are 1.9 kohm.
      - Own rows if_common_mode and if_common_mode_bias_hi on the chain
-       bench at every corner, 0.45 to 0.75 V. They read FIGURE and FIGURE.
+       bench at every corner, 0.45 to 0.75 V. They read 0.50 to 0.66 V and
+       0.48 to 0.52 V.
    * - 30
      - The LO leakage margin rested on uncoupled bond wires. A coupling of
        k = 0.02 between the LOIN wire and the RF wire raised the LO at RFIN
@@ -404,7 +407,7 @@ Review of the first complete design
        worst corner.
      - ``make budget`` prints the mixer's decomposition as measured, and
        pytest (test_budget) catches a factor of 2 in it. The conversion
-       gain reads FIGURE at the worst corner.
+       gain reads 11.35 dB at the worst corner (ss_hot).
    * - 33
      - The LO buffer's driven device was in triode for 30 % of each period
        at tt (93 mV at worst) and 32 % at ss_hot_lowrc, where the swing
@@ -480,7 +483,7 @@ Review of the first complete design
        with reltol at its default. The model decks keep reltol 1e-6,
        because on the fitted model the default did not hold (-10.82 dBm at
        5 ps and the default reltol against -11.13 dBm at 1e-6, ss_cold).
-     - twotone at every corner, FIGURE at the worst. The failure note
+     - twotone at every corner, -13.24 dBm at the worst (ss_cold). The failure note
        (Design failures, "Two-tone accuracy") gives the step and reltol
        checks.
    * - 41
@@ -536,10 +539,11 @@ Review of the first complete design
        30 GHz. The LNA's GAIN_HI shunt is widened to 400 um for a lower on
        resistance at ss_hot_lowrc.
      - The own row iip3_low_gain (twotone bench, rise at least 5 dB) is
-       held at ss_hot and ss_hot_lowrc and reads FIGURE. The other corners
-       are in the record "Static settings, two-tone intercept". The own
-       rows stability_30ghz and stability_30ghz_low_gain read FIGURE and
-       FIGURE at every corner.
+       held at ss_hot and ss_hot_lowrc and reads 6.11 dB at ss_hot_lowrc.
+       The other corners are in the record "Static settings, two-tone
+       intercept". The own rows stability_30ghz and
+       stability_30ghz_low_gain read at least 1.20 and 1.08 at every
+       corner.
    * - 46
      - ``.ci/run`` took 51 min on 8 cores and about 250 core-minutes, so a
        two-core machine would overrun CI's two hours. powerup at 16 min a
@@ -590,9 +594,10 @@ Review of the revised plan after the first complete design
        switch drains does not reach their drains.
      - The own row cm_loop_phase_margin (cm_loop bench, double injection at
        the bleed gates, at least 45 degrees over both BIAS_HI settings)
-       reads FIGURE at every corner. The bleeds are among the devices of the
-       headroom rows, and the bleeds and the loop amplifier are the cm_loop
-       group of the chain noise estimate (FIGURE).
+       reads at least 61.2 degrees (ss_hot_lowrc, BIAS_HI = 1). The bleeds
+       are among the devices of the headroom rows, and the bleeds and the
+       loop amplifier are the cm_loop group of the chain noise estimate
+       (0.45 of the noise factor at tt, 5.3 at ss_hot_lowrc).
    * - 49
      - With RFIN and SRC on one side, the RF wire couples into the Ls
        down-bond with opposite current, so the input's real part falls as
@@ -612,9 +617,10 @@ Review of the revised plan after the first complete design
      - BIAS_HI keeps raising the Gm stage, the switch sinks and the IF sinks
        together, and the IF common-mode loop takes up the extra drop.
      - The own row iip3_bias_hi (twotone bench, rise at least 0.5 dB) is
-       held at ss_hot and ss_hot_lowrc and reads FIGURE. The other corners
-       are in the record "Static settings, two-tone intercept". The chain
-       and headroom rows of finding 28 hold the rest of the setting.
+       held at ss_hot_lowrc and tt and reads 0.76 dB at ss_hot_lowrc. The
+       other corners are in the record "Static settings, two-tone
+       intercept". The chain and headroom rows of finding 28 hold the rest
+       of the setting.
    * - 51
      - The new rows at the run times of the first complete design came to
        about 420 core-minutes before faults and layouts, against a budget
@@ -784,3 +790,9 @@ Review after sign-off
      - serious
      - Bleeds at L 0.3 um; R5 5 um.
      - fast_hot rows, 10.45 dB worst.
+   * - 66
+     - README and datasheet gave an earlier circuit's intercept, static
+       settings, IF common mode and pin currents, and no gain reference.
+     - moderate
+     - Figures retaken from the present sign-off; reference named.
+     - README, datasheet.

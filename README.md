@@ -17,98 +17,115 @@ well below their intercepts.
                 |        LNAOUT            |
           +-----+------+   [C]   +---------+-+  IFMP  +-----------+   IFP
           |    lna     |---||----|   mixer   |--R-+---| if_buffer |------+
-          |  cascode,  |         | Gm, bleed,|    =C  | followers |      1k || 1p
-          |  Rf to gate|         | pair, RC  |--R-+---|           |------+
-          +-----+------+         +-----------+  IFMN  +-----------+   IFN
-                |  Ls 0.3 nH (Q=8)   ^ LOP/LON
-               ooo             +-----+-----+
-                |      LOIN ---| lo_buffer |  own ground VSS_LO
-               VSS             +-----------+
-                bias_gm: constant-gm core, start-up leg, one current to each block
+          |  cascode,  |         | Gm, pair, |    =C  | followers |      1k || 1p
+          |  Rf to gate|         | bleeds, RC|--R-+---|           |------+
+          +-----+------+         +-----+-----+  IFMN  +-----------+   IFN
+                |  Ls 0.3 nH (Q=8)  ^  | BLEED   |
+               ooo            LO ---+  +---------+ cm_loop: holds the mean of IFMP and IFMN
+                |      LOIN ---[ lo_buffer ]          at a target from the bias cell's VCM
+               VSS              own ground VSS_LO
+                bias_gm: constant-gm core, start-up leg, one current to each block, VCM
 ```
 
 The gate and source coils are lumped models outside the drawn core. Devices
 are nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1 only. The mixer's Gm
 device drives the switch pair through a coupling capacitor, so that the
 Gm current comes from a PMOS load and the switches have their own sinks, and
-the stack fits in 1.62 V at the hot corner with low resistors.
+the stack fits in 1.62 V at the hot corner with low resistors. A common-mode
+loop (cm_loop) drives PMOS bleeds at the follower gates and holds the IF
+common mode within 0.45 to 0.75 V at every corner and in both BIAS_HI
+settings.
 
 ## Results
 
 The sign-off simulates the LNA and the mixer from the capacitance-only
-extraction of their layouts and the LO buffer, IF buffer and bias cell from
-their schematics, on the bonded fixture, with GAIN_HI = 1 and BIAS_HI = 0
-unless stated. The extracted column is from `signoff run
-signoff/rx_frontend.toml` as run by `make test` (the README's test command),
-and the schematic column from `make schematic-figures`, which runs the same
-benches with every block on its schematic. The corners are tt (1.8 V, 27 C),
-ss_hot (1.62 V, 105 C, res and cap high), ss_hot_lowrc (1.62 V, 105 C, res
-and cap low), ss_cold (1.62 V, -40 C, res and cap high) and ff_cold (1.98 V,
--40 C, res and cap low).
+extraction of their layouts and the LO buffer, IF buffer, bias cell and
+common-mode loop from their schematics, on the bonded fixture, with
+GAIN_HI = 1 and BIAS_HI = 0 unless stated. The extracted columns are from
+`signoff run signoff/rx_frontend.toml` as `make test` (the README's test
+command) ran it on a clean clone of the present circuit. The schematic
+columns are from `signoff sim signoff/rx_frontend.toml BENCH --schematic` of
+the same circuit, every block on its schematic; powerup and loleak were not
+run on the schematic. The corners are tt (1.8 V, 27 C), ss_hot (1.62 V,
+105 C, res and cap high), ss_hot_lowrc (1.62 V, 105 C, res and cap low),
+ss_cold (1.62 V, -40 C, res and cap high) and ff_cold (1.98 V, -40 C, res
+and cap low).
 
 | figure | limit | extracted, tt | extracted, worst corner | schematic, tt | schematic, worst corner | bench |
 |---|---|---|---|---|---|---|
-| conversion gain | at least 10 dB | 13.67 dB | 11.28 dB at ss_hot | 15.59 dB | 13.74 dB at ss_hot | chain |
-| whole chain from a cold start | at least 10 dB | 13.67 dB | 11.28 dB at ss_hot | 15.59 dB | 13.74 dB at ss_hot | powerup |
-| IIP3, worse IM3 side | at least -15 dBm | -8.93 dBm | -11.70 dBm at ss_cold | -10.49 dBm (20 ps step) | -13.31 dBm at ss_cold (20 ps step) | twotone |
-| S11, 2.40 to 2.48 GHz, both gain settings | at most -8 dB | -12.97 dB | -12.56 dB at ss_cold | -12.82 dB | -12.38 dB at ss_hot | sparam |
-| S11 with 50 and 150 fF at RFG, both gain settings | at most -8 dB | -10.59 dB | -10.31 dB at ss_cold, 150 fF | -11.57 dB | -11.03 dB at ss_hot_lowrc, 50 fF | sparam |
-| LNA NF at 2.45 GHz | at most 5 dB | 2.68 dB | 3.34 dB at ss_hot_lowrc | 2.61 dB | 3.27 dB at ss_hot_lowrc | noise |
-| LO leakage at RFIN, 10 mismatch samples | at most -50 dBm | | -62.27 dBm at ff_cold | | -63.88 dBm at ff_cold | loleak |
-| supply power | at most 36 mW | 32.67 mW | (tt only) | 32.41 mW | (tt only) | power |
+| conversion gain | at least 10 dB | 13.64 dB | 11.35 dB at ss_hot | 16.44 dB | 14.58 dB at ss_hot | chain |
+| whole chain from a cold start | at least 10 dB | 13.60 dB | 11.38 dB at ss_hot | not run | not run | powerup |
+| IIP3, worse IM3 side | at least -15 dBm | -10.38 dBm | -13.24 dBm at ss_cold | -11.77 dBm | -14.49 dBm at ss_cold | twotone |
+| S11, 2.40 to 2.48 GHz, both gain settings | at most -8 dB | -12.45 dB | -12.08 dB at ss_cold | -12.29 dB | -11.90 dB at ss_hot | sparam |
+| S11 with 50 and 150 fF at RFG, both gain settings | at most -8 dB | -10.22 dB | -9.96 dB at ss_cold, 150 fF | -11.20 dB | -10.69 dB at ss_hot_lowrc, 50 fF | sparam |
+| LNA NF at 2.45 GHz | at most 5 dB | 2.68 dB | 3.34 dB at ss_hot_lowrc | 2.62 dB | 3.27 dB at ss_hot_lowrc | noise |
+| LO leakage at RFIN, 10 mismatch samples | at most -50 dBm | -62.49 dBm (worst sample) | -62.19 dBm at ff_cold | not run | not run | loleak |
+| supply power | at most 36 mW | 32.31 mW | (tt only) | 32.20 mW | (tt only) | power |
 | bias settling after a 1 us ramp | at most 2 us | 0.63 us | 1.06 us at ss_hot | 0.50 us | 0.92 us at ss_cold | startup |
-| LNA stability mu, 0.1 to 10 GHz, both gain settings | at least 1 | 1.14 | 1.09 at ss_hot_lowrc | 1.18 | 1.17 at ss_hot_lowrc | stability |
-| smallest Vds less Vdsat of the saturated devices | at least 50 mV | 253 mV | 56 mV at ss_hot_lowrc | 261 mV | 102 mV at ss_hot_lowrc | headroom |
-| LO residue at the follower gates | at most 0.1 V peak | 0.047 V | 0.079 V at ss_hot_lowrc | 0.047 V | 0.081 V at ss_hot_lowrc | chain |
-| follower current, minimum over mean | at least 0.4 | 0.73 | 0.51 at ff_cold | 0.72 | 0.48 at ff_cold | chain |
-| die supply impedance against the package | at most 30 ohm | 22.1 ohm | 25.8 ohm at ff_cold | 22.0 ohm | 25.7 ohm at ff_cold | supply |
-| model's conversion gain against the transistors' | within 1 dB | 0.36 dB | 0.44 dB at ss_cold | | | model |
-| model's conversion gain | at least 10 dB | 13.26 dB | 10.87 dB at ss_hot | | | model |
+| LNA stability mu, 0.1 to 30 GHz, both gain settings | at least 1 | 1.08 | 1.08 at ss_hot_lowrc | 1.10 | 1.09 at ss_hot_lowrc | stability |
+| smallest Vds less Vdsat of the saturated devices | at least 50 mV | 161 mV | 64 mV at ss_hot_lowrc | 160 mV | 75 mV at ss_hot_lowrc | headroom |
+| IF common mode, both BIAS_HI settings | 0.45 to 0.75 V | 0.53 V | 0.48 to 0.66 V | 0.53 V | 0.48 to 0.68 V | chain |
+| common-mode loop phase margin, both BIAS_HI settings | at least 45 deg | 70 deg | 61 deg at ss_hot_lowrc | | | cm_loop |
+| LO residue at the follower gates | at most 0.1 V peak | 0.033 V | 0.055 V at ss_hot_lowrc | 0.040 V | 0.067 V at ss_hot_lowrc | chain |
+| follower current, minimum over mean | at least 0.4 | 0.74 | 0.56 at ff_cold | 0.69 | 0.49 at ff_cold | chain |
+| die supply impedance against the package | at most 30 ohm | 23.0 ohm | 25.5 ohm at ff_cold | 21.8 ohm | 25.4 ohm at ff_cold | supply |
+| model's conversion gain against the transistors' | within 1 dB | 0.44 dB | 0.51 dB at ss_hot_lowrc | | | model |
+| model's conversion gain | at least 10 dB | 13.28 dB | 10.81 dB at ss_hot | | | model |
 
-The extraction costs about 1.9 dB of conversion gain at tt and 2.5 dB at
-ss_hot, most of it in the mixer's wiring (about 92 fF at the Gm drain and
-66 fF at COM). The smallest headroom on the extracted cells is the IF sink
-in the transient at ss_hot_lowrc. The LO leakage of the 50 extracted samples
-lies between -63.35 and -62.27 dBm.
+The IF common mode, the loop's phase margin, the LO residue, the follower
+ratio and the headroom are the project's own rows. With BIAS_HI = 1 the
+conversion gain is 14.25 dB at tt and 11.41 dB at worst (ss_hot), the
+headroom 60 mV at ss_hot_lowrc and the LO residue at most 0.068 V (chain and
+headroom, extracted). The extraction costs about 2.8 dB of conversion gain at
+tt and 3.2 dB at ss_hot, most of it in the mixer's wiring. The smallest
+headroom is the mixer's output bleed under the two tones at ss_hot_lowrc.
+The LO leakage of the 50 extracted samples lies between -63.46 and
+-62.19 dBm.
+
+Beyond the five corners, `signoff run signoff/fast_hot.toml` holds the
+conversion gain at fast transistors, 1.62 V and 105 C, with resistors and
+capacitors typical and low, in both BIAS_HI settings (extracted): 10.56 dB
+worst with BIAS_HI = 0 and 10.45 dB worst with BIAS_HI = 1, both with them
+typical.
 
 The stretch rows, the printed estimate and the areas stand beside the
 binding ones:
 
 | figure | stretch | extracted, tt | extracted, worst corner | schematic, tt | schematic, worst corner | bench |
 |---|---|---|---|---|---|---|
-| IIP3 | at least -10 dBm | -8.93 dBm | -11.70 dBm at ss_cold (met at tt, ss_hot, ss_hot_lowrc and ff_cold, missed at ss_cold) | -10.49 dBm (20 ps step) | -13.31 dBm at ss_cold (20 ps step) | twotone |
-| LNA NF | at most 3.5 dB | 2.68 dB | 3.34 dB at ss_hot_lowrc | 2.61 dB | 3.27 dB at ss_hot_lowrc | noise |
-| chain NF estimate | none | 10.76 dB | 13.09 dB at ss_hot_lowrc | 10.07 dB | 12.36 dB at ss_hot_lowrc | noise |
+| IIP3 | at least -10 dBm | -10.38 dBm | -13.24 dBm at ss_cold (met at ss_hot_lowrc only, -9.30 dBm) | -11.77 dBm | -14.49 dBm at ss_cold (missed at every corner) | twotone |
+| LNA NF | at most 3.5 dB | 2.68 dB | 3.34 dB at ss_hot_lowrc | 2.62 dB | 3.27 dB at ss_hot_lowrc | noise |
+| chain NF estimate | none | 10.17 dB | 12.95 dB at ss_hot_lowrc | 9.45 dB | 12.19 dB at ss_hot_lowrc | noise |
 | LNA area | none | 29,725 um2 (197.9 x 150.2 um) | | | | layout |
-| mixer area | none | 25,840 um2 (190 x 136 um) | | | | layout |
+| mixer area | none | 25,704 um2 (189 x 136 um) | | | | layout |
 
 The chain noise figure is an estimate, because ngspice has no periodic noise
 analysis. It combines .noise at the balanced operating point, broken down by
 device, with the switching waveform of a transient at the same corner. The
 largest contributor at tt is the Gm stage's PMOS load. The twotone bench also
-prints the intercept at LNAOUT (-1.89 dBm at tt, extracted) and in the Gm
-drain current (-4.08 dBm at tt, extracted), both from one 600 ns run at 5 ps. The extracted IIP3 figures are
-from `signoff sim signoff/rx_frontend.toml twotone` at a 5 ps step and the
-default reltol, as the nominal runs of the static-setting record
-(doc/records). The schematic IIP3 column is older and was taken at a 20 ps
-step, whose error reads as IM3 and lowers the intercept by about 2.5 dB
-(Design failures, "Two-tone accuracy"). It has not been rerun.
+prints the intercept at LNAOUT (-2.06 dBm at tt, extracted) and in the Gm
+drain current (-4.20 dBm at tt, extracted). Every two-tone figure, extracted
+and schematic, is from one 300 ns run at a 5 ps step with the default
+reltol.
 
-The static pins change these figures (extracted):
+The static pins change these figures (extracted; twotone from the record
+"Static settings, two-tone intercept" in doc/records):
 
 | setting | figure | tt | worst corner | bench |
 |---|---|---|---|---|
-| GAIN_HI = 0 | conversion gain of the 2.450 GHz tone under two -35 dBm tones | 4.75 dB | 2.66 dB at ss_hot | twotone |
-| GAIN_HI = 0 | S11 | -12.97 dB | -12.56 dB at ss_cold | sparam |
-| GAIN_HI = 0 | mu | 1.14 | 1.09 at ss_hot_lowrc | stability |
-| GAIN_HI = 0 | IIP3 | -2.99 dBm | -6.00 dBm at ss_cold | twotone |
-| GAIN_HI = 0 | IIP3 rise over the nominal setting, own row at least 5 dB | 5.94 dB | 4.57 dB at ss_hot_lowrc | twotone |
-| BIAS_HI = 1 | IIP3 | -7.94 dBm | -10.71 dBm at ss_cold | twotone |
-| BIAS_HI = 1 | IIP3 rise over the nominal setting, own row at least 0.5 dB | 0.99 dB | -0.51 dB at ss_hot_lowrc | twotone |
+| GAIN_HI = 0 | conversion gain of the 2.450 GHz tone under two -35 dBm tones | 1.96 dB | -0.49 dB at ss_hot | twotone |
+| GAIN_HI = 0 | S11 | -12.45 dB | -12.08 dB at ss_cold | sparam |
+| GAIN_HI = 0 | mu | 1.08 | 1.08 at ss_hot_lowrc | stability |
+| GAIN_HI = 0 | IIP3 | -2.66 dBm | -5.30 dBm at ss_cold | twotone |
+| GAIN_HI = 0 | IIP3 rise over the nominal setting, own row at least 5 dB | 7.71 dB | 6.11 dB at ss_hot_lowrc | twotone |
+| BIAS_HI = 1 | IIP3 | -9.50 dBm | -12.00 dBm at ss_cold | twotone |
+| BIAS_HI = 1 | IIP3 rise over the nominal setting, own row at least 0.5 dB | 0.88 dB | 0.76 dB at ss_hot_lowrc | twotone |
+| BIAS_HI = 1 | conversion gain, own row at least 10 dB | 14.25 dB | 11.41 dB at ss_hot | chain |
 
-The two IIP3 rises are own rows held at ss_hot and ss_hot_lowrc, where they
-bind, and both are missed at ss_hot_lowrc. The other figures of the settings
-gate nothing and are printed as measured.
+The two IIP3 rises are own rows held at the two corners where each binds
+(iip3_bias_hi at ss_hot_lowrc and tt, iip3_low_gain at ss_hot_lowrc and
+ss_hot), and both are met at every corner. GAIN_HI = 0 lowers the conversion
+gain by 9.8 to 11.8 dB over the corners.
 
 ## Layout
 
@@ -121,7 +138,7 @@ and match their schematics in netgen (`signoff run signoff/lna.toml` and
 | cell | placement and matching | own row, worst of tt, ss_cold and ff_cold (LNA) or tt, ss_hot and ff_cold (mixer) |
 |---|---|---|
 | lna | M1 as one 40-finger device contacted at both ends of every finger, with a 19.5 um source strap to the SRC edge; M2 beside it; loads, Rf and Cf at LNAOUT; GAIN_HI shunt beside the loads as one 40-finger device in its own n-well, its ring tied on metal 1, with a 6.5 um LNAOUT strap and its own metal 4 strap to VDD; Cin at RFG; bias mirror beside M1; decoupling rows along the top | S11 of the LNA with its coils and the mixer's input as load: -11.90 dB at ss_cold (limit -8 dB, lna_s11 bench) |
-| mixer | Gm device in six alternating source and drain bands between R1 and R12, Gm load M5a to M5d as one row of 40 fingers of 13 um across the gap between C11 and C12, its sources tied into C11's VDD plate and its drains under C12's COM plate and straight into a 1.4 um GMD trunk, metal 1 only on the source half of its source strips and the drain half of its drain strips, switch pair as one 18-finger device on one COM diffusion (dummy ABBAABBA dummy) beside the 32-finger sink, COM from C12's tab on metal 4, loads as interdigitated halves with dummies, output bleeds as two 20-finger devices side by side in one n-well with their rings contacted and strapped on every side, BLEED, IFMP and IFMN on the right edge, LOP and LON as a mirrored pair on metal 4 that never crosses LNAOUT. 189 x 136 um (25,704 um2) | conversion gain from 55 ohm into the IF buffer's input, LO from 326 ohm at 0.8 V peak differential: -2.39 dB at ss_hot (limit -2.5 dB, 0.14 dB on the schematic), -0.21 dB at tt, 2.01 dB at ff_cold (mixer_gain bench, extracted, `signoff run signoff/mixer.toml`, SIGNOFF PASS) |
+| mixer | Gm device in six alternating source and drain bands between R1 and R12, Gm load M5a to M5d as one row of 40 fingers of 13 um across the gap between C11 and C12, its sources tied into C11's VDD plate and its drains under C12's COM plate and straight into a 1.4 um GMD trunk, metal 1 only on the source half of its source strips and the drain half of its drain strips, switch pair as one 18-finger device on one COM diffusion (dummy ABBAABBA dummy) beside the 32-finger sink, COM from C12's tab on metal 4, loads as interdigitated halves with dummies, output bleeds as two 20-finger devices of L 0.3 um side by side in one n-well with their rings contacted and strapped on every side, BLEED, IFMP and IFMN on the right edge, LOP and LON as a mirrored pair on metal 4 that never crosses LNAOUT. 189 x 136 um (25,704 um2) | conversion gain from 55 ohm into the IF buffer's input, LO from 326 ohm at 0.8 V peak differential: -2.23 dB at ss_hot (limit -2.5 dB), -0.11 dB at tt, 2.09 dB at ff_cold (mixer_gain bench, extracted, `signoff run signoff/mixer.toml`, SIGNOFF PASS) |
 
 The mixer's own limit is what it may lose and still let the chain keep
 10 dB with the LNA at 15 dB and the IF buffer at -2.5 dB. The budget's 4 dB
@@ -157,28 +174,26 @@ prints its conversion gain, IIP3 and NF beside the transistors'.
 
 | corner | model gain | transistors | error | model IIP3 | transistors | model NF | transistor estimate |
 |---|---|---|---|---|---|---|---|
-| tt | 13.26 dB | 13.62 dB | 0.36 dB | -9.10 dBm | -8.87 dBm | 10.41 dB | 10.76 dB |
-| ss_hot | 10.87 dB | 11.21 dB | 0.34 dB | -10.78 dBm | -9.27 dBm | 11.77 dB | 12.38 dB |
-| ss_hot_lowrc | 12.17 dB | 12.60 dB | 0.43 dB | -8.53 dBm | -8.64 dBm | 12.57 dB | 13.09 dB |
-| ss_cold | 11.30 dB | 11.74 dB | 0.44 dB | -10.52 dBm | -11.88 dBm | 9.90 dB | 10.34 dB |
-| ff_cold | 17.23 dB | 17.57 dB | 0.34 dB | -10.22 dBm | -10.61 dBm | 8.43 dB | 8.27 dB |
+| tt | 13.28 dB | 13.72 dB | 0.44 dB | -9.88 dBm | -10.38 dBm | 9.59 dB | 10.17 dB |
+| ss_hot | 10.81 dB | 11.25 dB | 0.44 dB | -10.19 dBm | -10.31 dBm | 10.81 dB | 12.48 dB |
+| ss_hot_lowrc | 12.98 dB | 13.49 dB | 0.51 dB | -8.98 dBm | -9.30 dBm | 11.13 dB | 12.95 dB |
+| ss_cold | 11.10 dB | 11.56 dB | 0.45 dB | -12.66 dBm | -13.24 dBm | 9.21 dB | 10.09 dB |
+| ff_cold | 17.52 dB | 17.94 dB | 0.41 dB | -11.16 dBm | -11.61 dBm | 7.83 dB | 7.74 dB |
 
-The table is from `make model-fits` (`signoff sim signoff/rx_frontend.toml
-model`, GAIN_HI = 1, BIAS_HI = 0, LNA and mixer extracted). The model reads
-0.34 to 0.44 dB low at every corner because the mixer converts about 0.4 dB
-less in its own bench than inside the chain (Design failures, "Mixer gain in
-its own bench"), and its IIP3 lies within 1.5 dB of the transistors'. With
-BIAS_HI = 1 the gain error is 0.31 to 0.42 dB and the IIP3 error up to
-1.9 dB. With GAIN_HI = 0 the gain error is 1.08 to 1.40 dB and the IIP3 error
-0.6 to 10.1 dB. At ss_hot the chain reads -0.69 dBm, above the LNA's own
--3.3 dBm and the mixer's own -6.8 dBm (referred to the input), which points to
-IM3 products of the two that cancel, while an odd-order block model adds
-every stage's IM3 in phase. Records taken on the model at
-GAIN_HI = 0 carry that error.
+The table is from the model bench of the sign-off run above (GAIN_HI = 1,
+BIAS_HI = 0, LNA and mixer extracted). The model reads 0.41 to 0.51 dB low
+at every corner because the mixer converts less in its own bench than inside
+the chain (Design failures, "Mixer gain in its own bench"), and its IIP3
+lies within 0.6 dB of the transistors'. Its NF reads up to 1.8 dB below the
+chain estimate at the hot corners, where the common-mode loop's share of the
+estimate (up to 5.3 of the noise factor at ss_hot_lowrc) has no input in the
+model. The fits in the two other static settings (`make model-fits`) and the
+records drawn from them were taken on an earlier circuit and have not been
+repeated on the present one.
 
 `make model-sweeps` takes the records too long for CI on the fitted models,
 at every corner in each static setting (tables and plots in `doc/records`).
-In the nominal setting the model's input 1 dB compression point lies between
+The records below are of the earlier circuit's fits. In the nominal setting the model's input 1 dB compression point lies between
 -19.67 and -17.45 dBm and its IIP3 from the sweep between -10.75 and
 -8.49 dBm over the corners. A CW blocker at 2.40, 2.50 or 2.60 GHz costs a
 -70 dBm wanted signal 1 dB of C/N0 at -22.5 to -19.2 dBm and 3 dB at -17.6
@@ -193,8 +208,9 @@ The chain is the subcircuit `rx_frontend` in `spice/rx_frontend.spice`:
     Xrx RFIN RFGND LOIN IFP IFN GAIN_HI BIAS_HI VDD_LNA VDD_MIX VDD_LO VDD_IF
     + VDD_BIAS VSS VSS_LO rx_frontend
 
-It needs `spice/coil_q8.spice`, the five leaf netlists that `make netlist`
-writes into `build/netlist` (lna, mixer, lo_buffer, if_buffer, bias_gm), and
+It needs `spice/coil_q8.spice`, the six leaf netlists that `make netlist`
+writes into `build/netlist` (lna, mixer, lo_buffer, if_buffer, bias_gm,
+cm_loop), and
 the SKY130 models under `PDK_ROOT` (the project's benches get them from
 `signoff`, which runs ngspice with `ngbehavior=hsa`). The subcircuit holds the
 gate and source coils as lumped models with a Q of 8 (Lg 6 nH, Ls 0.3 nH), the
@@ -205,7 +221,7 @@ strap, both printed by `layout/lna.tcl` from its geometry), an estimate of
 estimated loads of the routes between the cells and to the pads.
 `rx_frontend_core` is the same chain with LNAOUT brought out for the
 stability bench. The sign-off simulates the LNA and the mixer from their
-capacitance-only extraction and the other three blocks from their
+capacitance-only extraction and the other four blocks from their
 schematics.
 
 The figures assume the die as bonded, as in `benches/fixture.spice`: one bond
@@ -215,30 +231,32 @@ Ls) on the board ground, the LO and RF sources returned to the board ground,
 and the IF load of 1 kohm in parallel with 1 pF across IFP and IFN on the
 board. Each block has about 15 pF of MIM decoupling on chip (22 pF in the
 LNA), half of it through a damping resistor, which places the supply
-resonances between 1.2 and 1.5 GHz (supply bench). The LO buffer's supply,
-returned through VSS_LO, has no peak below 10 GHz and rises to 21 ohm there.
+resonances between 1.1 and 1.5 GHz (supply bench, extracted). The LO
+buffer's supply, returned through VSS_LO, peaks only at 8.7 to 9.1 GHz, at
+23 ohm at most.
 
 | pin | direction | description |
 |---|---|---|
 | RFIN | input | board end of the gate coil, 50 ohm |
 | RFGND | ground | board end of the source coil, on the board ground |
 | LOIN | input | 2.11 GHz LO, 0 dBm from 50 ohm, terminated on chip to VSS_LO |
-| IFP, IFN | output | differential 340 MHz IF into 1 kohm in parallel with 1 pF; common mode 0.59 V at tt, 0.31 V at ss_hot_lowrc, 0.82 V at ff_cold (chain, extracted) |
-| GAIN_HI | static input | tied to VDD_LNA for full gain, to VSS to shunt the LNA load for about 9 dB less conversion gain |
+| IFP, IFN | output | differential 340 MHz IF into 1 kohm in parallel with 1 pF; common mode 0.53 V at tt and 0.48 to 0.66 V over the corners in both BIAS_HI settings (chain, extracted), held by the common-mode loop; AC-couple a load that is returned to ground or to a fixed voltage |
+| GAIN_HI | static input | tied to VDD_LNA for full gain, to VSS to shunt the LNA load for 9.8 to 11.8 dB less conversion gain |
 | BIAS_HI | static input | tied to VSS for nominal bias, to VDD_BIAS to raise the mixer and IF buffer currents by 30 % |
 | VDD_LNA, VDD_MIX, VDD_LO, VDD_IF, VDD_BIAS | supply | 1.62 to 1.98 V, one for each block |
 | VSS | supply | ground and substrate of every block but the LO buffer |
 | VSS_LO | supply | ground of the LO buffer, the LO termination and the LOIN pad |
 
-Supply current at tt with the LO running (power bench, 1.8 V, extracted):
+Supply current at tt with the LO running (power bench, 1.8 V, extracted, in
+the sign-off run of Results):
 
 | pin | current |
 |---|---|
 | VDD_LNA | 7.96 mA |
-| VDD_MIX | 4.10 mA |
+| VDD_MIX | 3.89 mA |
 | VDD_LO | 3.52 mA |
-| VDD_IF | 2.28 mA |
-| VDD_BIAS | 0.30 mA |
+| VDD_IF | 2.25 mA |
+| VDD_BIAS | 0.34 mA |
 
 ## Commands
 
@@ -254,8 +272,8 @@ then runs the chain at tt on their extraction and prints its figures:
     make chain
 
 The tests, as CI runs them (netlists from the schematics, layouts of the LNA
-and the mixer, pytest, then the sign-off of the two drawn cells and of the
-whole chain):
+and the mixer, pytest, then the sign-off of the two drawn cells, of the
+whole chain and of the chain at fast transistors, 1.62 V and 105 C):
 
     make test
 
@@ -267,6 +285,9 @@ CPU time at the end.
 module, and `make schematic-figures` runs every bench at every corner on the
 schematics alone, outside CI.
 `make budget` prints the Friis budget and the LNA's design point as built.
+`make mixer-terms` runs the mixer's conversion as the budget's terms at tt on
+the extracted cells, and `make im3-slope` the two-tone record at two levels
+of `doc/records/im3_slope.rst`, both outside CI.
 `make crossings` runs the block benches at the crossings of the operating
 ranges, outside CI, and its record is in `doc/crossings.rst`.
 `make model` compiles the behavioural model. `make model-fits` runs the model
@@ -308,15 +329,7 @@ on numpy.
 
 ## Run time
 
-`.ci/run` on a clean clone with an empty HOME took 52 min of wall time on 8
-cores, with both layouts, their DRC, LVS and extraction, the five corners on
-the extracted cells, 10 LO leakage samples at each, the model bench and the
-three planted faults included, and ended SIGNOFF PASS on all three
-configurations. The model records ran on the same machine for most of that
-time, so the figure is an upper bound, and CPU time was not measured. Since
-the 23 min run before the model, the run has gained the model bench (about
-8 min of one core per corner), its fault run, and two-tone runs at a 5 ps
-step. The CPU time of each bench is in doc/cpu_time.rst.
+RUNTIME_PLACEHOLDER
 
 ## Layout of the project
 
@@ -328,7 +341,7 @@ step. The CPU time of each bench is in doc/cpu_time.rst.
 | rxfe | raw-file reader, measurements, chain noise estimate, budget and the benches' post scripts |
 | tests | pytest, cases in tests/cases, fault patches in tests/faults |
 | layout | Magic Tcl scripts of the LNA and the mixer |
-| signoff | configurations of the chain and of the two drawn cells, copy of the locked limits, pending list |
+| signoff | configurations of the chain, of the chain at fast, hot, low-supply crossings and of the two drawn cells, copy of the locked limits, pending list |
 | crossings | configuration of the crossings runs |
 | records | configuration of the records run outside CI (S11 curve, transistor input-power sweep) |
 | model | Verilog-A source of the behavioural model |
