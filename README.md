@@ -329,7 +329,14 @@ on numpy.
 
 ## Run time
 
-RUNTIME_PLACEHOLDER
+`.ci/run` on a clean clone of the present circuit with an empty HOME took
+45 min of wall time on 8 cores and printed 199.7 core-minutes of CPU, with
+both layouts, their DRC, LVS and extraction, the five corners on the
+extracted cells, 10 LO leakage samples at each, the model bench, the four
+planted faults and the fast, hot, low-supply configuration included. It
+ended SIGNOFF PASS on all four configurations. The CPU time is 20
+core-minutes over the project's budget of 180; doc/cpu_time.rst gives the
+CPU time of each bench.
 
 ## Layout of the project
 
