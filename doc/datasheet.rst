@@ -888,8 +888,9 @@ same two -35 dBm tones, transistor NF the chain estimate):
      - 7.74 dB
 
 The model reads 0.41 to 0.51 dB below the transistors, within the 1 dB of the
-model_agreement row at every corner, because the mixer converts less in its
-own bench than inside the chain, and its IIP3 lies within 0.6 dB of theirs.
+model_agreement row at every corner, about as on an earlier circuit whose
+mixer converted 0.4 dB less in its own bench than inside the chain, and its
+IIP3 lies within 0.6 dB of theirs.
 Its NF reads up to 1.8 dB below the chain estimate at the hot corners: the
 model's mixer noise input carries the Gm stage, switch and LO drive shares of
 the estimate but not the common-mode loop's (0.45 of the noise factor at tt,

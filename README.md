@@ -182,9 +182,9 @@ prints its conversion gain, IIP3 and NF beside the transistors'.
 
 The table is from the model bench of the sign-off run above (GAIN_HI = 1,
 BIAS_HI = 0, LNA and mixer extracted). The model reads 0.41 to 0.51 dB low
-at every corner because the mixer converts less in its own bench than inside
-the chain (Design failures, "Mixer gain in its own bench"), and its IIP3
-lies within 0.6 dB of the transistors'. Its NF reads up to 1.8 dB below the
+at every corner, about as on an earlier circuit whose mixer converted 0.4 dB
+less in its own bench than inside the chain (Design failures, "Mixer gain in
+its own bench"), and its IIP3 lies within 0.6 dB of the transistors'. Its NF reads up to 1.8 dB below the
 chain estimate at the hot corners, where the common-mode loop's share of the
 estimate (up to 5.3 of the noise factor at ss_hot_lowrc) has no input in the
 model. The fits in the two other static settings (`make model-fits`) and the
@@ -193,9 +193,9 @@ repeated on the present one.
 
 `make model-sweeps` takes the records too long for CI on the fitted models,
 at every corner in each static setting (tables and plots in `doc/records`).
-The records below are of the earlier circuit's fits. In the nominal setting the model's input 1 dB compression point lies between
--19.67 and -17.45 dBm and its IIP3 from the sweep between -10.75 and
--8.49 dBm over the corners. A CW blocker at 2.40, 2.50 or 2.60 GHz costs a
+The records are of the earlier circuit's fits. In the nominal setting
+the model's input 1 dB compression point lies between -19.67 and -17.45 dBm
+and its IIP3 from the sweep between -10.75 and -8.49 dBm over the corners. A CW blocker at 2.40, 2.50 or 2.60 GHz costs a
 -70 dBm wanted signal 1 dB of C/N0 at -22.5 to -19.2 dBm and 3 dB at -17.6
 to -14.1 dBm. The transistor sweep at tt kept beside it (`make
 transistor-sweep`) gives -17.98 dBm and -8.94 dBm, against -17.96 dBm and
