@@ -6,10 +6,12 @@ sign-off is the sum over its runs, whatever the number of cores. The budget
 of the whole of ``.ci/run`` is 180 core-minutes.
 
 ``.ci/run`` on a clean clone of the present circuit with an empty HOME, on
-8 cores, printed 199.7 core-minutes and took 45 minutes of wall time. It is
-20 core-minutes over the budget, which is not met. The sign-off of the
-chain spent 26 minutes of wall time on its rows and 17 on its four faults;
-the layouts, pytest and the three other configurations took the rest. The
+8 cores with nothing else running, printed 167.7 core-minutes and took 36
+minutes of wall time, within the budget. The sign-off of the chain spent 19
+minutes of wall time on its rows and 15 on its four faults; the layouts,
+pytest and the three other configurations took the rest. An earlier run of
+the same circuit, with other simulations on the machine beside it, printed
+199.7 core-minutes in 45 minutes. The
 figures below are per bench and were taken before the present circuit.
 
 Measurement

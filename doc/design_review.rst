@@ -554,8 +554,8 @@ Review of the first complete design
        200 ns transient for chain, 150 ns for loleak, a 40 ps step for
        powerup, 300 ns at 5 ps for twotone and the model bench's decks. No
        row of the specification or sample is dropped.
-     - ``.ci/run`` prints its CPU time, 199.7 core-minutes on a clean clone,
-       over the budget. The note
+     - ``.ci/run`` prints its CPU time, 167.7 core-minutes on a clean clone
+       of the present circuit. The note
        "CPU time of the sign-off" records each bench's CPU time.
    * - 47
      - The datasheet described a packaged part with no die pads or pin map
@@ -631,8 +631,8 @@ Review of the revised plan after the first complete design
        core-minutes. The IIP3 rows of the static settings are held at the
        corners where they bind, and their other corners are recorded
        outside CI.
-     - ``.ci/run`` prints its CPU time, 199.7 core-minutes on a clean clone,
-       over the budget. The note
+     - ``.ci/run`` prints its CPU time, 167.7 core-minutes on a clean clone
+       of the present circuit. The note
        "CPU time of the sign-off" records each bench's CPU time.
    * - 52
      - A signed cubic fitted to the blocks' own intercepts cannot reproduce

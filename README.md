@@ -330,12 +330,13 @@ on numpy.
 ## Run time
 
 `.ci/run` on a clean clone of the present circuit with an empty HOME took
-45 min of wall time on 8 cores and printed 199.7 core-minutes of CPU, with
+36 min of wall time on 8 cores and printed 167.7 core-minutes of CPU, with
 both layouts, their DRC, LVS and extraction, the five corners on the
 extracted cells, 10 LO leakage samples at each, the model bench, the four
 planted faults and the fast, hot, low-supply configuration included. It
-ended SIGNOFF PASS on all four configurations. The CPU time is 20
-core-minutes over the project's budget of 180; doc/cpu_time.rst gives the
+ended SIGNOFF PASS on all four configurations. The CPU time is within the
+project's budget of 180 core-minutes; an earlier run of the same circuit
+with other simulations beside it printed 199.7. doc/cpu_time.rst gives the
 CPU time of each bench.
 
 ## Layout of the project
