@@ -169,7 +169,7 @@ C {devices/lab_pin.sym} 2220 560 0 0 {name=l81 lab=VSS}
 T {MB1: up to 0.5 mA at ss_hot_lowrc} 2280 420 0 0 0.2 0.2 {}
 T {    at IFM, past R10, so the LO at OUTP does not reach its drain} 2280 440 0 0 0.2 0.2 {}
 T {    L=0.3: its drain is IFM's only resistive load, and at 0.15 its} 2280 460 0 0 0.2 0.2 {}
-T {    conductance grew with the bleed current, 2 dB at ff, hot, BIAS_HI=1} 2280 480 0 0 0.2 0.2 {}
+T {    conductance grew with the bleed current, 1.6 dB at ff, hot, BIAS_HI=1} 2280 480 0 0 0.2 0.2 {}
 T {R10: 1k, second pole} 2280 500 0 0 0.2 0.2 {}
 T {C9: 0.13p across, second pole} 2280 520 0 0 0.2 0.2 {}
 T {switch gate bias replica} 1980 700 0 0 0.3 0.3 {}
